@@ -10,6 +10,7 @@ METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
 METAL2 = (10, 0)
+BOUNDARY = (189, 4)
 OBSTRUCTION_LAYERS = {"Metal1": METAL1, "Metal2": METAL2}
 CLASSES = {"core": "CORE", "welltap": "CORE WELLTAP", "spacer": "CORE SPACER"}
 
@@ -63,7 +64,11 @@ def write_macro(gds_path, cell_name):
     layout, top, pins, obstructions = abstract(gds_path, cell_name)
     dbu = layout.dbu
     info = CELLS[cell_name]
-    width = tech.snap(top.bbox_per_layer(layout.find_layer(189, 4)).width() * dbu)
+    boundary = layout.find_layer(*BOUNDARY)
+    box = top.bbox_per_layer(boundary) if boundary is not None else db.Box()
+    if box.empty() or abs(box.height() * dbu - tech.ROW_HEIGHT) > tech.GRID / 2:
+        raise ValueError(f"{cell_name}: no boundary of the row height on {BOUNDARY}")
+    width = tech.snap(box.width() * dbu)
     lines = [f"MACRO {cell_name}", f"  CLASS {CLASSES[info.kind]} ;", "  ORIGIN 0 0 ;",
              f"  FOREIGN {cell_name} 0 0 ;", f"  SIZE {width:g} BY {tech.ROW_HEIGHT:g} ;",
              "  SYMMETRY X Y ;", f"  SITE {tech.SITE_NAME} ;"]

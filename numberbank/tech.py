@@ -9,12 +9,12 @@ SITE_WIDTH = 0.48
 RAIL_WIDTH = 0.44
 RAIL_HALF = RAIL_WIDTH / 2
 
-# well boundary, shared by every cell so that abutting wells merge
+# well boundary, shared by every cell so that abutting wells merge; every
+# shape stays inside the cell, so the rails are halves that abutment completes
 NWELL_BOTTOM = 1.60
-NWELL_TOP = ROW_HEIGHT + 0.39
+NWELL_TOP = ROW_HEIGHT
 
-# device areas; a tap's ties reach 0.15 um into the neighbouring row and its
-# substrate-tie implant 0.18 um, so devices keep clear of both (Gat.d, pSD.j)
+# device areas, clear of the tap's ties and their implant (Gat.d, pSD.j, Act.b)
 NDIFF_BOTTOM = 0.48
 NDIFF_TOP_MAX = 1.29
 PDIFF_BOTTOM_MIN = 1.91
@@ -24,8 +24,7 @@ PDIFF_TOP = 2.88
 # N+ tie under VDD and the flipped row's implant both keep their space
 PSD_BOTTOM = 1.60
 PSD_TOP = ROW_HEIGHT - 0.18
-TIE_HALF = 0.15
-TIE_PSD_HALF = 0.18
+TIE_HEIGHT = 0.30
 
 # cells keep Activ this far from their left and right edges (Act.b across a junction)
 DIFF_EDGE = 0.11

@@ -49,13 +49,18 @@ def nb_tap_1():
     cell.wells(psd=False)
     cell.boundary()
     inset = RULES.nwell_enc_tie
-    half = tech.TIE_HALF
-    # substrate tie under VSS, NWell tie under VDD
-    cell.rect(ACTIV, inset, -half, cell.width - inset, half)
-    cell.rect(PSD, 0, -tech.TIE_PSD_HALF, cell.width, tech.TIE_PSD_HALF)
-    cell.rect(ACTIV, inset, tech.ROW_HEIGHT - half, cell.width - inset, tech.ROW_HEIGHT + half)
-    cell.contact(cell.width / 2, 0)
-    cell.contact(cell.width / 2, tech.ROW_HEIGHT)
+    low = 0.185
+    high = tech.ROW_HEIGHT - RULES.nwell_enc_tie
+    implant_inset = 0.155
+
+    # substrate tie over VSS, NWell tie under VDD
+    cell.rect(ACTIV, inset, low, cell.width - inset, low + tech.TIE_HEIGHT)
+    cell.rect(PSD, implant_inset, low - 0.03, cell.width - implant_inset, low + tech.TIE_HEIGHT + 0.06)
+    cell.contact(cell.width / 2, low + tech.TIE_HEIGHT / 2)
+    cell.rect(M1, cell.width / 2 - 0.08, 0, cell.width / 2 + 0.08, low + tech.TIE_HEIGHT / 2 + 0.13)
+    cell.rect(ACTIV, inset, high - tech.TIE_HEIGHT, cell.width - inset, high)
+    cell.contact(cell.width / 2, high - tech.TIE_HEIGHT / 2)
+    cell.rect(M1, cell.width / 2 - 0.08, high - tech.TIE_HEIGHT / 2 - 0.13, cell.width / 2 + 0.08, tech.ROW_HEIGHT)
     return cell
 
 

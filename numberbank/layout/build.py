@@ -1,9 +1,10 @@
 import argparse
 from pathlib import Path
 
-from numberbank.layout import basic
+from numberbank.layout import basic, bitlatch
 
 CELLS = {
+    "nb_bitlatch_1": bitlatch.nb_bitlatch_1,
     "nb_inv_1": basic.nb_inv_1,
     "nb_tap_1": basic.nb_tap_1,
     "nb_fill_1": basic.nb_fill_1,

@@ -67,10 +67,10 @@ class CellDrawing:
 
     def rails(self):
         half = tech.RAIL_HALF
-        self.rect(M1, 0, -half, self.width, half)
-        self.rect(M1, 0, self.height - half, self.width, self.height + half)
-        self.pin("VSS", (0, -half, self.width, half))
-        self.pin("VDD", (0, self.height - half, self.width, self.height + half))
+        self.rect(M1, 0, 0, self.width, half)
+        self.rect(M1, 0, self.height - half, self.width, self.height)
+        self.pin("VSS", (0, 0, self.width, half))
+        self.pin("VDD", (0, self.height - half, self.width, self.height))
 
     def wells(self, psd=True):
         self.rect(NWELL, 0, tech.NWELL_BOTTOM, self.width, tech.NWELL_TOP)

@@ -1,0 +1,58 @@
+SHELL := /bin/bash
+PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
+VENV := .venv
+PY := $(VENV)/bin/python
+export UV_CACHE_DIR ?= $(CURDIR)/build/uv-cache
+export PDK_ROOT ?= /opt/pdk
+export TIMEFORMAT = wall %R s, cpu %U s user + %S s system
+
+CELLS := nb_bitlatch_1 nb_inv_1 nb_tap_1 nb_fill_1 nb_fill_2
+CORNERS := tt ss ff
+CONFIGS := nb_cells rf16x8_kit rf16x8
+
+.PHONY: all views venv gds lef extract lib verilog test pytest signoff $(addprefix signoff-,$(CONFIGS)) clean
+
+all: views signoff
+
+views: gds lef extract lib verilog
+
+$(VENV)/.done: requirements.lock
+	$(PYTHON312) -m pip install --quiet --disable-pip-version-check uv
+	$(PYTHON312) -m uv venv --quiet --allow-existing -p $(PYTHON312) $(VENV)
+	$(PYTHON312) -m uv pip install --quiet -p $(PY) -r requirements.lock
+	$(PYTHON312) -m uv pip install --quiet -p $(PY) --no-deps ihp-gdsfactory==2.0.1
+	$(PYTHON312) -m uv pip install --quiet -p $(PY) --no-deps -e .
+	touch $@
+
+venv: $(VENV)/.done
+
+gds: venv
+	$(PY) -m numberbank.layout.build $(CELLS)
+
+lef: gds
+	$(PY) -m numberbank.lef $(CELLS)
+
+extract: gds
+	signoff extract signoff/nb_cells.toml $(CELLS)
+
+lib: extract
+	@echo "== stage characterise"
+	time for corner in $(CORNERS); do $(PY) -m numberbank.characterise --corner $$corner --out build/lib || exit 1; done
+
+verilog: lib
+	$(PY) -m numberbank.verilog --lib build/lib/nb_cells_tt.lib --out build/verilog
+
+pytest: views
+	@echo "== stage pytest"
+	time $(PY) -m pytest -q tests
+
+signoff: $(addprefix signoff-,$(CONFIGS))
+
+$(addprefix signoff-,$(CONFIGS)): signoff-%:
+	@echo "== stage signoff $*"
+	time signoff run signoff/$*.toml
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,47 @@
+# numberbank
+
+numberbank is a standard-cell library for IHP SG13G2 (sg13_lv devices, 1.2 V) and a latch-array register file of 16 words by 8 bits built from it. Storage is a static C²MOS latch per bit, written by a shared pulse generator through word clock gates and read by C²MOS tristate drivers onto shared bitlines.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | sets up the Python environment, builds every view (GDS, LEF, extracted netlists, Liberty at tt, ss and ff, Verilog) and runs `signoff run` on each configuration |
+| `make test` | builds the views, runs the tests (`pytest`) and then the same sign-off runs |
+
+Both work on a fresh machine of the project's kind. `.ci/run` calls `make test`, prints the wall and CPU time of every stage and then prints `signoff/pending`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off; only its last line `SIGNOFF PASS` is signed off |
+| ngspice, KLayout, Magic, Netgen | simulation, DRC, extraction and LVS, run by the characteriser and by `signoff` |
+| Python 3.12 with uv | the layout generator (gdsfactory on the layer map of ihp-gdsfactory), the LEF writer, the characteriser |
+| IHP SG13G2 kit under `$PDK_ROOT` | device models, DRC and LVS decks, the comparison cells |
+
+The Python environment is `.venv`, installed by uv from `requirements.lock` (gdsfactory 9.51, gplugins 2.1 with sax, pdk-schema, scikit-rf), with ihp-gdsfactory 2.0.1 added without its dependencies. Only the layer map of ihp-gdsfactory is used; none of the kit's cells is read into the library.
+
+## Sign-off
+
+| configuration | kind | contents |
+|---|---|---|
+| `signoff/nb_cells.toml` | cells | the twelve row cells and the routed register file |
+| `signoff/rf16x8_kit.toml` | analog | the register file built from kit cells, for comparison |
+| `signoff/rf16x8.toml` | analog | the register file as a memory block |
+
+The `*.limits.toml` files are locked copies of the specification and are never edited here. Every item that is not met yet is a row of `signoff/pending`, with its reason. A run that ends in `SIGNOFF OPEN` has failed only on such rows; nothing is signed off until the last line reads `SIGNOFF PASS`.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `numberbank/tech.py` | the row template in numbers |
+| `numberbank/layout/` | the cell layouts, drawn as gdsfactory components |
+| `numberbank/lef.py` | LEF abstracts written from the layouts |
+| `numberbank/characterise/` | Liberty from ngspice on the netlists that `signoff extract` writes |
+| `numberbank/verilog.py` | Verilog cell models with delays from the tt Liberty |
+| `cells/` | hand-written schematics |
+| `lef/`, `lib/`, `verilog/` | committed views, equal to the built ones |
+| `doc/` | row template, design review, bench definitions |
+| `tests/` | tests; `tests/cases/` holds inputs written here |
