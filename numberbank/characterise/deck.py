@@ -2,13 +2,17 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from numberbank.characterise.ngspice import CharacteriseError, header, transient_options
+from numberbank.characterise.grid import LEAD, SETTLE
+from numberbank.characterise.ngspice import OPERATING_POINT_OPTIONS, CharacteriseError, header, transient_options
 
 # a straight ramp from rail to rail lasts this many 20-80 % slews
 RAMP = 1 / 0.6
-SUPPLIES = {"VDD": "vdd", "VSS": "0"}
+SUPPLIES = ("VDD", "VSS")
 TIME_STEP = 1e-12
 LONGEST_STEP = 20e-12
+# windows close a little before the next ramp, whose first time point already carries its current,
+# and runs go on a little past their last window, since a measure at the very last time point fails
+GUARD = 10e-12
 
 
 def ports(netlist, cell):
@@ -40,21 +44,40 @@ class Wave:
         self.edges.append((time, slew))
         return self
 
-    def level(self, time):
-        return (self.start + sum(1 for at, _ in self.edges if at <= time)) % 2
-
     def points(self, vdd):
         level, found = self.start, [(0.0, self.start * vdd)]
         for time, slew in sorted(self.edges):
             half = ramp(slew) / 2
-            if time - half <= found[-1][0]:
+            if time - half < found[-1][0]:
                 raise CharacteriseError(f"input edges at {time * 1e9:.4g} ns overlap the one before")
-            found += [(time - half, level * vdd), (time + half, (1 - level) * vdd)]
+            if time - half > found[-1][0]:
+                found.append((time - half, level * vdd))
+            found.append((time + half, (1 - level) * vdd))
             level = 1 - level
         return found
 
-    def inverse(self):
-        return Wave(1 - self.start, list(self.edges))
+
+class Timeline:
+    """Waves built edge by edge, each edge given time to settle before the next."""
+
+    def __init__(self, levels):
+        self.waves = {pin: Wave(level) for pin, level in levels.items()}
+        self.end = LEAD
+        self.events = []
+
+    def step(self, pins, slew):
+        half = ramp(slew) / 2
+        event = self.end + half
+        for pin in pins:
+            self.waves[pin].toggle(event, slew)
+        self.events.append((event, event - half))
+        self.end = event + half + SETTLE
+        return len(self.events) - 1
+
+    def window(self, k):
+        """(time of the edge's 50 % crossing, start of its ramp, end of its window before the next edge or the end)."""
+        event, start = self.events[k]
+        return event, start, (self.events[k + 1][1] if k + 1 < len(self.events) else self.end) - GUARD
 
 
 def pwl(points):
@@ -78,7 +101,7 @@ def transient_deck(title, corner, netlist, cell, runs):
              f"xdut {' '.join(node(port) for port in names)} {cell}"]
     for port in names:
         if port in SUPPLIES:
-            lines.append(f"v{node(port)} {node(port)} 0 {SUPPLIES[port]}")
+            lines.append(f"v{node(port)} {node(port)} 0 {corner.vdd if port == 'VDD' else 0:g}")
         elif port in first.waves:
             lines.append(f"v{node(port)} {node(port)} 0 pwl({pwl(first.waves[port].points(corner.vdd))})")
         elif port in first.loads:
@@ -91,7 +114,7 @@ def transient_deck(title, corner, netlist, cell, runs):
             lines.append(f"alter @v{node(port)}[pwl] = [ {pwl(wave.points(corner.vdd))} ]")
         for port, load in run.loads.items():
             lines.append(f"alter cload_{node(port)} = {load:.9g}")
-        lines.append(f"tran {TIME_STEP:.3g} {run.end:.12g} 0 {LONGEST_STEP:.3g}")
+        lines.append(f"tran {TIME_STEP:.3g} {run.end + GUARD:.12g} 0 {LONGEST_STEP:.3g}")
         lines += run.measures
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end", ""]
@@ -116,3 +139,36 @@ def charge(name, port, start, end):
 
 def current_at(name, port, time):
     return f"meas tran {name} find i(v{node(port)}) at={time:.12g}"
+
+
+def edge_measures(tag, port, rising, vdd, start, end):
+    return [cross(f"{tag}_middle", port, vdd / 2, rising, start), cross(f"{tag}_lower", port, 0.2 * vdd, rising, start),
+            cross(f"{tag}_upper", port, 0.8 * vdd, rising, start), value_at(f"{tag}_final", port, end)]
+
+
+def supply_measures(tag, start, end):
+    return [line for supply in SUPPLIES for line in (charge(f"{tag}_{node(supply)}", supply, start, end),
+                                                     current_at(f"{tag}_{node(supply)}_end", supply, end))]
+
+
+def input_measures(tag, port, start, end):
+    return [charge(f"{tag}_input", port, start, end), current_at(f"{tag}_input_end", port, end)]
+
+
+def operating_point_deck(title, corner, netlist, cell, states):
+    """One copy of the cell for each state, (input levels, output levels), each with its own sources; prints
+    p<k>, the power that all sources of copy k deliver, and o<k>_<output>, its output voltages."""
+    names = ports(netlist, cell)
+    lines = [f"* {title}", header(corner), f'.include "{Path(netlist).resolve()}"']
+    prints = []
+    for k, (inputs, outputs) in enumerate(states):
+        volts = {port: corner.vdd if port == "VDD" else 0.0 for port in SUPPLIES} | {port: level * corner.vdd for port, level in inputs.items()}
+        lines += [f".subckt state{k}", f"xdut {' '.join(node(port) for port in names)} {cell}"]
+        lines += [f"v{node(port)} {node(port)} 0 {value:.9g}" for port, value in volts.items()]
+        lines += [".ends", f"x{k} state{k}"]
+        lines += [f".nodeset v(x{k}.{node(port)})={level * corner.vdd:.9g}" for port, level in outputs.items()]
+        power = " ".join(f"- {value:.9g} * i(v.x{k}.v{node(port)})" for port, value in volts.items())
+        prints += [f"let p{k} = {power}", f"print p{k}"]
+        prints += [line for port in outputs for line in (f"let o{k}_{node(port)} = v(x{k}.{node(port)})", f"print o{k}_{node(port)}")]
+    lines += [f".option {OPERATING_POINT_OPTIONS}", ".control", "set num_threads=1", "op", *prints, "quit", ".endc", ".end", ""]
+    return "\n".join(lines)

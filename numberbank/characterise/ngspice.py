@@ -15,7 +15,6 @@ REFERENCE_LOAD = 2e-15
 REFERENCE_STEP = 2e-9
 OPERATING_POINT_OPTIONS = "klu abstol=1e-15 vntol=1e-6 itl1=1000"
 SEED = 1
-TIME_LIMIT = 600
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
@@ -114,14 +113,12 @@ class Worker:
         shutil.copy(kit_folder(kit) / ".spiceinit", self.folder / ".spiceinit")
         self.environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"} | {"PDK": kit}
 
-    def run(self, name, deck, names, optional=()):
+    def run(self, name, deck, optional=()):
+        """{measure or printed name: value} of a deck; every meas and let in it must give exactly one number."""
+        names = re.findall(r"(?m)^(?:meas tran|let) (\w+)", deck)
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
-        try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, env=self.environment, capture_output=True,
-                                  text=True, timeout=TIME_LIMIT)
-        except subprocess.TimeoutExpired:
-            raise CharacteriseError(f"{path}: ngspice ran longer than {TIME_LIMIT} s") from None
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, env=self.environment, capture_output=True, text=True)
         text = done.stdout + "\n" + done.stderr
         (self.folder / f"{name}.log").write_text(text)
         if done.returncode != 0:
