@@ -27,20 +27,24 @@ $(VENV)/.done: requirements.lock
 venv: $(VENV)/.done
 
 gds: venv
-	$(PY) -m numberbank.layout.build $(CELLS)
+	@echo "== stage layout"
+	time $(PY) -m numberbank.layout.build $(CELLS)
 
 lef: gds
-	$(PY) -m numberbank.lef $(CELLS)
+	@echo "== stage lef"
+	time $(PY) -m numberbank.lef $(CELLS)
 
 extract: gds
-	signoff extract signoff/nb_cells.toml $(CELLS)
+	@echo "== stage extract"
+	time signoff extract signoff/nb_cells.toml $(CELLS)
 
 lib: extract
 	@echo "== stage characterise"
 	time for corner in $(CORNERS); do $(PY) -m numberbank.characterise --corner $$corner --out build/lib || exit 1; done
 
 verilog: lib
-	$(PY) -m numberbank.verilog --lib build/lib/nb_cells_tt.lib --out build/verilog
+	@echo "== stage verilog"
+	time $(PY) -m numberbank.verilog --lib build/lib/nb_cells_tt.lib --out build/verilog
 
 pytest: views
 	@echo "== stage pytest"
