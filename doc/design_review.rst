@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library and the register file was reviewed twice before the benches were written. Each table gives the failing case, its severity, the fix taken into the plan and the test or run that keeps the fix in place. A test or run marked (not built yet) does not exist in the repository yet.
+The plan of the library and the register file had two reviews before any bench was written, and the bench definitions and the row template as built (Benches, Row template) had a third. Each table gives the failing case, its severity, the fix taken into the plan and the test or run that keeps the fix in place. A test or run marked (not built yet) does not exist in the repository yet.
 
 First review of the plan
 ------------------------
