@@ -30,7 +30,7 @@ gds: venv
 	@echo "== stage layout"
 	time $(PY) -m numberbank.layout.build $(CELLS)
 
-lef: gds
+lef: extract
 	@echo "== stage lef"
 	time $(PY) -m numberbank.lef $(CELLS)
 
