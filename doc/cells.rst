@@ -75,7 +75,7 @@ Every channel is 0.13 um long. The gate columns read D, PB over P, X, P over PB,
 Pins
 ----
 
-Every signal pin is Metal1 and contains a via1 access point on a site centre and a signal track.
+Every signal pin is Metal1 and contains a via1 access point on a site centre and a signal track. The LEF gives each input its gate area (ANTENNAGATEAREA, the sum of W times L of the gates on it) and each output its diffusion area (ANTENNADIFFAREA, the sum of the drain and source areas on it), both from the extracted netlist. The same sums over the kit's schematics give the values of the kit's own LEF for ``sg13g2_inv_1`` and ``sg13g2_dlhq_1`` (``tests/test_lef.py``).
 
 .. list-table::
    :header-rows: 1
