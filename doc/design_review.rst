@@ -19,7 +19,7 @@ First review of the plan
      - The planned benches of 128 accesses on both arrays at three corners need about 11 CPU-hours, at about 14 s of one ngspice thread per simulated ns of rf16x8 at ss.
      - serious
      - One array transient per corner serves correctness, read delay and energy. Benches run only at the corners where their risk lies, and the kit array only at tt. rf16x8 is signed off as kind analog, with a count budget of 350 ns (rf16x8) and 50 ns (``rf16x8_kit``) of simulated time per landing. CI aims at 40 minutes and 120 CPU-minutes on 8 cores. The sequence and the budget are revised in the benches page after item 2 of the second review.
-     - A test that sums the simulated time of every bench and fails over the budget (not built yet). ``.ci/run``, which prints the wall and CPU time of every stage. A CI run under ``taskset -c 0,1`` (not built yet).
+     - A test that sums the simulated time of every bench and fails over the budget (not built yet). ``.ci/run``, which prints the wall and CPU time of every stage. A run of ``.ci/run`` on a clean clone under ``taskset -c 0,1``, made by hand for the first cells (204 s wall, 381 s CPU); it is not part of CI.
    * - 2
      - A drive-1 NAND3 and inverter give P a 301 ps rise and PB a 499 ps fall at ss on 8 latches and 38 um of wire, against the 150 ps limit, and PB was not measured at all.
      - serious
