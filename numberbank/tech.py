@@ -85,11 +85,6 @@ def sites(width_um: float) -> int:
     return count
 
 
-def access_points(width_um: float):
-    x_values = [snap(M2_OFFSET + M2_PITCH * i) for i in range(sites(width_um))]
-    return [(x, y) for x in x_values for y in SIGNAL_TRACKS]
-
-
 def pin_has_access(box, margin_x: float = 0.105, margin_y: float = 0.145) -> bool:
     """True when a via1 fits on a site centre and a signal track inside box, either way round."""
     x0, y0, x1, y1 = box
