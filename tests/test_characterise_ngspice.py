@@ -20,7 +20,7 @@ EPSILON_OXIDE = 3.9 * 8.854e-12
 OXIDE = {"sg13_lv_nmos": 2.2404e-9, "sg13_lv_pmos": 1.9704e-9}
 SIZE = re.compile(r"\b([wl])=([\d.]+)u\b")
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+pytestmark = pytest.mark.usefixtures("ngspice")
 
 
 def kit():

@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -54,11 +53,11 @@ def test_latch_model_limits_are_the_named_entries(models):
     assert re.search(r"\(posedge P => \(Q \+: D\)\) = \([\d.]+, [\d.]+\);", text)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
-def test_latch_model_follows_d_while_open_and_holds_while_shut(models, tmp_path):
+def test_latch_model_follows_d_while_open_and_holds_while_shut(models, iverilog, tmp_path):
+    compiler, runner = iverilog
     program = tmp_path / "bench.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", program, CASES / "latch_bench.v", models / "nb_bitlatch_1.v"], check=True)
-    shown = subprocess.run(["vvp", "-n", program], capture_output=True, text=True, check=True).stdout
+    subprocess.run([compiler, "-g2012", "-o", program, CASES / "latch_bench.v", models / "nb_bitlatch_1.v"], check=True)
+    shown = subprocess.run([runner, "-n", program], capture_output=True, text=True, check=True).stdout
     assert re.findall(r"(?m)^(open|shut) (\w)$", shown) == [("open", "0"), ("open", "1"), ("shut", "1"), ("open", "0")]
 
 
