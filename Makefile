@@ -1,5 +1,6 @@
 SHELL := /bin/bash
-PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
+# found once, when first used
+PYTHON312 ?= $(eval PYTHON312 := $$(shell tools/python312))$(PYTHON312)
 VENV := .venv
 PY := $(VENV)/bin/python
 export UV_CACHE_DIR ?= $(CURDIR)/build/uv-cache
@@ -17,6 +18,7 @@ all: views signoff
 views: gds lef extract lib verilog
 
 $(VENV)/.done: requirements.lock
+	@test -n "$(PYTHON312)" || { echo "make: the environment needs Python 3.12" >&2; exit 1; }
 	$(PYTHON312) -m pip install --quiet --disable-pip-version-check uv
 	$(PYTHON312) -m uv venv --quiet --allow-existing -p $(PYTHON312) $(VENV)
 	$(PYTHON312) -m uv pip install --quiet -p $(PY) -r requirements.lock

@@ -17,10 +17,13 @@ Both work on a fresh machine of the project's kind. `.ci/run` calls `make test`,
 |---|---|
 | `signoff` | the project's sign-off; only its last line `SIGNOFF PASS` is signed off |
 | ngspice, KLayout, Magic, Netgen | simulation, DRC, extraction and LVS, run by the characteriser and by `signoff` |
+| Icarus Verilog | the test of the latch's Verilog model; `.ci/run` installs it from Debian's packages when it is absent |
 | Python 3.12 with uv | the layout generator (gdsfactory on the layer map of ihp-gdsfactory), the LEF writer, the characteriser |
 | IHP SG13G2 kit under `$PDK_ROOT` | device models, DRC and LVS decks, the comparison cells |
 
-The Python environment is `.venv`, installed by uv from `requirements.lock` (gdsfactory 9.51, gplugins 2.1 with sax, pdk-schema, scikit-rf), with ihp-gdsfactory 2.0.1 added without its dependencies. Only the layer map of ihp-gdsfactory is used; none of the kit's cells is read into the library.
+The Python environment is `.venv`, installed by uv into the Python 3.12 that `tools/python312` finds (`python3.12` on PATH, else the newest 3.12 that pyenv holds; `make PYTHON312=...` chooses another) from `requirements.lock` (gdsfactory 9.51, gplugins 2.1 with sax, pdk-schema, scikit-rf), with ihp-gdsfactory 2.0.1 added without its dependencies. Only the layer map of ihp-gdsfactory is used; none of the kit's cells is read into the library. Without a Python 3.12, `make` and `.ci/run` stop with a message that names what is missing.
+
+A test that needs a tool which is not on PATH fails and names the tool; no test is skipped for a missing tool.
 
 ## Sign-off
 
