@@ -115,6 +115,10 @@ Characterisation
 
 Liberty is written by ``numberbank.characterise`` (``make lib``) from the netlists that ``signoff extract`` writes, at tt, ss and ff. Slews are 20 % to 80 % and delays are taken at 50 %, with the kit's units. Delay tables have seven input slews from 0.01 to 0.5 ns and seven loads (0.5 to 20 fF for ``nb_inv_1``, 0.5 to 5 fF for the latch's Q). Constraints use input and clock slews of 0.01, 0.1 and 0.5 ns.
 
+Every delay, slew and internal energy is taken on the second of two identical toggles of its input, so that the inner nodes that float in the measured state start where the same sequence leaves them, not at the operating point's solution. In the latch these are the input stage's nodes between its D and clock devices (nd, pd) while the latch holds, and the feedback stage's (nf, pf) while it is open. With the floating node preset to either rail at tt, slew 10 ps and 0.5 fF, the D and P energies of the first toggle differ by 0.11 to 0.27 fJ, those of each edge of the second by at most 7.4 aJ, and the second's lie within 3.7 aJ of the tables (``tests/test_characterise_ngspice.py``, run of 2026-12-19).
+
+One history is left out of the tables. While the latch is open with D at 0, nd charges toward X through the P device, and the first D rise after the latch has closed discharges it (pd likewise with D at 1). At tt a rise where 0 is stored plus a fall where 1 is, each the first D edge after the latch closed, cost 0.37 fJ, against 0.046 fJ for rise plus fall in the table and 0.17 fJ for the same two edges in steady toggling (the two latch energy tests in ``tests/test_characterise_ngspice.py``, run of 2026-12-19). signoff's arcs check drives exactly these edges and reports 0.365 fJ. It passes, although the ratio is beyond the factor of 1.35 that the check documents. The register file's energy will be measured on its extracted netlist by the ``array`` bench (Benches), which sees this history.
+
 The figures below are read from the committed ``lib/nb_cells_ss.lib`` (1.08 V, 125 °C) at slews of 0.01 ns, as written by ``make lib``, and the kit's from its slow_1p08V_125C Liberty.
 
 .. list-table::

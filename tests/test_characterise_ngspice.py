@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from numberbank.characterise import liberty, ngspice, pool
+from numberbank.characterise import deck, liberty, measure, ngspice, pool
+from numberbank.characterise.deck import Run, Timeline
 from numberbank.characterise.ngspice import CharacteriseError
 
 ROOT = Path(__file__).parent.parent
@@ -126,3 +127,70 @@ def test_inverter_leakage_against_plain_operating_points(tmp_path):
     stated = {group.get("when"): float(group.get("value")) * 1e-12 for group in cell("nb_inv_1").all("leakage_power")}
     assert stated["!A"] == pytest.approx(-VDD * current["vsupply"], rel=0.02)
     assert stated["A"] == pytest.approx(-VDD * (current["vsupplyhigh"] + current["vahigh"]), rel=0.02)
+
+
+
+def passive_entry(name, pin, kind, slew):
+    group = next(group for group in cell(name).all("pin") if group.names[0] == pin).all("internal_power")[0]
+    table = group.all(kind)[0]
+    slews = np.array(table.get("index_1")[0].split(","), float)
+    return float(np.array(", ".join(table.get("values")).split(","), float)[np.flatnonzero(np.isclose(slews, slew))[0]])
+
+
+def latch_energies(worker, name, timeline, edges, initial=""):
+    """Supply energy of each edge of a latch sequence at tt with 0.5 fF on Q, after .ic lines in initial."""
+    run = Run(timeline.waves, {"Q": 0.5e-15}, timeline.end)
+    for k in edges:
+        run.measures += deck.supply_measures(f"e{k}", *timeline.window(k)[1:])
+    text = deck.transient_deck(name, ngspice.CORNERS["tt"], EXTRACTED / "nb_bitlatch_1.spice", "nb_bitlatch_1", [run])
+    values = worker.run(name, text.replace(".control", f"{initial}\n.control", 1))
+    return [measure.energy(values, f"e{k}", *timeline.window(k)[1:], VDD) for k in edges]
+
+
+# the inner node that floats at the start of each sequence, for (pin, stored level)
+FLOATING = {("D", 0): "nd", ("D", 1): "pd", ("P", 0): "nf", ("P", 1): "pf"}
+
+
+def test_latch_input_energies_do_not_hang_on_the_inner_state_they_start_from(tmp_path):
+    """D toggling while the latch holds, and P with PB while D equals Q, each started with its floating inner node
+    at either rail. The first toggles differ by 0.11 to 0.27 fJ; the edges of the second, which the Liberty tables give,
+    differ by at most 7.4 aJ and their means lie within 3.7 aJ of the tables (run of 2026-12-19 at tt, slew 10 ps, 0.5 fF)."""
+    worker = ngspice.Worker(tmp_path)
+    energies = {}
+    for (pin, stored), inner in FLOATING.items():
+        for level in (0, 1):
+            if pin == "D":
+                timeline, pins = Timeline({"D": stored, "P": 0, "PB": 1}), ["D"]
+            else:
+                timeline, pins = Timeline({"D": stored, "P": 1, "PB": 0}), ["P", "PB"]
+            edges = [timeline.step(pins, 0.01e-9) for _ in range(4)]
+            initial = f".ic v(xdut.x)={(1 - stored) * VDD} v(xdut.q)={stored * VDD} v(xdut.{inner})={level * VDD}"
+            energies[pin, stored, level] = latch_energies(worker, f"{pin}{stored}{level}", timeline, edges, initial)
+
+    for pin in ("D", "P"):
+        for stored in (0, 1):
+            first = [sum(energies[pin, stored, level][:2]) for level in (0, 1)]
+            second = [energies[pin, stored, level][2:] for level in (0, 1)]
+            assert abs(first[0] - first[1]) > 0.05e-15, (pin, stored, first)
+            assert np.allclose(second[0], second[1], rtol=0, atol=0.01e-15), (pin, stored, second)
+        # the tables hold the mean over both stored levels; D's sequence starts with a rise where 0 is stored, P's with a fall
+        for level in (0, 1):
+            for kind, rising in (("rise_power", True), ("fall_power", False)):
+                found = np.mean([energies[pin, stored, level][2 if rising == (pin == "D" and stored == 0) else 3] for stored in (0, 1)])
+                stated = passive_entry("nb_bitlatch_1", pin, kind, 0.01) * 1e-12
+                assert found == pytest.approx(stated, abs=0.01e-15), (pin, kind, level)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the first D edge after the latch closes discharges the input stage's "
+                                       "inner node that the open phase charged, which no table holds")
+def test_latch_d_energy_holds_for_the_first_edge_after_the_latch_closes(tmp_path):
+    """The latch closes on D equal to what it stores, and D then moves away: rise where 0 is stored, fall where 1 is."""
+    worker = ngspice.Worker(tmp_path)
+    found = 0.0
+    for stored in (0, 1):
+        timeline = Timeline({"D": stored, "P": 1, "PB": 0})
+        timeline.step(["P", "PB"], 0.05e-9)
+        edge = timeline.step(["D"], 0.01e-9)
+        found += latch_energies(worker, f"close{stored}", timeline, [edge])[0]
+    stated = sum(passive_entry("nb_bitlatch_1", "D", kind, 0.01) for kind in ("rise_power", "fall_power")) * 1e-12
+    assert stated / 1.35 < found < stated * 1.35, (found, stated)

@@ -1,14 +1,14 @@
 from numberbank.characterise import deck, liberty, logic, measure
-from numberbank.characterise.deck import Run, Timeline
+from numberbank.characterise.deck import TOGGLES, Run, Timeline
 from numberbank.characterise.grid import LOADS, QUICK_SLEW, SLEWS
 from numberbank.characterise.ngspice import CharacteriseError
 
 
 def toggled(side, pin, slew):
-    """A timeline that holds the side inputs and takes pin up and down again, with the windows of the two edges."""
+    """A timeline that holds the side inputs and toggles pin up and down, with the windows of the last two edges."""
     timeline = Timeline(side | {pin: 0})
-    edges = [timeline.step([pin], slew) for _ in range(2)]
-    return timeline, [timeline.window(k) for k in edges]
+    edges = [timeline.step([pin], slew) for _ in range(2 * TOGGLES)]
+    return timeline, [timeline.window(k) for k in edges[-2:]]
 
 
 def arc_job(cell, corner, netlist, pin, side, sense, slew, loads):

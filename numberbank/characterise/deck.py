@@ -13,6 +13,9 @@ LONGEST_STEP = 20e-12
 # windows close a little before the next ramp, whose first time point already carries its current,
 # and runs go on a little past their last window, since a measure at the very last time point fails
 GUARD = 10e-12
+# arcs and energies are taken on the last of these identical toggles, so that floating inner
+# nodes start where the same sequence leaves them and not where the operating point put them
+TOGGLES = 2
 
 
 def ports(netlist, cell):

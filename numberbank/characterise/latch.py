@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from numberbank.characterise import deck, liberty, measure
-from numberbank.characterise.deck import Run, Timeline, Wave, ramp
+from numberbank.characterise.deck import TOGGLES, Run, Timeline, Wave, ramp
 from numberbank.characterise.grid import CONSTRAINT_SLEWS, LEAD, QUICK_SLEW, SETTLE, SLEWS, STORAGE_LOADS
 
 
@@ -39,26 +39,28 @@ def edge_values(values, tag, timeline, k, vdd, rising, load):
 
 
 def data_arc_job(name, latch, corner, netlist, slew):
-    """D to Q while the latch is open: Q rises, then falls."""
+    """D to Q while the latch is open: Q rises, then falls, on the last of TOGGLES toggles."""
 
     def build():
         timeline = Timeline(latch.start(0))
-        return timeline, [(timeline.step([latch.data], slew), True), (timeline.step([latch.data], slew), False)]
+        edges = [(timeline.step([latch.data], slew), rising) for _ in range(TOGGLES) for rising in (True, False)]
+        return timeline, edges[-2:]
 
     return arc_job(name, latch, corner, netlist, slew, build, "data")
 
 
 def enable_arc_job(name, latch, corner, netlist, slew):
-    """P to Q as the latch opens on data that differs from what it holds: Q rises, then falls."""
+    """P to Q as the latch opens on data that differs from what it holds: Q rises, then falls, on the last of TOGGLES rounds."""
 
     def build():
         timeline = Timeline(latch.start(0))
         edges = []
-        for rising in (True, False):
-            timeline.step(latch.clocks, QUICK_SLEW)
-            timeline.step([latch.data], QUICK_SLEW)
-            edges.append((timeline.step(latch.clocks, slew), rising))
-        return timeline, edges
+        for _ in range(TOGGLES):
+            for rising in (True, False):
+                timeline.step(latch.clocks, QUICK_SLEW)
+                timeline.step([latch.data], QUICK_SLEW)
+                edges.append((timeline.step(latch.clocks, slew), rising))
+        return timeline, edges[-2:]
 
     return arc_job(name, latch, corner, netlist, slew, build, "enable")
 
@@ -89,14 +91,17 @@ def arc_job(name, latch, corner, netlist, slew, build, kind):
 
 
 def passive_job(name, latch, corner, netlist, slew):
-    """Energy of D while the latch holds, and of P and PB while D equals Q, for either stored level."""
+    """Energy of D while the latch holds, and of P and PB while D equals Q, for either stored level, on the last of TOGGLES toggles."""
 
     def build(pin, stored):
         timeline = Timeline(latch.start(stored))
         if pin == latch.data:
             timeline.step(latch.clocks, QUICK_SLEW)
-            return timeline, [(timeline.step([latch.data], slew), stored == 0), (timeline.step([latch.data], slew), stored == 1)]
-        return timeline, [(timeline.step(latch.clocks, slew), False), (timeline.step(latch.clocks, slew), True)]
+            pins, away = [latch.data], stored == 0
+        else:
+            pins, away = latch.clocks, False
+        edges = [(timeline.step(pins, slew), rising) for _ in range(TOGGLES) for rising in (away, not away)]
+        return timeline, edges[-2:]
 
     cases = [(pin, stored) for pin in (latch.data, latch.enable) for stored in (0, 1)]
 
