@@ -17,7 +17,7 @@ Site and rails
    * - site
      - ``nb_site``, 0.48 um by 3.36 um, class CORE, SYMMETRY Y
    * - cell width
-     - a whole number of sites (``nb_fill_1`` 1, ``nb_tap_1`` and ``nb_fill_2`` 2, ``nb_inv_1`` 3)
+     - a whole number of sites, from 1 (``nb_fill_1``) to 20 (``nb_pulsegen_1``), as listed in Cells
    * - drawing grid
      - 0.005 um
    * - VSS rail
@@ -60,7 +60,7 @@ Every cell except the tap draws the same NWell and pSD band across its full widt
      - 2.88
      - NW.c (0.31 um inside NWell) below, 0.48 um from the row edge above
 
-Cells keep their Activ 0.11 um from their left and right edges, so Activ of neighbouring cells is at least 0.22 um apart, which meets Act.b (0.21 um).
+Cells keep NMOS Activ 0.11 um from their left and right edges, so Activ of neighbouring cells is at least 0.22 um apart, which meets Act.b (0.21 um). PMOS Activ is kept 0.18 um from the side edges, because the pSD band ends at the edge of a cell that abuts ``nb_tap_1`` and P+ Activ must lie 0.18 um inside pSD (pSD.c).
 
 Both device areas end 0.48 um from the row edges. With devices starting at 0.30 um from the row edge, the sign-off abutment check reported Gat.d, pSD.i, pSD.j and Act.b against the tap's ties and the pSD band, so the areas were moved clear of both.
 

@@ -14,7 +14,7 @@ BOUNDARY = (189, 4)
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 UNITS = {"u": 1e-6, "p": 1e-12, "f": 1e-15, "n": 1e-9, "m": 1e-3}
 OBSTRUCTION_LAYERS = {"Metal1": METAL1, "Metal2": METAL2}
-CLASSES = {"core": "CORE", "welltap": "CORE WELLTAP", "spacer": "CORE SPACER"}
+CLASSES = {"core": "CORE", "tie": "CORE", "welltap": "CORE WELLTAP", "spacer": "CORE SPACER"}
 
 
 def rectangles(region):

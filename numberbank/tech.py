@@ -28,6 +28,8 @@ TIE_HEIGHT = 0.30
 
 # cells keep Activ this far from their left and right edges (Act.b across a junction)
 DIFF_EDGE = 0.11
+# P+ Activ, since pSD ends at the edge of a cell beside the tap (pSD.c)
+PDIFF_EDGE = 0.18
 
 # routing grid
 M1_PITCH = 0.42

@@ -53,6 +53,25 @@ def delay_lines(pin, timing, data):
     raise CharacteriseError(f"no Verilog path for a {kind} arc to {pin}")
 
 
+def three_state_lines(pin, timings):
+    """One path for each enable pin, with the six delays 01, 10, 0z, z1, 1z and z0."""
+    lines = []
+    enables = {timing.get("related_pin"): timing for timing in timings if timing.get("timing_type") == "three_state_enable"}
+    disables = {timing.get("related_pin"): timing for timing in timings if timing.get("timing_type") == "three_state_disable"}
+    if enables.keys() != disables.keys():
+        raise CharacteriseError(f"{pin} has an enable arc without a disable arc or the other way round")
+    for related, enable in enables.items():
+        values = {}
+        for name, timing in (("enable", enable), ("disable", disables[related])):
+            for edge in ("rise", "fall"):
+                values[name, edge], where = entry(table(timing, f"cell_{edge}"), (NOMINAL_SLEW, NOMINAL_LOAD), ("ns", "pF"))
+        delays = [values["enable", "rise"], values["enable", "fall"], values["disable", "rise"],
+                  values["enable", "rise"], values["disable", "fall"], values["enable", "fall"]]
+        lines += [f"    // three_state_enable and three_state_disable of {related} to {pin} at {where}",
+                  f"    ({related} => {pin}) = ({', '.join(f'{delay:.3f}' for delay in delays)});"]
+    return lines
+
+
 def check_lines(pin, timings):
     """$setuphold for each pair of setup and hold arcs, and $width for each pulse width."""
     lines = []
@@ -98,13 +117,18 @@ def module(cell, source):
             lines.append(f"  wire {group.names[1]} = ~{state};")
     for pin in pins:
         if pin.get("direction") == "output":
-            lines.append(f"  assign {pin.names[0]} = {logic.verilog(logic.parse(pin.get('function')))};")
+            value = logic.verilog(logic.parse(pin.get("function")))
+            if pin.get("three_state"):
+                value = f"{logic.verilog(logic.parse(pin.get('three_state')))} ? 1'bz : {value}"
+            lines.append(f"  assign {pin.names[0]} = {value};")
     body = []
     data = logic.verilog(logic.parse(latches[0].get("data_in"))) if latches else None
     for pin in pins:
         timings = pin.all("timing")
         if pin.get("direction") == "output":
-            body += [line for timing in timings for line in delay_lines(pin.names[0], timing, data)]
+            switching = [timing for timing in timings if not timing.get("timing_type", "").startswith("three_state")]
+            body += [line for timing in switching for line in delay_lines(pin.names[0], timing, data)]
+            body += three_state_lines(pin.names[0], timings)
         else:
             body += check_lines(pin.names[0], timings)
     if body:

@@ -287,8 +287,8 @@ def test_greatest_in_either_order():
 
 @pytest.mark.parametrize("order", [(30e-12, 40e-12), (40e-12, 30e-12)])
 def test_slowest_side_state_in_either_order(order):
-    results = {("nb_nand2_2", "arc", "A", k, 0): {(0, "rise"): (delay, 1e-11, 1e-15)} for k, delay in enumerate(order)}
-    assert combinational.slowest(results, "nb_nand2_2", "A", 2, 0, 0, "rise", 0) == 40e-12
+    results = {("nb_pulsegen_1", "arc", "CLK", "CLKDB", k, 0): {(0, "rise"): (delay, 1e-11, 1e-15)} for k, delay in enumerate(order)}
+    assert combinational.slowest(results, "nb_pulsegen_1", "CLK", "CLKDB", 2, 0, 0, "rise", 0) == 40e-12
 
 
 # functions

@@ -194,3 +194,86 @@ def test_latch_d_energy_holds_for_the_first_edge_after_the_latch_closes(tmp_path
         found += latch_energies(worker, f"close{stored}", timeline, [edge])[0]
     stated = sum(passive_entry("nb_bitlatch_1", "D", kind, 0.01) for kind in ("rise_power", "fall_power")) * 1e-12
     assert stated / 1.35 < found < stated * 1.35, (found, stated)
+
+
+# read driver
+
+def pin_group(name, pin):
+    return next(group for group in cell(name).all("pin") if group.names[0] == pin)
+
+
+def passive_value(group, kind, slew):
+    table = group.all(kind)[0]
+    slews = np.array(table.get("index_1")[0].split(","), float)
+    return np.array(table.get("values")[0].split(","), float)[np.flatnonzero(np.isclose(slews, slew))[0]]
+
+
+def test_read_driver_release_against_a_static_sweep(tmp_path):
+    """At the slowest slew the driver lets go where a DC sweep of the enable pair puts the current at a tenth,
+    reached on the straight ramp; earlier than the ramp's middle counts as zero. The sweep leaves out the current
+    that the moving gates couple into the output, which delays the transient's crossing by a few ps."""
+    slew = 0.5
+    text, _ = simulate(tmp_path, "readdrv_release.sp", netlist=EXTRACTED / "nb_readdrv_1.spice")
+    level = {name: float(value) for name, value in re.findall(r"(?m)^(let_go_\w+)\s+=\s+(\S+)", text)}
+    ramp = slew / 0.6
+    expected = {"cell_rise": max((0.5 * VDD - level["let_go_low"]) / VDD * ramp, 0.0),
+                "cell_fall": max((level["let_go_high"] - 0.5 * VDD) / VDD * ramp, 0.0)}
+    arc = next(timing for timing in pin_group("nb_readdrv_1", "Z").all("timing") if timing.get("timing_type") == "three_state_disable")
+    for kind, value in expected.items():
+        assert entry(arc, kind, slew, 0.002) == pytest.approx(value, abs=0.001, rel=0.3)
+    assert expected["cell_fall"] > 0.004 > expected["cell_rise"]
+
+
+def test_read_driver_energies_add_up_to_a_whole_round(tmp_path):
+    """Over one round of the enabling sequence the supply gives what the Liberty entries of its edges add up to,
+    with the load's CV2 for the one rise of Z."""
+    from numberbank.characterise import combinational, tristate
+
+    slew, load = 0.04, 0.004
+    driver = tristate.TRISTATES["nb_readdrv_1"]
+    timeline, windows = tristate.enabling(driver, slew * 1e-9, combinational.settle(load * 1e-12))
+    start, end = windows["release_high"][1], windows["enable_rise"][2]
+    run = Run(timeline.waves, {"Z": load * 1e-12}, timeline.end,
+              [deck.charge("round", "VDD", start, end)])
+    worker = ngspice.Worker(tmp_path)
+    supplied = -worker.run("round", deck.transient_deck("round", ngspice.CORNERS["tt"], EXTRACTED / "nb_readdrv_1.spice",
+                                                       "nb_readdrv_1", [run]))["round"] * VDD
+    enable = next(group for group in pin_group("nb_readdrv_1", "Z").all("internal_power") if group.get("related_pin") == "R")
+    passive_r = pin_group("nb_readdrv_1", "R").all("internal_power")[0]
+    passive_a = pin_group("nb_readdrv_1", "A").all("internal_power")[0]
+    stated = (4 * passive_value(passive_r, "rise_power", slew) + 4 * passive_value(passive_r, "fall_power", slew)
+              + entry(enable, "rise_power", slew, load) + entry(enable, "fall_power", slew, load)
+              + passive_value(passive_a, "rise_power", slew) + passive_value(passive_a, "fall_power", slew)) * 1e-12
+    assert stated + load * 1e-12 * VDD ** 2 == pytest.approx(supplied, rel=0.03)
+
+
+# junction capacitance of the kit's sg13_lv devices (cjorbot per m2, cjorsti and cjorgat per m, built-in
+# potential and grading of the bottom junction) and gate overlap (lov of an extracted device), from sg13g2_moslv_parm.lib
+JUNCTION = {"sg13_lv_nmos": (0.00097636, 2.5279e-11, 3e-11, 0.70829, 0.31309),
+            "sg13_lv_pmos": (0.00086306, 3.1915e-11, 2.7474e-11, 0.7686, 0.3618)}
+OVERLAP = {"sg13_lv_nmos": 2.9423e-8 - 9e-9, "sg13_lv_pmos": 2.5254e-8 - 8.85e-9}
+UNIT = {"u": 1e-6, "p": 1e-12, "f": 1e-15}
+
+
+def quantity(text):
+    return float(text[:-1]) * UNIT[text[-1]] if text[-1] in UNIT else float(text)
+
+
+def test_read_driver_output_capacitance_against_junctions_overlap_and_wiring():
+    """With the driver off, Z carries the drain junctions and gate overlap of the two enable devices and its wiring.
+    The junctions are taken at zero bias and at full reverse bias, so the charge over swing lies between the two sums."""
+    text = (EXTRACTED / "nb_readdrv_1.spice").read_text()
+    low = high = 0.0
+    for words in map(str.split, text.splitlines()):
+        if not words or not words[0].startswith("X") or "Z" not in (words[1], words[3]):
+            continue
+        sizes = {key: quantity(value) for key, value in (word.split("=") for word in words[6:] if "=" in word)}
+        side = "d" if words[1] == "Z" else "s"
+        bottom, sti, gate, built_in, grading = JUNCTION[words[5]]
+        junction = bottom * sizes[f"a{side}"] + sti * sizes[f"p{side}"] + gate * sizes["w"]
+        overlap = EPSILON_OXIDE / OXIDE[words[5]] * OVERLAP[words[5]] * sizes["w"]
+        high += junction + overlap
+        low += junction * (1 + VDD / built_in) ** -grading + overlap
+    wiring = sum(float(words[3]) for words in map(str.split, text.splitlines()) if words and words[0].startswith("Cw") and "Z" in words[1:3])
+    stated = float(pin_group("nb_readdrv_1", "Z").get("capacitance")) * 1e-12
+    assert low + wiring < stated < high + wiring

@@ -70,3 +70,32 @@ def test_tap_model_has_only_its_supplies(models):
 def test_setup_without_hold_is_refused(tmp_path):
     with pytest.raises(CharacteriseError, match="without the other"):
         verilog.write(CASES / "setup_without_hold.lib", tmp_path)
+
+
+def test_read_driver_model_floats_while_disabled(models, iverilog, tmp_path):
+    compiler, runner = iverilog
+    program = tmp_path / "bench.vvp"
+    subprocess.run([compiler, "-g2012", "-o", program, CASES / "readdrv_bench.v", models / "nb_readdrv_1.v"], check=True)
+    shown = subprocess.run([runner, "-n", program], capture_output=True, text=True, check=True).stdout
+    assert re.findall(r"(?m)^(on|off) (\w)$", shown) == [("on", "1"), ("on", "0"), ("off", "z"), ("off", "0")]
+
+
+def test_read_driver_model_takes_six_delays_from_its_enable_arcs(models):
+    text = (models / "nb_readdrv_1.v").read_text()
+    assert "assign Z = (~R | RB) ? 1'bz : ~A;" in text
+    timings = {timing.get("timing_type"): timing for timing in next(
+        group for group in cell("nb_readdrv_1").all("pin") if group.names[0] == "Z").all("timing")}
+    enable, disable = ({edge: grid_value(timings[kind].all(f"cell_{edge}")[0], 0.08, 0.002) for edge in ("rise", "fall")}
+                       for kind in ("three_state_enable", "three_state_disable"))
+    delays = [enable["rise"], enable["fall"], disable["rise"], enable["rise"], disable["fall"], enable["fall"]]
+    assert f"(R => Z) = ({', '.join(f'{delay:.3f}' for delay in delays)});" in text
+
+
+def test_enable_arc_without_a_disable_arc_is_refused(tmp_path):
+    with pytest.raises(CharacteriseError, match="without a disable arc"):
+        verilog.write(CASES / "enable_without_disable.lib", tmp_path)
+
+
+def test_tie_model_drives_constants(models):
+    text = (models / "nb_tie_1.v").read_text()
+    assert "assign HI = 1'b1;" in text and "assign LO = 1'b0;" in text

@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from numberbank.characterise import combinational, latch, liberty, pool
+from numberbank.characterise import combinational, latch, liberty, pool, tristate
 from numberbank.characterise.grid import CONSTRAINT_SLEWS, LOADS, SLEWS
 from numberbank.characterise.ngspice import CORNERS, CharacteriseError
 from numberbank.library import BUILT, CELLS
@@ -55,6 +55,8 @@ def characterise(corner, out, root, names=(), schematic=False):
     for cell in cells:
         if cell.name in latch.LATCHES:
             jobs += latch.jobs(cell, corner, netlist(cell.name, root, schematic))
+        elif cell.name in tristate.TRISTATES:
+            jobs += tristate.jobs(cell, corner, netlist(cell.name, root, schematic))
         elif cell.functions:
             jobs += combinational.jobs(cell, corner, netlist(cell.name, root, schematic))
     results = pool.run(jobs, root / "build" / "characterise" / corner.name)
@@ -63,6 +65,8 @@ def characterise(corner, out, root, names=(), schematic=False):
         size = area(cell.name, root, needed=not schematic)
         if cell.name in latch.LATCHES:
             groups.append(latch.assemble(cell, results, size))
+        elif cell.name in tristate.TRISTATES:
+            groups.append(tristate.assemble(cell, results, size))
         elif cell.functions:
             groups.append(combinational.assemble(cell, results, size))
         elif cell.kind in PHYSICAL:

@@ -10,6 +10,8 @@ RAMP = 1 / 0.6
 SUPPLIES = ("VDD", "VSS")
 TIME_STEP = 1e-12
 LONGEST_STEP = 20e-12
+PULL = 1e-3
+PULL_RELEASE = 20e-12
 # windows close a little before the next ramp, whose first time point already carries its current,
 # and runs go on a little past their last window, since a measure at the very last time point fails
 GUARD = 10e-12
@@ -63,8 +65,9 @@ class Wave:
 class Timeline:
     """Waves built edge by edge, each edge given time to settle before the next."""
 
-    def __init__(self, levels):
+    def __init__(self, levels, settle=SETTLE):
         self.waves = {pin: Wave(level) for pin, level in levels.items()}
+        self.settle = settle
         self.end = LEAD
         self.events = []
 
@@ -74,7 +77,7 @@ class Timeline:
         for pin in pins:
             self.waves[pin].toggle(event, slew)
         self.events.append((event, event - half))
-        self.end = event + half + SETTLE
+        self.end = event + half + self.settle
         return len(self.events) - 1
 
     def window(self, k):
@@ -89,12 +92,15 @@ def pwl(points):
 
 @dataclass
 class Run:
-    """One transient: a wave for each input, a load on each output, and the measures that follow it."""
+    """One transient: a wave for each input, a load on each output, a source on each held output, and the measures that follow it."""
 
     waves: dict
     loads: dict
     end: float
     measures: list = field(default_factory=list)
+    held: dict = field(default_factory=dict)
+    # output: (level 0 or 1, time) to which a conductance pulls it from the start, let go over PULL_RELEASE
+    pulls: dict = field(default_factory=dict)
 
 
 def transient_deck(title, corner, netlist, cell, runs):
@@ -109,14 +115,31 @@ def transient_deck(title, corner, netlist, cell, runs):
             lines.append(f"v{node(port)} {node(port)} 0 pwl({pwl(first.waves[port].points(corner.vdd))})")
         elif port in first.loads:
             lines.append(f"cload_{node(port)} {node(port)} 0 {first.loads[port]:.9g}")
+        elif port in first.held:
+            lines.append(f"v{node(port)} {node(port)} 0 {first.held[port]:.9g}")
         else:
             raise CharacteriseError(f"{cell}: the port {port} is neither a supply, an input nor a loaded output")
+    pulled = sorted({port for run in runs for port in run.pulls})
+    for port in pulled:
+        if port not in first.loads:
+            raise CharacteriseError(f"{cell}: only a loaded output can be pulled, not {port}")
+        lines += [f"vpull{level}_{node(port)} pull{level}_{node(port)} 0 pwl(0 0)" for level in (0, 1)]
+        lines.append(f"bpull_{node(port)} {node(port)} 0 i=v(pull0_{node(port)})*v({node(port)})+v(pull1_{node(port)})*(v({node(port)})-{corner.vdd:g})")
     lines += [transient_options(corner), ".control", "set num_threads=1"]
     for run in runs:
         for port, wave in run.waves.items():
             lines.append(f"alter @v{node(port)}[pwl] = [ {pwl(wave.points(corner.vdd))} ]")
         for port, load in run.loads.items():
             lines.append(f"alter cload_{node(port)} = {load:.9g}")
+        for port in pulled:
+            level, until = run.pulls.get(port, (0, 0.0))
+            off = [(0.0, 0.0), (1.0, 0.0)]
+            on = [(0.0, PULL), (until - PULL_RELEASE, PULL), (until, 0.0), (1.0, 0.0)] if port in run.pulls else off
+            for source in (0, 1):
+                points = on if source == level else off
+                lines.append(f"alter @vpull{source}_{node(port)}[pwl] = [ {pwl(points)} ]")
+        if run.held != first.held:
+            raise CharacteriseError(f"{cell}: held outputs differ between the runs of one deck")
         lines.append(f"tran {TIME_STEP:.3g} {run.end + GUARD:.12g} 0 {LONGEST_STEP:.3g}")
         lines += run.measures
         lines.append("destroy all")
@@ -142,6 +165,15 @@ def charge(name, port, start, end):
 
 def current_at(name, port, time):
     return f"meas tran {name} find i(v{node(port)}) at={time:.12g}"
+
+
+def current_level(name, port, time, share):
+    """The current of port's source at time, and share of it, printed as name_before and name_level."""
+    return [current_at(f"{name}_before", port, time), f"let {name}_level = {share:.6g} * {name}_before", f"print {name}_level"]
+
+
+def current_cross(name, port, level_name, after):
+    return f"meas tran {name} when i(v{node(port)})=$&{level_name} cross=1 td={after:.12g}"
 
 
 def edge_measures(tag, port, rising, vdd, start, end):

@@ -51,6 +51,7 @@ class Pin:
     direction: str
     capacitance: float = None
     function: str = ""
+    three_state: str = ""
     clock: bool = False
     max_capacitance: float = None
     max_transition: float = None
@@ -93,6 +94,8 @@ def pin_lines(pin):
         lines.append("      clock : true;")
     if pin.function:
         lines.append(f'      function : "{pin.function}";')
+    if pin.three_state:
+        lines.append(f'      three_state : "{pin.three_state}";')
     if pin.capacitance is not None:
         lines.append(f"      capacitance : {number(pin.capacitance / CAPACITANCE)};")
     if pin.max_capacitance is not None:
@@ -123,13 +126,13 @@ def pin_lines(pin):
 
 
 def cell_lines(cell):
-    lines = [f"  cell ({cell.name}) {{"] + [f"    area : {number(cell.area)};"] * (cell.area is not None)
+    lines = [f"  cell ({cell.name}) {{"] + ([f"    area : {number(cell.area)};"] if cell.area is not None else [])
     lines += [f"    {flag} : true;" for flag in cell.flags]
     if cell.leakage:
         mean = sum(watts for _, watts in cell.leakage) / len(cell.leakage)
         lines.append(f"    cell_leakage_power : {number(mean / POWER)};")
         for when, watts in cell.leakage:
-            lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {number(watts / POWER)};", "    }"]
+            lines += ["    leakage_power () {"] + [f'      when : "{when}";'] * bool(when) + [f"      value : {number(watts / POWER)};", "    }"]
     lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
               "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
     for pin in cell.pins:

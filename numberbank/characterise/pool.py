@@ -3,7 +3,7 @@ import shutil
 import threading
 from pathlib import Path
 
-from numberbank.characterise.ngspice import Worker
+from numberbank.characterise.ngspice import CharacteriseError, Worker
 
 WORKERS = 4
 
@@ -29,6 +29,9 @@ def run(jobs, folder, workers=WORKERS):
                 return
             try:
                 results[name] = function(worker)
+            except CharacteriseError as error:
+                failures.append(CharacteriseError(f"{' '.join(map(str, name)) if isinstance(name, tuple) else name}: {error}"))
+                stop.set()
             except Exception as error:
                 failures.append(error)
                 stop.set()

@@ -1,15 +1,29 @@
 import argparse
+import importlib
 from pathlib import Path
 
-from numberbank.layout import basic, bitlatch
-
+# cell: module and function that draw it
 CELLS = {
-    "nb_bitlatch_1": bitlatch.nb_bitlatch_1,
-    "nb_inv_1": basic.nb_inv_1,
-    "nb_tap_1": basic.nb_tap_1,
-    "nb_fill_1": basic.nb_fill_1,
-    "nb_fill_2": basic.nb_fill_2,
+    "nb_bitlatch_1": "bitlatch",
+    "nb_readdrv_1": "readdrv",
+    "nb_pulsegen_1": "pulsegen",
+    "nb_wordgate_4": "wordgate",
+    "nb_nand2_2": "gates",
+    "nb_nor2_2": "gates",
+    "nb_inv_1": "basic",
+    "nb_buf_4": "gates",
+    "nb_tie_1": "gates",
+    "nb_tap_1": "basic",
+    "nb_fill_1": "basic",
+    "nb_fill_2": "basic",
 }
+
+
+def draw(name):
+    if name not in CELLS:
+        raise SystemExit(f"layout: no such cell {name}")
+    module = importlib.import_module(f"numberbank.layout.{CELLS[name]}")
+    return getattr(module, name)()
 
 
 def main():
@@ -20,7 +34,7 @@ def main():
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name in args.cells or CELLS:
-        cell = CELLS[name]()
+        cell = draw(name)
         cell.component.write_gds(out / f"{name}.gds")
         print(f"{name}: {cell.width} x {cell.height} um")
 

@@ -1,0 +1,147 @@
+Schematic estimates
+===================
+
+Three circuits of the register file were sized before its layout exists, by ngspice testbenches on the cells' schematics with wires modelled as RC ladders. The scripts are in ``numberbank/estimates/`` and write their decks under ``build/estimates/``. The deck of each ss run is kept in ``doc/estimates/``, written by the script with ``--deck`` (its second line names the command). These are estimates only. The register file's own benches on the extracted block (Benches) judge the specification's rows.
+
+Wires are minimum-width Metal1 or Metal2 with the resistance and capacitance that Magic extracts with the kit's ``ihp-sg13g2-extract.tech`` (typical style). Two cases bracket the neighbours that routing will give a line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - wire
+     - ohm per um
+     - fF per um, dense (a quiet neighbour at minimum pitch on each side, counted as ground)
+     - fF per um, isolated
+   * - Metal1
+     - 0.6875
+     - 0.289
+     - 0.085
+   * - Metal2
+     - 0.44
+     - 0.336
+     - 0.073
+
+Word gate
+---------
+
+``python -m numberbank.estimates.wordgate --corner ss`` drives PCLK of one ``nb_wordgate_4`` with a 100 ps edge (10 % to 90 %) while SA and SB are high. P and PB each run along 40 um of Metal1 in eight sections, with one extracted ``nb_bitlatch_1`` at the end of each. D is inverted between two pulses, so the measured pulse writes every latch, and the far latch's Q is checked. The script fails unless every 10 % to 90 % edge of P and PB at the far latch is under 150 ps, the limit of the specification's ``pulse_slew`` row (design-review finding 2). ``--extracted`` simulates the extracted word gate in place of its schematic.
+
+.. list-table:: far latch at ss, runs of 2026-12-19
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - edge (ps)
+     - schematic, dense
+     - extracted, dense
+     - schematic, isolated
+     - extracted, isolated
+   * - P rise slew / delay
+     - 93.0 / 327.1
+     - 95.0 / 324.8
+     - 65.3 / 314.4
+     - 67.2 / 312.2
+   * - P fall slew / delay
+     - 66.2 / 277.1
+     - 67.5 / 276.4
+     - 49.3 / 267.5
+     - 50.6 / 267.0
+   * - PB rise slew / delay
+     - 111.1 / 242.6
+     - 112.9 / 245.6
+     - 81.1 / 224.2
+     - 83.6 / 227.4
+   * - PB fall slew / delay
+     - 115.7 / 297.8
+     - 117.6 / 297.9
+     - 94.0 / 276.4
+     - 96.3 / 277.3
+   * - skew P after PB, opening / closing
+     - 29.3 / 34.5
+     - 26.9 / 30.8
+     - 38.0 / 43.4
+     - 34.9 / 39.6
+
+P passes one more inverter than PB, so P switches 27 to 43 ps later. While the latch closes, P and PB are then both high for that time, and the input stage can still pull X low (Architecture, Cells). The write window is measured on the extracted array. A wider second inverter would cut the skew to about 11 to 21 ps in the schematic at a cost of two to three sites; it was not drawn.
+
+Pulse generator
+---------------
+
+``python -m numberbank.estimates.pulse --corner ss`` drives CLK of ``nb_pulsegen_1`` (EN high) with a 100 ps edge. PCLK runs along 60 um of Metal2 to 16 word gates, and the far one, alone selected, drives P and PB along 40 um of Metal1 to eight bit latches. The far latch starts at 0 and is written 1 and then 0, first with CLKDB joined to DLY (``writes`` is 1 when Q ends within 10 % of VDD of each value), then with DLY driven by an ideal !CLK, delayed and given the chain's own CLKDB edge. Eight bisection steps between 0 and 1.5 times ``chain_ps``, from a bracket that the script simulates and checks, give ``least_ps`` as the upper end of the last interval, and ``margin`` is ``chain_ps`` over ``least_ps`` (design-review finding 11). The script fails below 1.25, the specification's ``pulse_margin`` row. The register file's ``pulse`` bench (Benches) takes fewer steps over a narrower bracket, because it runs on the whole extracted block.
+
+.. list-table:: runs of 2026-12-20, dense wires unless stated
+   :header-rows: 1
+   :widths: 28 12 12 12 18 18
+
+   * - run
+     - ``chain_ps``
+     - ``least_ps``
+     - ``margin``
+     - PCLK at the far word gate, 10 % to 90 %
+     - P high at the far latch
+   * - tt
+     - 264.2
+     - 173.4
+     - 1.52
+     - 101.6 ps
+     - 238.4 ps
+   * - ss
+     - 406.8
+     - 255.1
+     - 1.60
+     - 154.3 ps
+     - 394.8 ps
+   * - ff
+     - 185.7
+     - 128.4
+     - 1.45
+     - 70.1 ps
+     - 152.8 ps
+   * - ss, extracted pulse generator
+     - 429.4
+     - 269.2
+     - 1.60
+     - 156.4 ps
+     - 402.9 ps
+   * - ff, extracted pulse generator
+     - 191.6
+     - 133.6
+     - 1.43
+     - 70.4 ps
+     - 152.0 ps
+   * - ss, isolated wires
+     - 406.4
+     - 231.0
+     - 1.76
+     - 115.8 ps
+     - 404.5 ps
+
+Every run writes both values. The chain is three inverters of 0.30/0.50 um (NMOS/PMOS) with 0.35 um channels. The chain slows 2.19 times from ff to ss and the least delay only 1.99 times, so ff sets the margin, and the chain was sized for about 1.45 there. Channels of 0.5 um would give about twice the least delay at every corner, which the register file would pay in hold time and write energy. A chain cut to one inverter (the fault ``short_pulse_chain``) gives 71 to 134 ps and writes nothing at any corner in a scratch run of the same testbench; the fault itself is not built yet.
+
+Read path
+---------
+
+``python -m numberbank.estimates.readpath --corner ss`` simulates the read path from RADDR through ``nb_inv_1`` (address complement), ``nb_nor2_2`` (predecoder), ``nb_nand2_2`` (RB), ``nb_inv_1`` (R) and ``nb_readdrv_1`` onto a bitline of 16 drivers, then ``nb_inv_1`` and ``nb_buf_4`` into 20 fF. RADDR[0] moves the read between words 14 and 15, which lie at the far end of the predecode lines and of the bitline and hold opposite data. Both RDATA edges are taken for both address edges, and the old and new words' drivers overlap for one inverter delay, as in the array. The predecode lines and the bitline are 53.8 um of Metal2, and RB and R run 42.2 um of Metal1 along a row of eight bit pairs of 11 sites. Each line carries real instances of the cells that it drives. The script fails when the worst delay exceeds the specification's ``read_delay`` row (1500 ps at tt and ss). ``--wires isolated`` takes the lighter wires.
+
+.. list-table:: RADDR to RDATA, runs of 2026-12-19
+   :header-rows: 1
+   :widths: 16 22 22 40
+
+   * - corner
+     - dense wires
+     - isolated wires
+     - worst case, dense
+   * - ss
+     - 1574 ps (fails)
+     - 1157 ps
+     - RADDR[0] and RDATA rising, bitline falling through the driver's NMOS, which waits for R
+   * - tt
+     - 978 ps
+     -
+     -
+   * - ff
+     - 645 ps
+     -
+     -
+
+At ss with dense wires the stages of the worst case take 81 (address complement), 269 (predecoder), 243 (RB), 186 (R), 475 (driver and bitline), 149 (bitline inverter) and 172 ps (buffer), and the bitline's 10 % to 90 % edge takes 769 to 944 ps. Dense wires on every line are the pessimistic bound. The bitlines lie one bit pair (5.28 um) apart, so the isolated figure is nearer for them. Whether the block meets the row is decided by ``read_ps`` of the ``array`` bench on the extracted block, which stands in ``signoff/pending`` until then.

@@ -17,7 +17,7 @@ Both work on a fresh machine of the project's kind. `.ci/run` calls `make test`,
 |---|---|
 | `signoff` | the project's sign-off; only its last line `SIGNOFF PASS` is signed off |
 | ngspice, KLayout, Magic, Netgen | simulation, DRC, extraction and LVS, run by the characteriser and by `signoff` |
-| Icarus Verilog | the test of the latch's Verilog model; `.ci/run` installs it from Debian's packages when it is absent |
+| Icarus Verilog | the tests of the latch's and the read driver's Verilog models; `.ci/run` installs it from Debian's packages when it is absent |
 | Python 3.12 with uv | the layout generator (gdsfactory on the layer map of ihp-gdsfactory), the LEF writer, the characteriser |
 | IHP SG13G2 kit under `$PDK_ROOT` | device models, DRC and LVS decks, the comparison cells |
 
@@ -43,8 +43,9 @@ The `*.limits.toml` files are locked copies of the specification and are never e
 | `numberbank/layout/` | the cell layouts, drawn as gdsfactory components |
 | `numberbank/lef.py` | LEF abstracts written from the layouts |
 | `numberbank/characterise/` | Liberty from ngspice on the netlists that `signoff extract` writes |
+| `numberbank/estimates/` | schematic testbenches that sized the word gate, the pulse generator's chain and the read path |
 | `numberbank/verilog.py` | Verilog cell models with delays from the tt Liberty |
 | `cells/` | hand-written schematics |
 | `lef/`, `lib/`, `verilog/` | committed views, equal to the built ones |
-| `doc/` | row template, design review, bench definitions |
+| `doc/` | row template, cells, schematic estimates and their decks, bench definitions, design review |
 | `tests/` | tests; `tests/cases/` holds inputs written here |
