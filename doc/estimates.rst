@@ -3,7 +3,7 @@ Schematic estimates
 
 Three circuits of the register file were sized before its layout exists, by ngspice testbenches on the cells' schematics with wires modelled as RC ladders. The scripts are in ``numberbank/estimates/`` and write their decks under ``build/estimates/``. The deck of each ss run is kept in ``doc/estimates/``, written by the script with ``--deck`` (its second line names the command). These are estimates only. The register file's own benches on the extracted block (Benches) judge the specification's rows.
 
-Wires are minimum-width Metal1 or Metal2 with the resistance and capacitance that Magic extracts with the kit's ``ihp-sg13g2-extract.tech`` (typical style). Two cases bracket the neighbours that routing will give a line.
+Wires are minimum-width Metal1 or Metal2 with the resistance and capacitance per um that the coefficients of the kit's Magic extraction file ``ihp-sg13g2-extract.tech`` (typical style) give, in ``numberbank/estimates/wires.py``. Two cases bracket the neighbours that routing will give a line.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +19,7 @@ Wires are minimum-width Metal1 or Metal2 with the resistance and capacitance tha
      - 0.085
    * - Metal2
      - 0.44
-     - 0.336
+     - 0.335
      - 0.073
 
 Word gate
@@ -27,7 +27,7 @@ Word gate
 
 ``python -m numberbank.estimates.wordgate --corner ss`` drives PCLK of one ``nb_wordgate_4`` with a 100 ps edge (10 % to 90 %) while SA and SB are high. P and PB each run along 40 um of Metal1 in eight sections, with one extracted ``nb_bitlatch_1`` at the end of each. D is inverted between two pulses, so the measured pulse writes every latch, and the far latch's Q is checked. The script fails unless every 10 % to 90 % edge of P and PB at the far latch is under 150 ps, the limit of the specification's ``pulse_slew`` row (design-review finding 2). ``--extracted`` simulates the extracted word gate in place of its schematic.
 
-.. list-table:: far latch at ss, runs of 2026-12-19
+.. list-table:: far latch at ss, runs of 2026-12-20
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -43,19 +43,19 @@ Word gate
      - 67.2 / 312.2
    * - P fall slew / delay
      - 66.2 / 277.1
-     - 67.5 / 276.4
+     - 67.5 / 276.5
      - 49.3 / 267.5
-     - 50.6 / 267.0
+     - 50.7 / 267.0
    * - PB rise slew / delay
-     - 111.1 / 242.6
-     - 112.9 / 245.6
+     - 111.0 / 242.6
+     - 113.0 / 245.6
      - 81.1 / 224.2
      - 83.6 / 227.4
    * - PB fall slew / delay
      - 115.7 / 297.8
      - 117.6 / 297.9
      - 94.0 / 276.4
-     - 96.3 / 277.3
+     - 96.2 / 277.3
    * - skew P after PB, opening / closing
      - 29.3 / 34.5
      - 26.9 / 30.8
@@ -123,7 +123,7 @@ Read path
 
 ``python -m numberbank.estimates.readpath --corner ss`` simulates the read path from RADDR through ``nb_inv_1`` (address complement), ``nb_nor2_2`` (predecoder), ``nb_nand2_2`` (RB), ``nb_inv_1`` (R) and ``nb_readdrv_1`` onto a bitline of 16 drivers, then ``nb_inv_1`` and ``nb_buf_4`` into 20 fF. RADDR[0] moves the read between words 14 and 15, which lie at the far end of the predecode lines and of the bitline and hold opposite data. Both RDATA edges are taken for both address edges, and the old and new words' drivers overlap for one inverter delay, as in the array. The predecode lines and the bitline are 53.8 um of Metal2, and RB and R run 42.2 um of Metal1 along a row of eight bit pairs of 11 sites. Each line carries real instances of the cells that it drives. The script fails when the worst delay exceeds the specification's ``read_delay`` row (1500 ps at tt and ss). ``--wires isolated`` takes the lighter wires.
 
-.. list-table:: RADDR to RDATA, runs of 2026-12-19
+.. list-table:: RADDR to RDATA, runs of 2026-12-20
    :header-rows: 1
    :widths: 16 22 22 40
 
@@ -136,12 +136,12 @@ Read path
      - 1157 ps
      - RADDR[0] and RDATA rising, bitline falling through the driver's NMOS, which waits for R
    * - tt
-     - 978 ps
+     - 977 ps
      -
      -
    * - ff
-     - 645 ps
+     - 644 ps
      -
      -
 
-At ss with dense wires the stages of the worst case take 81 (address complement), 269 (predecoder), 243 (RB), 186 (R), 475 (driver and bitline), 149 (bitline inverter) and 172 ps (buffer), and the bitline's 10 % to 90 % edge takes 769 to 944 ps. Dense wires on every line are the pessimistic bound. The bitlines lie one bit pair (5.28 um) apart, so the isolated figure is nearer for them. Whether the block meets the row is decided by ``read_ps`` of the ``array`` bench on the extracted block, which stands in ``signoff/pending`` until then.
+At ss with dense wires the stages of the worst case take 81 (address complement), 269 (predecoder), 243 (RB), 186 (R), 474 (driver and bitline), 149 (bitline inverter) and 172 ps (buffer), and the bitline's 10 % to 90 % edge takes 768 to 943 ps. Dense wires on every line are the pessimistic bound. The bitlines lie one bit pair (5.28 um) apart, so the isolated figure is nearer for them. Whether the block meets the row is decided by ``read_ps`` of the ``array`` bench on the extracted block, which stands in ``signoff/pending`` until then.

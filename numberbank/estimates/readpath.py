@@ -9,6 +9,7 @@ from pathlib import Path
 from numberbank.characterise.deck import GUARD, LONGEST_STEP, TIME_STEP, Wave, pwl, ramp
 from numberbank.characterise.measure import settled
 from numberbank.characterise.ngspice import CORNERS, CharacteriseError, Worker, header, transient_options
+from numberbank.estimates.wires import WIRES, ladder
 
 CELLS = ("nb_inv_1", "nb_nor2_2", "nb_nand2_2", "nb_readdrv_1", "nb_buf_4")
 SCHEMATIC = "cells/{cell}.spice"
@@ -20,12 +21,6 @@ ROWS = 16
 BITS = 8
 ROW_HEIGHT = 3.36
 PAIR_WIDTH = 5.28
-
-# ohm and F per um of a minimum-width wire, as Magic extracts it with the kit's
-# libs.tech/magic/ihp-sg13g2-extract.tech (typical style): dense with a quiet neighbour at minimum pitch on
-# each side, its coupling counted as ground, and isolated with no neighbour
-WIRES = {"dense": {"metal1": (0.6875, 0.2885e-15), "metal2": (0.44, 0.3361e-15)},
-         "isolated": {"metal1": (0.6875, 0.085e-15), "metal2": (0.44, 0.073e-15)}}
 
 SLEW = 80e-12
 LOAD = 20e-15
@@ -48,17 +43,6 @@ class Result:
     slew: float
 
 
-def ladder(name, wire, length, segments):
-    """An RC line from name_0 to name_<segments> in equal pi sections."""
-    ohms, farads = wire
-    step = length / segments
-    lines = []
-    for k in range(segments):
-        lines += [f"r{name}_{k} {name}_{k} {name}_{k + 1} {ohms * step:.6g}",
-                  f"c{name}_{k}a {name}_{k} 0 {farads * step / 2:.6g}", f"c{name}_{k}b {name}_{k + 1} 0 {farads * step / 2:.6g}"]
-    return lines
-
-
 def levels(tag):
     return {NEW: CASES[tag], OLD: 1 - CASES[tag]}
 
@@ -78,7 +62,7 @@ def netlist(corner, root, wires="dense"):
     # predecoders, each with the switching address on its input next to the rail, the slower one
     lines += ["xcomplement raddr a0b vdd vss nb_inv_1", "xsa1 a0b vdd sa1 vdd vss nb_nor2_2",
               "xsa2 raddr vss sa2_0 vdd vss nb_nor2_2", "xsa3 a0b vss sa3_0 vdd vss nb_nor2_2"]
-    lines += ladder("sa2", metal2, ROWS * ROW_HEIGHT, ROWS) + ladder("sa3", metal2, ROWS * ROW_HEIGHT, ROWS)
+    lines += ladder("sa2_", metal2, ROWS * ROW_HEIGHT, ROWS) + ladder("sa3_", metal2, ROWS * ROW_HEIGHT, ROWS)
 
     # word selects, SA on the input next to the rail; SB is high in rows 14 and 15 and low in the others
     for row in range(ROWS):
@@ -87,7 +71,7 @@ def netlist(corner, root, wires="dense"):
             lines.append(f"xselect{row} vss {line}_{row + 1} rb{row}_0 vdd vss nb_nand2_2")
     for row in SELECTED.values():
         lines += [f"xselect{row} vdd sa{row % 4}_{row + 1} rb{row}_0 vdd vss nb_nand2_2", f"xenable{row} rb{row}_0 r{row}_0 vdd vss nb_inv_1"]
-        lines += ladder(f"rb{row}", metal1, BITS * PAIR_WIDTH, BITS) + ladder(f"r{row}", metal1, BITS * PAIR_WIDTH, BITS)
+        lines += ladder(f"rb{row}_", metal1, BITS * PAIR_WIDTH, BITS) + ladder(f"r{row}_", metal1, BITS * PAIR_WIDTH, BITS)
         for bit in range(BITS - 1):
             lines.append(f"xdrive{row}_{bit} {('vdd', 'vss')[bit % 2]} r{row}_{bit + 1} rb{row}_{bit + 1} z{bit} vdd vss nb_readdrv_1")
         lines.append(f"xdrive{row}_{BITS - 1} d{row} r{row}_{BITS} rb{row}_{BITS} bl_{row + 1} vdd vss nb_readdrv_1")
@@ -97,7 +81,7 @@ def netlist(corner, root, wires="dense"):
     # bit 7's column
     lines += [f"xdrive{row}_{BITS - 1} {('vdd', 'vss')[row % 2]} vss vdd bl_{row + 1} vdd vss nb_readdrv_1"
               for row in range(ROWS) if row not in SELECTED.values()]
-    lines += ladder("bl", metal2, ROWS * ROW_HEIGHT, ROWS)
+    lines += ladder("bl_", metal2, ROWS * ROW_HEIGHT, ROWS)
     lines += ["xrestore bl_0 out vdd vss nb_inv_1", "xoutput out rdata vdd vss nb_buf_4", f"cload rdata 0 {LOAD:g}"]
     return lines
 

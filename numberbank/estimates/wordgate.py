@@ -4,6 +4,7 @@ from pathlib import Path
 
 from numberbank.characterise.deck import ports
 from numberbank.characterise.ngspice import CORNERS, CharacteriseError, Worker, header, transient_options
+from numberbank.estimates.wires import WIRES, ladder
 
 CELL = "nb_wordgate_4"
 LATCH = "nb_bitlatch_1"
@@ -14,12 +15,6 @@ RUNS = "build/estimates/wordgate"
 LIMIT = 150e-12
 LATCHES = 8
 LENGTH = 40.0
-
-# ohm and F per um of Metal1 at its least width of 0.16 um, from the kit's
-# libs.tech/magic/ihp-sg13g2-extract.tech (typical style): 110 mohm per square, 35.015 aF/um2 to substrate,
-# 39.585 aF/um of fringe on each edge (isolated), or in place of the fringe 28.735 aF/um / (0.26 - 0.057) um
-# to a quiet neighbour at the 0.42 um track pitch on each side, counted as ground (dense)
-WIRES = {"dense": (0.6875, 0.2887e-15), "isolated": (0.6875, 0.0848e-15)}
 
 # two PCLK pulses with D flipped between them, so that the measured one writes every latch
 EDGE = 100e-12 / 0.8
@@ -51,8 +46,6 @@ def write(corner, root, extracted=False, wires="dense"):
     latch = EXTRACTED.format(cell=LATCH)
     command = f"numberbank.estimates.wordgate --corner {corner.name} --wires {wires}{' --extracted' if extracted else ''}"
     vdd = corner.vdd
-    ohms, farads = WIRES[wires]
-    segment = LENGTH / LATCHES
     clock = [(0.0, 0.0)]
     for start in STARTS:
         clock += [(start, 0.0), (start + EDGE, vdd), (start + EDGE + HIGH, vdd), (start + 2 * EDGE + HIGH, 0.0)]
@@ -66,11 +59,9 @@ def write(corner, root, extracted=False, wires="dense"):
     lines.append(f"xgate {' '.join(nets[port] for port in ports(root / gate, CELL))} {CELL}")
 
     # a pi section of wire per latch, each latch at the far end of its section
+    for line in LINES:
+        lines += ladder(line, WIRES[wires]["metal1"], LENGTH, LATCHES)
     for k in range(1, LATCHES + 1):
-        for line in LINES:
-            lines += [f"r{line}{k} {line}{k - 1} {line}{k} {ohms * segment:.6g}",
-                      f"c{line}{k}a {line}{k - 1} 0 {farads * segment / 2:.6g}",
-                      f"c{line}{k}b {line}{k} 0 {farads * segment / 2:.6g}"]
         level = k % 2
         lines.append(f"vd{k} d{k} 0 pwl(0 {level * vdd:g} {FLIP:.12g} {level * vdd:g} {FLIP + EDGE:.12g} {(1 - level) * vdd:g})")
         nets = {"D": f"d{k}", "P": f"p{k}", "PB": f"pb{k}", "Q": f"q{k}", "VDD": "vdd", "VSS": "vss"}
