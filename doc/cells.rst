@@ -194,8 +194,8 @@ Liberty is written by ``numberbank.characterise`` (``make lib``) from the netlis
      - 0.5 to 5
      - drive one pin beside the cell
    * - read driver Z, word gate P and PB, pulse generator PCLK, ``nb_nor2_2`` Y, ``nb_buf_4`` X
-     - 1 to 40
-     - drive the register file's bitlines, word lines, PCLK, predecode and data lines
+     - 1 to 64
+     - drive the register file's bitlines, word lines, PCLK (about 60 fF with dense wiring), predecode and data lines
    * - all others
      - 0.5 to 20
      -
@@ -204,7 +204,7 @@ Runs with loads above 20 fF settle 4 ns after each edge instead of 2 ns, so that
 
 Where one input edge switches two outputs (the word gate's P and PB, and CLK with EN and DLY high in the pulse generator), each output's internal power carries the whole energy of that edge, as the kit's Liberty does for its two-output cells and as signoff's arcs check compares it. A power tool that adds the internal power of both outputs counts such an edge twice.
 
-The read driver's Liberty gives Z the function !A, ``three_state : "!R | RB"`` and the capacitance of Z with the driver off (charge over swing of a source on Z, with A at either level). The enable arcs (``three_state_enable`` from R) are taken as signoff takes them, from the operating point of the disabled driver with Z pulled to the other rail until 0.15 ns before R and RB switch. The disable arcs (``three_state_disable`` from R) are the time from R's 50 % crossing until the current that the driver gives a source holding Z at VDD/2 has fallen to a tenth of its value before the edge; cell_rise is for a driver that pulled Z low, cell_fall for one that pulled it high. A driver that lets go before R's middle is given zero, and the transition tables of both disable arcs are zero, because the output does not move. signoff does not simulate disable arcs. Internal energies come from a sequence that disables and enables the driver at each output level and moves A while it is off: the energy of an enabling edge that switches Z is on Z, related to R, less that of an enabling edge that does not; R carries the latter as its passive rise energy and the disabling edges as its passive fall energy, and A carries its energy while the driver is off as passive power when ``!R | RB``.
+The read driver's Liberty gives Z the function !A, ``three_state : "!R | RB"`` and the capacitance of Z with the driver off (charge over swing of a source on Z, with A at either level). The enable arcs (``three_state_enable`` from R) are taken as signoff takes them, from the operating point of the disabled driver with Z pulled to the other rail until 0.15 ns before R and RB switch. The nodes between the stacked devices then sit where leakage leaves them. When the driver has just driven Z and A has changed while it was off, they still hold the level of that drive, and the next enabling edge is slower: 60.3 ps (rise) and 58.7 ps (fall) against the table's 56.3 and 52.6 ps at tt, 150 ps and 1 fF, in a run of the characteriser's enabling sequence on 2026-12-20. The ``array`` bench on the extracted block sees this history. The disable arcs (``three_state_disable`` from R) are the time from R's 50 % crossing until the current that the driver gives a source holding Z at VDD/2 has fallen to a tenth of its value before the edge; cell_rise is for a driver that pulled Z low, cell_fall for one that pulled it high. A driver that lets go before R's middle is given zero, and the transition tables of both disable arcs are zero, because the output does not move. signoff does not simulate disable arcs. Internal energies come from a sequence that disables and enables the driver at each output level and moves A while it is off: the energy of an enabling edge that switches Z is on Z, related to R, less that of an enabling edge that does not; R carries the latter as its passive rise energy and the disabling edges as its passive fall energy, and A carries its energy while the driver is off as passive power when ``!R | RB``.
 
 Three tests in ``tests/test_characterise_ngspice.py`` hold the figures that signoff does not simulate (run of 2026-12-20). The disable delays at 0.5 ns agree within 30 % with a static sweep of the enable pair at tt, in which the current falls to a tenth at R = 0.627 V (NMOS) and RB = 0.617 V (PMOS). Over one whole round of the enabling sequence at 40 ps and 4 fF, the supply's energy agrees within 3 % with the sum of the Liberty entries of its edges. The capacitance of Z with the driver off lies between the sums of the enable devices' drain junctions (at full reverse bias and at zero bias), their gate overlap and the wiring on Z of the extracted netlist.
 

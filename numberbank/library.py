@@ -10,7 +10,7 @@ class Cell:
     functions: dict = field(default_factory=dict)
     # output: the condition under which it floats
     three_state: dict = field(default_factory=dict)
-    # outputs that drive only a pin beside the cell, characterised to 5 fF, and outputs that drive long lines, to 40 fF
+    # outputs that drive only a pin beside the cell, characterised to 5 fF, and outputs that drive long lines, to 64 fF
     light: tuple = ()
     heavy: tuple = ()
 

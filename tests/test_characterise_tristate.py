@@ -208,5 +208,5 @@ def test_a_light_output_takes_the_short_load_grid():
 
 def test_line_drivers_take_the_long_load_grid():
     for name, output in (("nb_readdrv_1", "Z"), ("nb_wordgate_4", "P"), ("nb_wordgate_4", "PB"), ("nb_buf_4", "X"), ("nb_nor2_2", "Y")):
-        assert combinational.loads(CELLS[name], output)[-1] == pytest.approx(40e-15)
+        assert combinational.loads(CELLS[name], output)[-1] == pytest.approx(64e-15)
     assert combinational.loads(CELLS["nb_inv_1"], "Y")[-1] == pytest.approx(20e-15)
