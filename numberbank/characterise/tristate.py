@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from numberbank.characterise import combinational, deck, liberty, measure
 from numberbank.characterise.deck import TOGGLES, Run, Timeline
-from numberbank.characterise.grid import LINE_SETTLE, QUICK_SLEW, SLEWS
+from numberbank.characterise.grid import LINE_SETTLE, QUICK_SLEW, SETTLE, SLEWS
 from numberbank.characterise.ngspice import CharacteriseError
 
 # a disabled driver has let go once the current it drives into a node held at mid-supply
@@ -32,31 +32,26 @@ class Tristate:
 TRISTATES = {"nb_readdrv_1": Tristate("A", "R", "RB", "Z")}
 
 
+def rounds(driver, data, names, slew, settle):
+    """TOGGLES rounds of named edges from the enabled driver, data edges on the data pin and the others on the
+    enable pair. Gives the timeline and the windows of the last round by name."""
+    timeline = Timeline(driver.levels(data, True), settle)
+    for _ in range(TOGGLES):
+        events = {name: timeline.step([driver.data] if name.startswith("data") else driver.pair, slew) for name in names}
+    return timeline, {name: timeline.window(k) for name, k in events.items()}
+
+
 def enabling(driver, slew, settle=LINE_SETTLE):
     """Rounds of: let go from 1, take hold again at 1, let go, data up, take hold at 0 (falling), let go from 0,
     take hold again at 0, let go, data down, take hold at 1 (rising). The output starts each enabling edge
-    at the other rail. Gives the timeline and the events of the last round by name."""
-    timeline = Timeline(driver.levels(0, True), settle)
-    names = ["release_high", "hold_high", "release_high_again", "data_up", "enable_fall",
-             "release_low", "hold_low", "release_low_again", "data_down", "enable_rise"]
-    for _ in range(TOGGLES):
-        events = {}
-        for name in names:
-            pins = [driver.data] if name.startswith("data") else driver.pair
-            events[name] = timeline.step(pins, slew)
-    return timeline, {name: timeline.window(k) for name, k in events.items()}
+    at the other rail."""
+    return rounds(driver, 0, ["release_high", "hold_high", "release_high_again", "data_up", "enable_fall",
+                              "release_low", "hold_low", "release_low_again", "data_down", "enable_rise"], slew, settle)
 
 
 def releasing(driver, slew):
     """Rounds of: let go while pulling down, take hold, data down, let go while pulling up, take hold, data up."""
-    timeline = Timeline(driver.levels(1, True))
-    names = ["release_low", "hold_low", "data_down", "release_high", "hold_high", "data_up"]
-    for _ in range(TOGGLES):
-        events = {}
-        for name in names:
-            pins = [driver.data] if name.startswith("data") else driver.pair
-            events[name] = timeline.step(pins, slew)
-    return timeline, {name: timeline.window(k) for name, k in events.items()}
+    return rounds(driver, 1, ["release_low", "hold_low", "data_down", "release_high", "hold_high", "data_up"], slew, SETTLE)
 
 
 def enabled_from_rest(driver, data, slew, settle=LINE_SETTLE):
