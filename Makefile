@@ -12,11 +12,11 @@ CELLS := nb_bitlatch_1 nb_readdrv_1 nb_pulsegen_1 nb_wordgate_4 nb_nand2_2 nb_no
 CORNERS := tt ss ff
 CONFIGS := nb_cells rf16x8_kit rf16x8
 
-.PHONY: all views venv gds lef extract lib verilog test pytest signoff $(addprefix signoff-,$(CONFIGS)) clean
+.PHONY: all views venv gds lef extract lib verilog rf block cost test pytest signoff $(addprefix signoff-,$(CONFIGS)) clean
 
 all: views signoff
 
-views: gds lef extract lib verilog
+views: gds lef extract rf block lib verilog
 
 $(VENV)/.done: requirements.lock
 	@test -n "$(PYTHON312)" || { echo "make: the environment needs Python 3.12" >&2; exit 1; }
@@ -50,6 +50,21 @@ lib: extract
 verilog: lib
 	@echo "== stage verilog"
 	time $(PY) -m numberbank.verilog --lib build/lib/nb_cells_tt.lib --out build/verilog
+
+rf: venv
+	@echo "== stage generator"
+	time $(PY) -m numberbank.rf --out build/rf
+
+# the flow reads the committed netlist, which signoff's rebuilt compares with the one just generated
+block: gds rf
+	@echo "== stage route"
+	time $(MAKE) -C flow gds
+
+# one write and read on the extracted block at tt and ss, for the benches' budget; not part of the tests
+cost: block
+	@echo "== stage cost"
+	signoff extract signoff/rf16x8.toml
+	time { $(PY) -m numberbank.rf.cost --corner tt & $(PY) -m numberbank.rf.cost --corner ss & wait -n && wait -n; }
 
 pytest: views
 	@echo "== stage pytest"

@@ -1,0 +1,68 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from conftest import needed
+
+ROOT = Path(__file__).resolve().parents[1]
+DEF = ROOT / "build/rf16x8/6_final.def"
+SITE, PITCH = 480, 420
+
+
+def routed():
+    if not DEF.exists():
+        pytest.fail(f"{DEF} is missing; make block builds it", pytrace=False)
+    return DEF.read_text()
+
+
+def test_a_core_one_site_too_narrow_for_the_top_word_row_fails(tmp_path):
+    needed("openroad", "make")
+    done = subprocess.run(["make", "-C", str(ROOT / "flow"), "route", "CORE_SITES=126", f"OUT={tmp_path}",
+                           f"ABSTRACT={tmp_path}/rf16x8.lef", "THREADS=1"],
+                          capture_output=True, text=True, env=os.environ | {"MAKEFLAGS": ""}, timeout=300)
+    assert done.returncode != 0
+    assert "row 15 is full" in done.stdout + done.stderr
+
+
+def test_site_centres_lie_on_the_vertical_tracks_and_rows_on_the_horizontal_ones():
+    text = routed()
+    rows = [(int(x), int(y), orient) for x, y, orient in re.findall(r"^ROW \S+ nb_site (\d+) (\d+) (\w+)", text, re.M)]
+    tracks = {(axis, layer): int(start) for axis, start, layer in re.findall(r"^TRACKS ([XY]) (\d+) DO \d+ STEP \d+ LAYER (\S+)", text, re.M)}
+    assert rows and len(tracks) == 10
+    for layer in ("Metal2", "Metal4"):
+        assert all((x + SITE // 2 - tracks["X", layer]) % SITE == 0 for x, _, _ in rows), layer
+    for layer in ("Metal1", "Metal3", "Metal5"):
+        assert all((y - tracks["Y", layer]) % PITCH == 0 for _, y, _ in rows), layer
+
+
+def test_both_macro_edges_are_vss_rows():
+    rows = re.findall(r"^ROW \S+ nb_site \d+ \d+ (\w+)", routed(), re.M)
+    assert len(rows) % 2 == 0 and rows[0] == "N" and rows[-1] == "FS"
+
+
+def test_merge_fails_without_a_cells_gds(tmp_path):
+    klayout, = needed("klayout")
+    routed()
+    gds = [str(path) for path in sorted((ROOT / "build/gds").glob("nb_*.gds")) if "nb_tie_1" not in path.name]
+    lefs = [str(ROOT / "lef/nb_site.lef"), *map(str, sorted((ROOT / "lef").glob("nb_*_*.lef")))]
+    tech = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+    kit_map = tech.parents[3] / "libs.tech/klayout/tech/sg13g2.map"
+    done = subprocess.run([klayout, "-zz", "-r", str(ROOT / "flow/merge.py"), "-rd", f"design={DEF}",
+                           "-rd", f"lefs={tech} {' '.join(lefs)}", "-rd", f"gds={' '.join(gds)}", "-rd", f"map={kit_map}",
+                           "-rd", f"out={tmp_path / 'merged.gds'}"], capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0 and "no GDS for nb_tie_1" in done.stderr
+    assert not (tmp_path / "merged.gds").exists()
+
+
+def test_every_cell_pin_has_an_access_point_on_the_grid():
+    log = ROOT / "build/rf16x8/route.log"
+    if not log.exists():
+        pytest.fail(f"{log} is missing; make block writes it", pytrace=False)
+    text = log.read_text()
+    counts = dict(re.findall(r"^#(stdCellPinNoAp|stdCellPinCnt)\s*=\s*(\d+)", text, re.M))
+    assert counts.keys() == {"stdCellPinNoAp", "stdCellPinCnt"}, "the router printed no pin access summary"
+    assert counts["stdCellPinNoAp"] == "0" and int(counts["stdCellPinCnt"]) > 0
+    assert not re.search(r"off.?grid|DRT-0(073|089)", text, re.I)

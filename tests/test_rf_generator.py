@@ -1,0 +1,145 @@
+import re
+import subprocess
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from numberbank.library import CELLS
+from numberbank.rf import write
+from numberbank.rf.__main__ import main
+from numberbank.rf.netlist import GeneratorError, build
+
+ROOT = Path(__file__).resolve().parents[1]
+ROW_CELLS = [name for name, cell in CELLS.items() if cell.kind in ("core", "tie")]
+
+
+def sinks(rf, net):
+    return [(one.name, one.cell, pin) for one in rf.instances for pin, name in one.pins.items()
+            if name == net and pin in CELLS[one.cell].inputs]
+
+
+def drivers(rf, net):
+    return [(one.name, one.cell, pin) for one in rf.instances for pin, name in one.pins.items()
+            if name == net and pin in CELLS[one.cell].outputs]
+
+
+@pytest.fixture(scope="module")
+def rf():
+    return build(16, 8)
+
+
+def test_every_row_cell_is_used(rf):
+    used = {one.cell for one in rf.instances}
+    assert set(ROW_CELLS) <= used, sorted(set(ROW_CELLS) - used)
+    assert len(ROW_CELLS) == 9
+
+
+def test_counts(rf):
+    count = Counter(one.cell for one in rf.instances)
+    assert count["nb_bitlatch_1"] == count["nb_readdrv_1"] == 128
+    assert count["nb_wordgate_4"] == 16 and count["nb_pulsegen_1"] == 1 and count["nb_tie_1"] == 1
+    # 32 read selects and enables, 8 output inverters, 8 address complements and the spare
+    assert count["nb_nand2_2"] == 16 + 1 and count["nb_inv_1"] == 16 + 8 + 8 + 1
+    assert count["nb_nor2_2"] == 16 + 1 and count["nb_buf_4"] == 16
+
+
+def test_each_word_gate_drives_its_eight_latches(rf):
+    gates = [one for one in rf.instances if one.cell == "nb_wordgate_4"]
+    assert len(gates) == 16
+    for gate in gates:
+        word = int(re.fullmatch(r"w(\d+)_gate", gate.name)[1])
+        on_p, on_pb = sinks(rf, gate.pins["P"]), sinks(rf, gate.pins["PB"])
+        assert sorted(name for name, cell, pin in on_p) == sorted(f"w{word}_b{bit}_latch" for bit in range(8))
+        assert {(cell, pin) for _, cell, pin in on_p} == {("nb_bitlatch_1", "P")}
+        assert sorted(name for name, _, _ in on_pb) == sorted(name for name, _, _ in on_p)
+        assert {(cell, pin) for _, cell, pin in on_pb} == {("nb_bitlatch_1", "PB")}
+        assert drivers(rf, gate.pins["P"]) == [(gate.name, "nb_wordgate_4", "P")]
+
+
+def test_each_word_is_selected_by_one_pair_of_lines(rf):
+    selects = {(one.pins["SA"], one.pins["SB"]) for one in rf.instances if one.cell == "nb_wordgate_4"}
+    reads = {(one.pins["A"], one.pins["B"]) for one in rf.instances if one.name.endswith("_select")}
+    assert len(selects) == len(reads) == 16
+
+
+def test_each_bitline_has_sixteen_drivers(rf):
+    for bit in range(8):
+        found = drivers(rf, f"bl{bit}")
+        assert len(found) == 16 and {cell for _, cell, _ in found} == {"nb_readdrv_1"}
+        assert {name.split("_")[1] for name, _, _ in found} == {f"b{bit}"}
+        assert [cell for _, cell, _ in sinks(rf, f"bl{bit}")] == ["nb_inv_1"]
+
+
+def test_every_net_has_one_driver(rf):
+    inputs = {bit for port in rf.ports if port.direction == "input" for bit in port.bits()}
+    for net in rf.nets():
+        count = len(drivers(rf, net)) + (net in inputs)
+        assert count == (16 if net.startswith("bl") else 1), net
+
+
+def test_the_delay_chain_closes_beside_the_pulse_generator(rf):
+    pulse = rf.instance("pulse")
+    assert pulse.pins["CLKDB"] == pulse.pins["DLY"]
+
+
+def test_rows_hold_each_word_in_order(rf):
+    assert len(rf.rows) == 16
+    for word, row in enumerate(rf.rows):
+        assert row[:3] == [f"w{word}_gate", f"w{word}_select", f"w{word}_enable"]
+        assert len(row) == 3 + 16
+
+
+@pytest.mark.parametrize("words, bits, says", [
+    (0, 8, "at least 1"), (12, 8, "power of two"), (2, 8, "at least 4"), (32, 8, "at most 16"),
+    (16, 0, "at least 1"), (16.0, 8, "whole number"), (True, 8, "whole number"),
+])
+def test_garbled_parameters_fail(words, bits, says):
+    with pytest.raises(GeneratorError, match=says):
+        build(words, bits)
+
+
+def test_the_command_fails_on_a_garbled_word_count(tmp_path, capsys):
+    assert main(["--words", "12", "--out", str(tmp_path)]) == 2
+    assert "power of two" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("words, bits", [(4, 1), (8, 3), (16, 8)])
+def test_smaller_files_are_consistent(words, bits):
+    rf = build(words, bits)
+    assert len([one for one in rf.instances if one.cell == "nb_bitlatch_1"]) == words * bits
+    for net in rf.nets():
+        if net.startswith("bl"):
+            assert len(drivers(rf, net)) == words
+
+
+def test_spice_follows_the_schematics_port_order(rf):
+    schematics = {cell: (ROOT / "cells" / f"{cell}.spice").read_text() for cell in ROW_CELLS}
+    text = write.spice(rf, schematics, "cells")
+    line = next(line for line in text.splitlines() if line.startswith("Xw3_b5_drive "))
+    assert line.split() == ["Xw3_b5_drive", "q3_5", "r3", "rb3", "bl5", "VDD", "VSS", "nb_readdrv_1"]
+    assert text.count("\nX") == len(rf.instances)
+
+
+def test_spice_fails_on_a_schematic_without_a_pin(rf):
+    schematics = {cell: (ROOT / "cells" / f"{cell}.spice").read_text() for cell in ROW_CELLS}
+    schematics["nb_inv_1"] = schematics["nb_inv_1"].replace(".subckt nb_inv_1 A Y", ".subckt nb_inv_1 A Y EXTRA")
+    with pytest.raises(ValueError, match="EXTRA"):
+        write.spice(rf, schematics, "cells")
+
+
+def test_committed_files_are_the_generators(tmp_path):
+    assert main(["--out", str(tmp_path)]) == 0
+    for name in ("rf16x8.v", "rf16x8.spice", "rf16x8_array.tcl"):
+        assert (tmp_path / name).read_text() == (ROOT / "rf" / name).read_text(), name
+
+
+def test_writes_and_reads_every_word_in_the_cell_models(tmp_path, iverilog):
+    compiler, vvp = iverilog
+    models = sorted(str(path) for path in (ROOT / "verilog").glob("nb_*.v"))
+    binary = tmp_path / "tb"
+    subprocess.run([compiler, "-gspecify", "-o", str(binary), str(ROOT / "tests/cases/rf16x8_tb.v"),
+                    str(ROOT / "rf/rf16x8.v"), *models], check=True, capture_output=True, text=True)
+    out = subprocess.run([vvp, "-n", str(binary)], check=True, capture_output=True, text=True).stdout
+    assert "errors = 0" in out, out
