@@ -64,7 +64,8 @@ block: gds rf
 cost: block
 	@echo "== stage cost"
 	signoff extract signoff/rf16x8.toml
-	time { $(PY) -m numberbank.rf.cost --corner tt & $(PY) -m numberbank.rf.cost --corner ss & wait -n && wait -n; }
+	time { pids=; for corner in tt ss; do $(PY) -m numberbank.rf.cost --corner $$corner & pids="$$pids $$!"; done; \
+	  failed=0; for pid in $$pids; do wait $$pid || failed=1; done; exit $$failed; }
 
 pytest: views
 	@echo "== stage pytest"

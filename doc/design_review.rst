@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library and the register file had two reviews before any bench was written, and the bench definitions and the row template as built (Benches, Row template) had a third. Each table gives the failing case, its severity, the fix taken into the plan and the test or run that keeps the fix in place. A test or run marked (not built yet) does not exist in the repository yet.
+The plan of the library and the register file had two reviews before any bench was written, the bench definitions and the row template as built (Benches, Row template) had a third, and the routed register file a fourth. Each table gives the failing case, its severity, the fix taken into the plan and the test or run that keeps the fix in place. A test or run marked (not built yet) does not exist in the repository yet.
 
 First review of the plan
 ------------------------
@@ -192,11 +192,66 @@ This review read the three limit files, the plan, ``benches.rst`` and ``row_temp
      - The generator places the word rows before OpenROAD runs ``tapcell -distance 18``. Eight bit pairs of up to 10 sites (the 17.2 um² goal over 3.36 um) make 38.4 um, so a word row with its decoder end is about 45 um, and the interior taps that ``tapcell`` wants 18 um or 36 um from the row start fall on fixed cells. Without them a PMOS near the middle of the row lies about 22 um from the end taps, beyond the 20 um of LU.a, and the end taps need room that the generator must leave.
      - Yes. ``row_template.rst`` gives ``tapcell`` as the only way taps are placed, and the plan has the generator place the array cells first.
      - moderate
-     - proposed: the generator places ``nb_tap_1`` in every word row at both ends and between the fourth and fifth bit pairs, and ``tapcell`` runs on the periphery rows only.
-     - A check of the routed DEF that every row has a tap at both ends and no two taps more than 36 um apart, and DRC of the routed block with LU.a (not built yet)
+     - Taken another way. ``tapcell`` runs on the empty rows, before any cell is placed, and the flow places each word row after it, every cell at the first free site past any tap (Register file rf16x8, Floorplan and flow). A probe showed that ``tapcell`` drops a tap whose place a fixed cell holds, so the array is never placed first.
+     - signoff's ``routed`` item, whose DRC runs the kit's LU.a rule on the routed block (0 errors on 2026-12-20)
    * - 11
      - Every shape of a cell lies inside its boundary and the NWell ends at the VDD edge, so a block with an odd number of rows ends on a VDD edge whose NWell reaches the macro boundary. A kit row placed against rf16x8 with its VSS side toward the macro can then bring NMOS Activ within the 0.31 um of NW.d. The track offsets are counted from the die origin, so a core corner off the multiples of 0.48 um in x and 0.42 um in y moves the Metal2 tracks off the site centres.
      - Partly. ``row_template.rst`` holds between abutting rows, but it leaves the macro's edge rows and the core origin to the flow.
      - minor
-     - proposed: rf16x8 has an even number of rows, so both macro edges are VSS and the NWell stays 1.60 um inside the boundary. The floorplan puts the core corner on the 0.48 um and 0.42 um grids from the die origin.
-     - DRC of a test placement of rf16x8 between kit rows of both orientations, and a check of the track origin in the floorplan script (not built yet)
+     - rf16x8 has 20 rows, so both macro edges are VSS and the NWell stays 1.60 um inside the boundary. The flow puts the core corner at (0.72, 0.84) um and the Metal2 and Metal4 tracks at offset 0 from the die origin, so they lie on the site centres and on a parent's 0.48 um tracks (fourth review, no. 5).
+     - ``tests/test_flow.py`` checks the row count, the edge rows and the track origin of the routed DEF; DRC of a test placement of rf16x8 between kit rows of both orientations (not built yet)
+
+Review of the routed register file
+----------------------------------
+
+This review read the plan, the first review, the limit files, the issue that builds the block and a description of the generator and flow as first built, and kit files (the tech LEF, the slow Liberty, the layer map, the DRC decks, the LibreLane configuration and track file). It read none of the project's code and simulated nothing. Its cell widths were assumed (a 10-site bit pair), so its column offsets in no. 2 are larger than the built ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - The read path at ss is estimated at 1574 ps with dense wires against the 1500 ps row, with eight stages from RADDR to RDATA. The R inverter and the bitline restore inverter each cost about 70 to 120 ps.
+     - serious
+     - Not changed in this block. The ``array`` bench measures ``read_ps`` on the extracted block. If it misses, the inversion moves into the write data path (DIN through an inverter and ``nb_buf_4``, the latches holding !DIN, and ``nb_buf_4`` alone after the bitline), which is a change of the plan's circuit and needs its own review. A first figure on the extracted block comes from ``make cost`` (Register file rf16x8, Simulation cost).
+     - ``array`` bench ``read_ps`` at ss (not built yet)
+   * - 2
+     - Taps at alternate positions shift the bit columns of neighbouring rows, which lengthens the bitlines and data lines.
+     - moderate
+     - Kept. The built offsets are 0.96 um to 2.88 um between the rows of one column. Reserving the union of all rows' tap positions in every word row aligns the columns, but the word row then needs 132 sites, and the die width needed for that puts the block over the 4,500 um2 goal.
+     - ``array`` bench ``read_ps`` at ss on the extracted block (not built yet)
+   * - 3
+     - The supply pins were vertical Metal5 stripes 9.6 um apart. A parent grid on the kit's pattern lands vertical TopMetal1 straps on Metal5 and runs parallel to them, so no placement of the macro joins both nets.
+     - moderate
+     - Changed. Metal4 stripes (1.2 um, 19.2 um pitch) cross the Metal1 rails, and horizontal Metal5 straps (1.2 um, 16.8 um pitch) cross the Metal4 stripes and are the macro's supply pins, so any vertical strap of a parent crosses them. Metal5 keeps its direction of the tech LEF.
+     - ``tests/test_flow.py``, supply pins on Metal5 wider than tall; signoff's ``lef`` and ``lvs`` on rf16x8
+   * - 4
+     - The generator takes any bit count, but a word row of 11 bits needs more than the flow's 128 sites.
+     - minor
+     - The flow stops with "row N is full" and names CORE_SITES, which a wider block sets. The longest row of rf16x8 takes 125 of its 128 sites.
+     - ``tests/test_flow.py`` with 126 sites, which fails on the top word row
+   * - 5
+     - Signal pins lay at 0.24 um plus multiples of 0.48 um from the macro origin, half a pitch off a parent's Metal2 tracks at offset 0.
+     - minor
+     - Changed. The core corner moved to x = 0.72 um and the vertical tracks to offset 0, so pins sit on multiples of 0.48 um. The die became 62.88 um by 68.88 um (4331.2 um2).
+     - ``tests/test_flow.py``, every signal pin centre on the 0.48 um grid
+   * - 6
+     - The build departs from the plan: the address pins have no ``nb_buf_4``, the supply stripes were vertical on Metal5, and nothing keeps periphery cells out of the free sites at the right end of the word rows.
+     - minor
+     - The stripes follow no. 3. The unbuffered address is kept for the read path and stated in Register file rf16x8, Circuit. The free sites stay open to the placer, which put three bitline restore inverters there, beside their columns.
+     - none needed
+   * - 7
+     - DRC of the routed block covers LU.a only if the kit's extra rules run.
+     - minor
+     - signoff's ``routed`` DRC runs the kit's maximal deck, whose log reports LU.a with 0 errors for the routed block.
+     - signoff ``routed``
+   * - 8
+     - If two cell GDS files held sub-cells of one name, reading them into one layout would merge them, and a master with no GDS would become an empty cell.
+     - minor
+     - ``flow/merge.py`` fails unless every file holds exactly one cell named as the file and no name comes from two files, and fails on a placed master with no GDS.
+     - ``tests/test_flow.py``, a merge without ``nb_tie_1``'s GDS fails

@@ -1,4 +1,5 @@
 # klayout -zz -r flow/merge.py -rd design=... -rd lefs="a.lef b.lef" -rd gds="x.gds y.gds" -rd map=... -rd out=...
+import os
 import sys
 
 import pya
@@ -9,8 +10,18 @@ def fail(text):
     sys.exit(1)
 
 
-cells = pya.Layout()
+# one cell a file, named as its file, so that reading them into one layout merges nothing
+cells, seen = pya.Layout(), {}
 for path in gds.split():
+    alone = pya.Layout()
+    alone.read(path)
+    names = [cell.name for cell in alone.each_cell()]
+    wanted = os.path.basename(path).rsplit(".", 1)[0]
+    if names != [wanted]:
+        fail(f"{path} holds {', '.join(names) or 'no cell'}, not {wanted} alone")
+    if wanted in seen:
+        fail(f"{wanted} comes from both {seen[wanted]} and {path}")
+    seen[wanted] = path
     cells.read(path)
 
 options = pya.LoadLayoutOptions()

@@ -4,13 +4,14 @@ foreach name {TECH_LEF LIB_LEFS NETLIST ARRAY TOP OUT ABSTRACT PERIPHERY_ROWS CO
   set $name $::env($name)
 }
 
-# floorplan, in um; the margins keep the tracks on the tech LEF's offsets
+# floorplan, in um
 set site 0.48
 set row_height 3.36
-set margin_x 0.96
+set margin_x 0.72
 set margin_y 0.84
 set stripe_width 1.20
 set stripe_pitch 19.20
+set strap_pitch 16.80
 set tap_distance 18
 
 set_thread_count $THREADS
@@ -40,9 +41,10 @@ for {set k 0} {$k < $rows} {incr k} {
     [expr {$k % 2 ? "MX" : "R0"}] HORIZONTAL $CORE_SITES [dbu $site]
 }
 
-# own tracks: Metal2 and Metal4 on site centres, Metal1, Metal3 and Metal5 on the row's 0.42 um grid
+# own tracks: Metal2 and Metal4 on site centres, Metal1, Metal3 and Metal5 on the row's 0.42 um grid; the core
+# corner sits half a site off the 0.48 um grid, so the vertical tracks and pins fall on a parent's tracks at offset 0
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
-  make_tracks $layer -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+  make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }
 
 tapcell -distance $tap_distance -tapcell_master nb_tap_1 -endcap_master nb_tap_1
@@ -85,20 +87,18 @@ for {set word 0} {$word < $word_rows} {incr word} {
 }
 puts "flow: the longest word row, with its taps, takes $widest of $CORE_SITES sites"
 
-# supply: Metal1 rails and Metal5 stripes across them, which are the macro's supply pins
-# pdngen lays stripes along their layer's direction; Metal5 turns for the stripes alone
-set metal5 [[ord::get_db_tech] findLayer Metal5]
-$metal5 setDirection VERTICAL
+# supply: Metal1 rails, Metal4 stripes across them and Metal5 straps across those, which are the macro's pins
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 set_voltage_domain -power VDD -ground VSS
 define_pdn_grid -name core -pins {Metal5}
 add_pdn_stripe -grid core -layer Metal1 -width 0.44 -followpins
-add_pdn_stripe -grid core -layer Metal5 -width $stripe_width -pitch $stripe_pitch -offset [expr {$stripe_pitch / 4}] -extend_to_core_ring
-add_pdn_connect -grid core -layers {Metal1 Metal5}
+add_pdn_stripe -grid core -layer Metal4 -width $stripe_width -pitch $stripe_pitch -offset [expr {$stripe_pitch / 4}]
+add_pdn_stripe -grid core -layer Metal5 -width $stripe_width -pitch $strap_pitch -offset [expr {$strap_pitch / 4}]
+add_pdn_connect -grid core -layers {Metal1 Metal4}
+add_pdn_connect -grid core -layers {Metal4 Metal5}
 pdngen
-$metal5 setDirection HORIZONTAL
 
 # signal pins on the bottom edge, beside the periphery
 set signals {}
@@ -111,7 +111,7 @@ set excluded {}
 foreach net {VDD VSS} {
   foreach swire [[$block findNet $net] getSWires] {
     foreach box [$swire getWires] {
-      if {![$box isVia] && [[$box getTechLayer] getName] eq "Metal5"} {
+      if {![$box isVia] && [[$box getTechLayer] getName] eq "Metal4"} {
         lappend excluded -exclude [format "bottom:%.2f-%.2f" [expr {[$box xMin] / double($dbu) - 1.0}] [expr {[$box xMax] / double($dbu) + 1.0}]]
       }
     }

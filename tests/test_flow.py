@@ -66,3 +66,15 @@ def test_every_cell_pin_has_an_access_point_on_the_grid():
     assert counts.keys() == {"stdCellPinNoAp", "stdCellPinCnt"}, "the router printed no pin access summary"
     assert counts["stdCellPinNoAp"] == "0" and int(counts["stdCellPinCnt"]) > 0
     assert not re.search(r"off.?grid|DRT-0(073|089)", text, re.I)
+
+
+def test_signal_pins_lie_on_a_parents_vertical_tracks_and_supply_pins_run_across_them():
+    text = (ROOT / "rf/rf16x8.lef").read_text()
+    pins = re.findall(r"PIN (\S+)\s.*?LAYER (\S+) ;\s*RECT\s+(\S+) (\S+) (\S+) (\S+)", text, re.S)
+    assert len({name for name, *_ in pins}) == 28
+    for name, layer, *box in pins:
+        left, bottom, right, top = (round(float(value) * 1000) for value in box)
+        if name in ("VDD", "VSS"):
+            assert layer == "Metal5" and right - left > 10 * (top - bottom), name
+        else:
+            assert layer == "Metal2" and bottom == 0 and (left + right) // 2 % SITE == 0, name

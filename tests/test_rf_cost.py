@@ -42,29 +42,60 @@ def test_a_netlist_without_the_block_fails(netlist, monkeypatch):
         cost.deck(CORNERS["ss"], netlist, "rf16x8", 8, 4)
 
 
-def test_the_write_is_held_past_the_clock_and_the_read_moves_away_and_back():
+def test_the_writes_close_before_their_inputs_move_and_every_read_address_bit_moves():
     waves = cost.waves(8, 4)
-    assert [time for time, _ in waves["clk"].edges] == [cost.CLK_RISE * 1e-9, cost.CLK_FALL * 1e-9]
-    assert waves["we"].start == 1 and waves["we"].edges[0][0] > waves["clk"].edges[1][0]
-    # word 5 is 0101 and word 10 is 1010, so every read address bit moves twice
-    assert all(len(waves[f"raddr{bit}"].edges) == 2 for bit in range(4))
-    assert [waves[f"din{bit}"].start for bit in range(8)] == [1, 0, 1, 0, 0, 1, 0, 1]
-    assert [waves[f"waddr{bit}"].start for bit in range(4)] == [1, 0, 1, 0]
+    assert [round(time * 1e9, 3) for time, _ in waves["clk"].edges] == [1.0, 2.5, 4.0, 5.5]
+    # the second write's address and data move after the first write's CLK has fallen, WE after the second's
+    assert {round(time * 1e9, 3) for pin in ("waddr0", "din0") for time, _ in waves[pin].edges} == {3.0}
+    assert [round(time * 1e9, 3) for time, _ in waves["we"].edges] == [6.0]
+    # words 10 and 5 are 1010 and 0101, so every read address bit moves at both reads
+    assert all([round(time * 1e9, 3) for time, _ in waves[f"raddr{bit}"].edges] == [7.0, 10.0] for bit in range(4))
+    assert [waves[f"din{bit}"].start for bit in range(8)] == [0, 1, 0, 1, 1, 0, 1, 0]
+    assert cost.stored() == {10: 0x5A, 5: 0xA5}
+
+
+def levels(word, vdd, k, high=0.9, low=0.1):
+    return {f"level{k}_{bit}": (high if word >> bit & 1 else low) * vdd for bit in range(8)}
 
 
 def test_the_word_is_read_at_both_levels_and_fails_between():
     vdd = 1.08
-    high, low = 0.9 * vdd, 0.1 * vdd
-    values = {f"rdata{bit}": (high if bit % 2 else low) for bit in range(8)}
-    assert cost.word(values, vdd, 8) == 0xAA
-    values = {f"rdata{bit}": (low if bit % 2 else high) for bit in range(8)}
-    assert cost.word(values, vdd, 8) == 0x55
-    values["rdata3"] = 0.899 * vdd
-    with pytest.raises(CharacteriseError, match=r"RDATA\[3\]"):
-        cost.word(values, vdd, 8)
-    values["rdata3"] = 0.101 * vdd
-    with pytest.raises(CharacteriseError, match=r"RDATA\[3\]"):
-        cost.word(values, vdd, 8)
+    assert cost.word(levels(0xAA, vdd, 0), vdd, 8, 0) == 0xAA
+    assert cost.word(levels(0x55, vdd, 1), vdd, 8, 1) == 0x55
+    for volts in (0.899 * vdd, 0.101 * vdd):
+        values = levels(0x55, vdd, 0) | {"level0_3": volts}
+        with pytest.raises(CharacteriseError, match=r"RDATA\[3\] of read 0"):
+            cost.word(values, vdd, 8, 0)
+
+
+def reads(vdd, delays=(300e-12, 400e-12)):
+    values = levels(0xA5, vdd, 0) | levels(0x5A, vdd, 1)
+    for k, ((time, _), delay) in enumerate(zip(cost.READS, delays)):
+        values |= {f"read{k}_{bit}": time * 1e-9 + delay + bit * 1e-12 for bit in range(8)}
+    return values
+
+
+def test_the_slowest_bit_of_either_read_is_the_read_delay():
+    vdd = 1.08
+    assert cost.read_delay(reads(vdd, (300e-12, 400e-12)), vdd, 8) == pytest.approx(407)
+    assert cost.read_delay(reads(vdd, (400e-12, 300e-12)), vdd, 8) == pytest.approx(407)
+
+
+def test_a_read_of_the_wrong_word_fails():
+    vdd = 1.08
+    values = reads(vdd) | levels(0x5A, vdd, 0)
+    with pytest.raises(CharacteriseError, match="read 0 of word 5 gave 0x5a"):
+        cost.read_delay(values, vdd, 8)
+
+
+def test_a_bit_that_does_not_switch_within_its_read_fails():
+    vdd = 1.08
+    values = reads(vdd) | {"read1_6": None}
+    with pytest.raises(CharacteriseError, match=r"RDATA\[6\] did not switch within read 1"):
+        cost.read_delay(values, vdd, 8)
+    values = reads(vdd) | {"read0_2": (cost.READS[1][0] + 0.001) * 1e-9}
+    with pytest.raises(CharacteriseError, match=r"RDATA\[2\] did not switch within read 0"):
+        cost.read_delay(values, vdd, 8)
 
 
 @pytest.mark.parametrize("log, says", [

@@ -13,10 +13,11 @@ RUNS = "build/rf_cost/{corner}"
 SLEW = 80e-12
 LOAD = 5e-15
 
-# one write of DATA into WORD, a read of another word and the read back of WORD, in ns
-WORD, OTHER, DATA = 5, 10, 0xA5
-CLK_RISE, CLK_FALL, HOLD_END = 1.0, 3.0, 4.0
-READ_AWAY, READ_BACK, END = 4.5, 6.5, 9.0
+# two words written with complementary data, then read one after the other, so that every RDATA bit
+# switches at each read; (time, word, data) of the writes and (time, word) of the reads, in ns
+WRITES = [(1.0, 10, 0x5A), (4.0, 5, 0xA5)]
+READS = [(7.0, 5), (10.0, 10)]
+CLK_HIGH, INPUTS_AFTER, END = 1.5, 2.0, 13.0
 
 
 @dataclass
@@ -26,7 +27,7 @@ class Result:
     cpu_s: float
     # ngspice's own account of the transient, without loading and the operating point
     transient_s: float
-    read: int
+    read_ps: float
 
     @property
     def per_ns(self):
@@ -56,19 +57,45 @@ def levels(value, width):
     return [value >> bit & 1 for bit in range(width)]
 
 
+def stored():
+    return {word: data for _, word, data in WRITES}
+
+
 def waves(bits, address):
-    """{node: Wave}; WE, WADDR and DIN hold the write until HOLD_END, RADDR reads WORD, OTHER and WORD again."""
-    found = {"clk": Wave(0).toggle(CLK_RISE * 1e-9, SLEW).toggle(CLK_FALL * 1e-9, SLEW),
-             "we": Wave(1).toggle(HOLD_END * 1e-9, SLEW)}
-    for bit, level in enumerate(levels(WORD, address)):
-        found[f"waddr{bit}"] = Wave(level)
-    for bit, level in enumerate(levels(DATA, bits)):
-        found[f"din{bit}"] = Wave(level)
-    for bit, (now, away) in enumerate(zip(levels(WORD, address), levels(OTHER, address))):
-        wave = found[f"raddr{bit}"] = Wave(now)
-        if now != away:
-            wave.toggle(READ_AWAY * 1e-9, SLEW).toggle(READ_BACK * 1e-9, SLEW)
+    """{node: Wave}; the inputs of each write move INPUTS_AFTER ns after its CLK edge, RADDR moves at each read."""
+    found = {"clk": Wave(0), "we": Wave(1)}
+    found |= {f"waddr{bit}": Wave(level) for bit, level in enumerate(levels(WRITES[0][1], address))}
+    found |= {f"din{bit}": Wave(level) for bit, level in enumerate(levels(WRITES[0][2], bits))}
+    found |= {f"raddr{bit}": Wave(level) for bit, level in enumerate(levels(WRITES[0][1], address))}
+    for k, (time, word, data) in enumerate(WRITES):
+        found["clk"].toggle(time * 1e-9, SLEW).toggle((time + CLK_HIGH) * 1e-9, SLEW)
+        after = (time + INPUTS_AFTER) * 1e-9
+        if k + 1 < len(WRITES):
+            _, word_next, data_next = WRITES[k + 1]
+            for name, old, new, width in (("waddr", word, word_next, address), ("din", data, data_next, bits)):
+                for bit, (a, b) in enumerate(zip(levels(old, width), levels(new, width))):
+                    if a != b:
+                        found[f"{name}{bit}"].toggle(after, SLEW)
+        else:
+            found["we"].toggle(after, SLEW)
+    now = WRITES[0][1]
+    for time, word in READS:
+        for bit, (a, b) in enumerate(zip(levels(now, address), levels(word, address))):
+            if a != b:
+                found[f"raddr{bit}"].toggle(time * 1e-9, SLEW)
+        now = word
     return found
+
+
+def read_measures(bits, vdd):
+    """The 50 % crossing of every RDATA bit after each read's RADDR edge, and the level before the next."""
+    lines = []
+    for k, (time, word) in enumerate(READS):
+        until = READS[k + 1][0] if k + 1 < len(READS) else END
+        for bit in range(bits):
+            lines.append(f"meas tran read{k}_{bit} when v(rdata{bit})={vdd / 2:.6g} cross=1 td={time * 1e-9:.12g}")
+            lines.append(f"meas tran level{k}_{bit} find v(rdata{bit}) at={(until - 0.1) * 1e-9:.12g}")
+    return lines
 
 
 def deck(corner, netlist, name, bits, address):
@@ -86,18 +113,18 @@ def deck(corner, netlist, name, bits, address):
     lines += [f"c{pin} {pin} 0 {LOAD:g}" for pin in outputs]
     lines += [transient_options(corner), ".control", "set num_threads=1",
               f"tran {TIME_STEP:.3g} {END * 1e-9:.12g} 0 {LONGEST_STEP:.3g}"]
-    lines += [f"meas tran {pin} find v({pin}) at={(END - 0.1) * 1e-9:.12g}" for pin in outputs]
+    lines += read_measures(bits, corner.vdd)
     lines.append("rusage all")
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
-def word(values, vdd, bits):
-    """The word read at the end; a bit between 10 and 90 % of VDD fails."""
+def word(values, vdd, bits, k):
+    """The word of read k, from its levels just before the next read; a bit between 10 and 90 % of VDD fails."""
     found = 0
     for bit in range(bits):
-        volts = values[f"rdata{bit}"]
+        volts = values[f"level{k}_{bit}"]
         if 0.1 * vdd < volts < 0.9 * vdd:
-            raise CharacteriseError(f"RDATA[{bit}] is at {volts:.3f} V at the end, neither level")
+            raise CharacteriseError(f"RDATA[{bit}] of read {k} is at {volts:.3f} V, neither level")
         found |= (volts >= 0.9 * vdd) << bit
     return found
 
@@ -120,14 +147,28 @@ def run(corner_name, name="rf16x8", bits=8, address=4, root=Path(".")):
     worker = Worker(root / RUNS.format(corner=corner_name))
     text = deck(corner, netlist, name, bits, address)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values = worker.run(f"{name}_write_read", text)
+    crossings = [f"read{k}_{bit}" for k in range(len(READS)) for bit in range(bits)]
+    values = worker.run(f"{name}_write_read", text, optional=crossings)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     log = (worker.folder / f"{name}_write_read.log").read_text()
-    result = Result(corner_name, END, cpu, analysis_time(log), word(values, corner.vdd, bits))
-    if result.read != DATA:
-        raise CharacteriseError(f"read {result.read:#04x} from word {WORD} after writing {DATA:#04x}")
-    return result
+    return Result(corner_name, END, cpu, analysis_time(log), read_delay(values, corner.vdd, bits))
+
+
+def read_delay(values, vdd, bits):
+    """The slowest RDATA bit over the reads, in ps; each read must give the word written, with every bit switched."""
+    worst = 0.0
+    for k, (time, word_read) in enumerate(READS):
+        found, wanted = word(values, vdd, bits, k), stored()[word_read]
+        if found != wanted:
+            raise CharacteriseError(f"read {k} of word {word_read} gave {found:#04x}, not {wanted:#04x}")
+        for bit in range(bits):
+            crossing = values[f"read{k}_{bit}"]
+            until = READS[k + 1][0] if k + 1 < len(READS) else END
+            if crossing is None or not time * 1e-9 < crossing < until * 1e-9:
+                raise CharacteriseError(f"RDATA[{bit}] did not switch within read {k}")
+            worst = max(worst, (crossing - time * 1e-9) * 1e12)
+    return worst
 
 
 def main(argv=None):
@@ -142,7 +183,7 @@ def main(argv=None):
         return 1
     print(f"rf16x8 {result.corner}: {result.simulated_ns:g} ns simulated in {result.cpu_s:.1f} CPU s, "
           f"{result.per_ns:.2f} CPU s per ns ({result.transient_per_ns:.2f} in the transient alone); "
-          f"word {WORD} read back {result.read:#04x}")
+          f"every read as written, slowest RDATA bit {result.read_ps:.0f} ps after RADDR")
     return 0
 
 

@@ -6,10 +6,10 @@ numberbank is a standard-cell library for IHP SG13G2 (sg13_lv devices, 1.2 V) an
 
 | command | what it does |
 |---|---|
-| `make` | sets up the Python environment, builds every view (GDS, LEF, extracted netlists, Liberty at tt, ss and ff, Verilog) and runs `signoff run` on each configuration |
+| `make` | sets up the Python environment, builds every view (GDS, LEF, extracted netlists, the register file's netlists and routed layout, Liberty at tt, ss and ff, Verilog) and runs `signoff run` on each configuration |
 | `make test` | builds the views, runs the tests (`pytest`) and then the same sign-off runs |
 
-Both work on a fresh machine of the project's kind. `.ci/run` calls `make test`, prints the wall and CPU time of every stage and then prints `signoff/pending`.
+`make block` builds only the cells' GDS, the register file's netlists and its routed layout, and `make cost` runs one write and read on the extracted block at tt and ss (doc/rf16x8.rst). Both work on a fresh machine of the project's kind. `.ci/run` calls `make test`, prints the wall and CPU time of every stage and then prints `signoff/pending`.
 
 ## Tools
 
@@ -17,7 +17,8 @@ Both work on a fresh machine of the project's kind. `.ci/run` calls `make test`,
 |---|---|
 | `signoff` | the project's sign-off; only its last line `SIGNOFF PASS` is signed off |
 | ngspice, KLayout, Magic, Netgen | simulation, DRC, extraction and LVS, run by the characteriser and by `signoff` |
-| Icarus Verilog | the tests of the latch's and the read driver's Verilog models; `.ci/run` installs it from Debian's packages when it is absent |
+| OpenROAD | placement and routing of the register file (`flow/`); KLayout merges its GDS |
+| Icarus Verilog | the tests of the cells' Verilog models and of the register file's netlist over them; `.ci/run` installs it from Debian's packages when it is absent |
 | Python 3.12 with uv | the layout generator (gdsfactory on the layer map of ihp-gdsfactory), the LEF writer, the characteriser |
 | IHP SG13G2 kit under `$PDK_ROOT` | device models, DRC and LVS decks, the comparison cells |
 
@@ -45,7 +46,10 @@ The `*.limits.toml` files are locked copies of the specification and are never e
 | `numberbank/characterise/` | Liberty from ngspice on the netlists that `signoff extract` writes |
 | `numberbank/estimates/` | schematic testbenches that sized the word gate, the pulse generator's chain and the read path |
 | `numberbank/verilog.py` | Verilog cell models with delays from the tt Liberty |
+| `numberbank/rf/` | the register file's netlist generator and its simulation cost run |
+| `rf/` | the register file's generated Verilog, SPICE and array placement, and its LEF abstract from the flow |
+| `flow/` | OpenROAD script, GDS merge and picture for the register file |
 | `cells/` | hand-written schematics |
 | `lef/`, `lib/`, `verilog/` | committed views, equal to the built ones |
-| `doc/` | row template, cells, schematic estimates and their decks, bench definitions, design review |
+| `doc/` | row template, cells, register file, schematic estimates and their decks, bench definitions, design review |
 | `tests/` | tests; `tests/cases/` holds inputs written here |
