@@ -121,7 +121,7 @@ The supply pins run horizontally so that any vertical strap of a parent grid, su
 Results
 -------
 
-From ``make block`` and ``signoff run signoff/rf16x8.toml`` and ``signoff run signoff/nb_cells.toml --only routed`` on 2026-12-20, at the commit that added this file.
+From ``make block``, ``signoff run signoff/rf16x8.toml`` and the ``routed`` item of ``signoff run signoff/nb_cells.toml``, in the CI run of 2026-12-20 on a clean clone of commit 52b8828.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +142,7 @@ From ``make block`` and ``signoff run signoff/rf16x8.toml`` and ``signoff run si
    * - detailed routing violations
      - 0
    * - route and GDS merge
-     - 30 s to 96 s wall on 8 threads (CI and a busy machine)
+     - 19 s wall, 33 CPU-s, on 8 threads
 
 Simulation cost
 ---------------
