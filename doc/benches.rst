@@ -171,7 +171,9 @@ The ``hold`` bench makes two writes into the word of the far latch, one at the s
 Simulation budget
 -----------------
 
-Per landing, the simulated time of all transients on rf16x8 is at most 350 ns, and on ``rf16x8_kit`` at most 50 ns. The rf16x8 budget holds the three benches, the fault run ``short_pulse_chain`` and the Liberty measurement. The budget test sums it from the bench definitions in write cycles T and read slots of 1.6 ns. The counts of the Liberty measurement, two write cycles for the CLK slews and four read slots for two RADDR slews in both directions, are an allocation for a part that is not written yet. The table gives the simulated time in ns with T = 1.5 ns at tt and ff.
+The block transients are budgeted by count, in CPU time that is taken from a measured cost per simulated ns. Per landing, no single ngspice run may take more than 12 CPU-minutes, the longest chain of runs that must follow one another (through the CI stage order, the bisection steps of the ``pulse`` bench and the fault's copy and extraction) must end within 40 minutes on the 8-core machine, and all block transients on both arrays together must stay within 120 CPU-minutes. The budget test counts every run of the benches, the fault run ``short_pulse_chain`` and the register file's Liberty measurement, with fixed reservations for those not built yet, and it counts each run's fixed cost of reading the netlist (about 15 CPU-s) apart from its simulated time. A sequence longer than one run allows is split into segments that run side by side. The budget test is not built yet and stands in ``signoff/pending``.
+
+The table gives the simulated time of each run in write cycles T and read slots of 1.6 ns, in ns with T = 1.5 ns at tt and ff and 2.5 ns at ss. The counts of the Liberty measurement, two write cycles for the CLK slews and four read slots for two RADDR slews in both directions, are a reservation for a part that is not written yet. The fault run is counted as two cycles per corner, because the ``pulse`` bench stops after failed chain writes.
 
 .. list-table::
    :header-rows: 1
@@ -213,27 +215,17 @@ Per landing, the simulated time of all transients on rf16x8 is at most 350 ns, a
      - 5.0
      - 3.0
      - 11.0
-   * - rf16x8, T = 2.5 ns at ss
+   * - rf16x8
      - 50 T + 36 reads (ff 16 T + 4 reads)
      - 132.6
      - 182.6
      - 30.4
-     - 345.6 of 350
-   * - rf16x8, T = 5 ns at ss
-     - 50 T + 36 reads (ff 16 T + 4 reads)
-     - 132.6
-     - 307.6
-     - 30.4
-     - 470.6 of 350
+     - 345.6
    * - ``rf16x8_kit``, ``array``
      - 34 T + 32 reads
      - 102.2
      -
      -
-     - 102.2 of 50
+     - 102.2
 
-A cycle of 5 ns at ss does not fit. The read slots cannot shrink below the 1.5 ns limit of ``read_delay``, and the 36 slots at tt and at ss take 57.6 ns each. Both corners carry 50 write cycles, so the cycles at tt and ss may add up to at most 4.08 ns ((350 − 30.4 − 2 × 57.6) / 50). What gives way is the write cycle, which is proposed at 1.5 ns at tt and 2.5 ns at ss. A cycle must be at least the Liberty setup plus hold of WADDR, because the inputs change at their setup and are held until the next change. The first review's stand-in closed P about 950 ps after CLK at tt, which leaves about 0.55 ns there for the setup and the edges. If the measured constraints do not fit, the rf16x8 budget must grow by 5 ns for every 0.1 ns added to the cycle at tt or ss.
-
-The fault run is counted as two cycles per corner, because the ``pulse`` bench stops after failed chain writes. If the one-inverter chain still writes at tt or ff, the bench runs whole there, which adds up to 24 ns and exceeds the budget.
-
-The kit array cannot run this sequence in 50 ns at any cycle time, because its 32 read slots alone take 51.2 ns. This is open and listed in ``signoff/pending``. Row 8 of the review of this change (Design review) gives a shorter kit sequence that fits.
+``make cost`` gives the rate with the characteriser's transient options (Register file rf16x8, Simulation cost). At 15.1 CPU-s per ns at tt and 13.5 at ss, the rates of its last run, and the tt rate taken for ff, the 345.6 ns of rf16x8 take about 82 CPU-minutes before the netlist reading, and at the earlier session's 34.1 and 29.7 about 183 CPU-minutes. The block transients therefore need the faster options that the plan sets for them (``method=trap trtol=7``), which are not in use yet. The rate of the kit array is not measured, because the array is not built.

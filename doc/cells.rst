@@ -204,13 +204,13 @@ Runs with loads above 20 fF settle 4 ns after each edge instead of 2 ns, so that
 
 Where one input edge switches two outputs (the word gate's P and PB, and CLK with EN and DLY high in the pulse generator), each output's internal power carries the whole energy of that edge, as the kit's Liberty does for its two-output cells and as signoff's arcs check compares it. A power tool that adds the internal power of both outputs counts such an edge twice.
 
-The read driver's Liberty gives Z the function !A, ``three_state : "!R | RB"`` and the capacitance of Z with the driver off (charge over swing of a source on Z, with A at either level). The enable arcs (``three_state_enable`` from R) are taken as signoff takes them, from the operating point of the disabled driver with Z pulled to the other rail until 0.15 ns before R and RB switch. The nodes between the stacked devices then sit where leakage leaves them. When the driver has just driven Z and A has changed while it was off, they still hold the level of that drive, and the next enabling edge is slower: 60.3 ps (rise) and 58.7 ps (fall) against the table's 56.3 and 52.6 ps at tt, 150 ps and 1 fF, in a run of the characteriser's enabling sequence on 2026-12-20. The ``array`` bench on the extracted block sees this history. The disable arcs (``three_state_disable`` from R) are the time from R's 50 % crossing until the current that the driver gives a source holding Z at VDD/2 has fallen to a tenth of its value before the edge; cell_rise is for a driver that pulled Z low, cell_fall for one that pulled it high. A driver that lets go before R's middle is given zero, and the transition tables of both disable arcs are zero, because the output does not move. signoff does not simulate disable arcs. Internal energies come from a sequence that disables and enables the driver at each output level and moves A while it is off: the energy of an enabling edge that switches Z is on Z, related to R, less that of an enabling edge that does not; R carries the latter as its passive rise energy and the disabling edges as its passive fall energy, and A carries its energy while the driver is off as passive power when ``!R | RB``.
+The read driver's Liberty gives Z the function !A, ``three_state : "!R | RB"`` and the capacitance of Z with the driver off (charge over swing of a source on Z, with A at either level). The enable arcs (``three_state_enable`` from R) are taken as signoff takes them, from the operating point of the disabled driver with Z pulled to the other rail until 0.15 ns before R and RB switch. The nodes between the stacked devices then sit where leakage leaves them. When the driver has just driven Z and A has changed while it was off, they still hold the level of that drive, and the next enabling edge is slower. In a run of the characteriser's enabling sequence at tt, 150 ps and 1 fF it takes 60.3 ps (rise) and 58.7 ps (fall) against the table's 56.3 and 52.6 ps, and ``test_read_driver_enabling_after_a_drive_is_slower_than_the_table`` in ``tests/test_characterise_ngspice.py`` holds each edge above the table's and within 20 % of it (run of 2026-12-20). The ``array`` bench on the extracted block sees this history. The disable arcs (``three_state_disable`` from R) are the time from R's 50 % crossing until the current that the driver gives a source holding Z at VDD/2 has fallen to a tenth of its value before the edge; cell_rise is for a driver that pulled Z low, cell_fall for one that pulled it high. A driver that lets go before R's middle is given zero, and the transition tables of both disable arcs are zero, because the output does not move. signoff does not simulate disable arcs. Internal energies come from a sequence that disables and enables the driver at each output level and moves A while it is off: the energy of an enabling edge that switches Z is on Z, related to R, less that of an enabling edge that does not; R carries the latter as its passive rise energy and the disabling edges as its passive fall energy, and A carries its energy while the driver is off as passive power when ``!R | RB``.
 
 Three tests in ``tests/test_characterise_ngspice.py`` hold the figures that signoff does not simulate (run of 2026-12-20). The disable delays at 0.5 ns agree within 30 % with a static sweep of the enable pair at tt, in which the current falls to a tenth at R = 0.627 V (NMOS) and RB = 0.617 V (PMOS). Over one whole round of the enabling sequence at 40 ps and 4 fF, the supply's energy agrees within 3 % with the sum of the Liberty entries of its edges. The capacitance of Z with the driver off lies between the sums of the enable devices' drain junctions (at full reverse bias and at zero bias), their gate overlap and the wiring on Z of the extracted netlist.
 
 Every delay, slew and internal energy is taken on the second of two identical toggles of its input, so that the inner nodes that float in the measured state start where the same sequence leaves them, not at the operating point's solution. In the latch these are the input stage's nodes between its D and clock devices (nd, pd) while the latch holds, and the feedback stage's (nf, pf) while it is open. With the floating node preset to either rail at tt, slew 10 ps and 0.5 fF, the D and P energies of the first toggle differ by 0.11 to 0.27 fJ, those of each edge of the second by at most 7.4 aJ, and the second's lie within 3.7 aJ of the tables (``tests/test_characterise_ngspice.py``, run of 2026-12-19).
 
-One history is left out of the tables. While the latch is open with D at 0, nd charges toward X through the P device, and the first D rise after the latch has closed discharges it (pd likewise with D at 1). At tt a rise where 0 is stored plus a fall where 1 is, each the first D edge after the latch closed, cost 0.37 fJ, against 0.046 fJ for rise plus fall in the table and 0.17 fJ for the same two edges in steady toggling (the two latch energy tests in ``tests/test_characterise_ngspice.py``, run of 2026-12-19). signoff's arcs check drives exactly these edges and reports 0.365 fJ. It passes, although the ratio is beyond the factor of 1.35 that the check documents. The register file's energy will be measured on its extracted netlist by the ``array`` bench (Benches), which sees this history.
+One history is left out of the tables. While the latch is open with D at 0, nd charges toward X through the P device, and the first D rise after the latch has closed discharges it (pd likewise with D at 1). At tt a rise where 0 is stored plus a fall where 1 is, each the first D edge after the latch closed, cost 0.37 fJ, against 0.046 fJ for rise plus fall in the table and 0.17 fJ for the same two edges in steady toggling (the two latch energy tests in ``tests/test_characterise_ngspice.py``, run of 2026-12-19). For the item ``nb_bitlatch_1/tt/energy/D``, ``signoff run signoff/nb_cells.toml --only arcs -v`` reports 0.3647 fJ from its own ngspice run against the table's 0.04629 fJ (run of 2026-12-20), near the 0.37 fJ of the first edges after the latch closes. It passes the item, although the ratio of about 8 is beyond the factor of 1.35 that the check documents, so the item stands in ``signoff/pending`` with a reason that starts with 'tool:', and the test ``test_latch_d_energy_holds_for_the_first_edge_after_the_latch_closes``, a listed miss (xfail), is the own check that stands in. The register file's energy will be measured on its extracted netlist by the ``array`` bench (Benches), which sees this history.
 
 The figures below are read from the committed ``lib/nb_cells_ss.lib`` (1.08 V, 125 °C), as written by ``make lib``, and the kit's from its slow_1p08V_125C Liberty. Delays are interpolated at an input slew of 80 ps and a load of 8 fF; the latch's constraints are at slews of 0.01 ns.
 

@@ -34,7 +34,7 @@ First review of the plan
      - signoff's logic check reads an output 0.9 of a step of at least 0.3 ns after the input changes, so a pulse of 0.1 to 0.3 ns always reads 0 and no Liberty function describes the pulse generator.
      - serious
      - CLKDB and DLY are pins, joined in the block, so PCLK = CLK & EN & DLY and CLKDB = !CLK are static functions that signoff judges. The pulse itself is judged by the benches.
-     - ``signoff run signoff/nb_cells.toml --only logic`` on ``nb_pulsegen_1`` (not built yet)
+     - ``signoff run signoff/nb_cells.toml --only logic`` on ``nb_pulsegen_1``, part of every run of ``signoff/nb_cells.toml``
    * - 5
      - A WE that falls after 0.8 of the pulse still writes, so a hold measured as a true hold is shorter than the pulse and ``hold_covers_pulse`` fails on a correct circuit. Subtracting the pulse width also ignored the insertion delay, with P closing about 950 ps after CLK at tt in a kit-cell stand-in.
      - serious
@@ -74,7 +74,7 @@ First review of the plan
      - The installed platform's track file puts Metal1 at 0.48 um and Metal2 at 0.42 um, so the 0.48 um site meets a Metal2 track only every 3.36 um, and the rails leave only 5 signal tracks under M1.e.
      - moderate
      - The project's own tracks, with Metal2 and Metal4 at 0.48 um on site centres, and 5 signal tracks stated in the row template.
-     - The layout generator, which refuses a signal pin without a via1 access point on a site centre and a signal track. ``tests/test_tech.py``, which checks the signal tracks' space to the rails and the access rule. A detailed-route log with no off-grid access on nb cells (not built yet).
+     - The layout generator, which refuses a signal pin without a via1 access point on a site centre and a signal track. ``tests/test_tech.py``, which checks the signal tracks' space to the rails and the access rule. ``tests/test_flow.py``, which fails on a pin without an access point or an off-grid warning in the detailed router's log of rf16x8.
    * - 13
      - The plan gave the Liberty power units as mW and nW, whereas the kit declares leakage in 1pW.
      - moderate
@@ -223,7 +223,7 @@ This review read the plan, the first review, the limit files, the issue that bui
    * - 2
      - Taps at alternate positions shift the bit columns of neighbouring rows, which lengthens the bitlines and data lines.
      - moderate
-     - Kept. The built offsets are 0.96 um to 2.88 um between the rows of one column. Reserving the union of all rows' tap positions in every word row aligns the columns, but the word row then needs 132 sites, and the die width needed for that puts the block over the 4,500 um2 goal.
+     - Kept for now. The built offsets are 0.96 um to 2.88 um between the rows of one column. Reserving the union of all rows' tap positions in every word row aligns the columns, and the word row then needs 132 sites. The flow's die is CORE_SITES × 0.48 um + 2 × 0.72 um wide and 20 × 3.36 um + 2 × 0.84 um high (``flow/rf.tcl``), so 132 sites give 64.80 um by 68.88 um (4463.4 um2), which is under the 4,500 um2 goal. Only 134 sites or more exceed it (4529.5 um2). Whether the columns are aligned is decided with the read path.
      - ``array`` bench ``read_ps`` at ss on the extracted block (not built yet)
    * - 3
      - The supply pins were vertical Metal5 stripes 9.6 um apart. A parent grid on the kit's pattern lands vertical TopMetal1 straps on Metal5 and runs parallel to them, so no placement of the macro joins both nets.

@@ -3,6 +3,8 @@ Schematic estimates
 
 Three circuits of the register file were sized before its layout exists, by ngspice testbenches on the cells' schematics with wires modelled as RC ladders. The scripts are in ``numberbank/estimates/`` and write their decks under ``build/estimates/``. The deck of each ss run is kept in ``doc/estimates/``, written by the script with ``--deck`` (its second line names the command). These are estimates only. The register file's own benches on the extracted block (Benches) judge the specification's rows.
 
+Each script reads its limits from the specification's rows in ``signoff/rf16x8.limits.toml``. A figure exactly at its row's max or min passes, as in signoff. A row without ``corners`` holds at every corner. At a corner that a row does not name, the script prints its figures without judging them against that row.
+
 Wires are minimum-width Metal1 or Metal2 with the resistance and capacitance per um that the coefficients of the kit's Magic extraction file ``ihp-sg13g2-extract.tech`` (typical style) give, in ``numberbank/estimates/wires.py``. Two cases bracket the neighbours that routing will give a line.
 
 .. list-table::
@@ -25,7 +27,7 @@ Wires are minimum-width Metal1 or Metal2 with the resistance and capacitance per
 Word gate
 ---------
 
-``python -m numberbank.estimates.wordgate --corner ss`` drives PCLK of one ``nb_wordgate_4`` with a 100 ps edge (10 % to 90 %) while SA and SB are high. P and PB each run along 40 um of Metal1 in eight sections, with one extracted ``nb_bitlatch_1`` at the end of each. D is inverted between two pulses, so the measured pulse writes every latch, and the far latch's Q is checked. The script fails unless every 10 % to 90 % edge of P and PB at the far latch is under 150 ps, the limit of the specification's ``pulse_slew`` row (design-review finding 2). ``--extracted`` simulates the extracted word gate in place of its schematic.
+``python -m numberbank.estimates.wordgate --corner ss`` drives PCLK of one ``nb_wordgate_4`` with a 100 ps edge (10 % to 90 %) while SA and SB are high. P and PB each run along 40 um of Metal1 in eight sections, with one extracted ``nb_bitlatch_1`` at the end of each. D is inverted between two pulses, so the measured pulse writes every latch, and the far latch's Q is checked. The script reads the max of the specification's ``pulse_slew`` row (150 ps) and fails unless every 10 % to 90 % edge of P and PB at the far latch is at most that max (design-review finding 2). ``--extracted`` simulates the extracted word gate in place of its schematic.
 
 .. list-table:: far latch at ss, runs of 2026-12-20
    :header-rows: 1
@@ -67,7 +69,7 @@ P passes one more inverter than PB, so P switches 27 to 43 ps later. While the l
 Pulse generator
 ---------------
 
-``python -m numberbank.estimates.pulse --corner ss`` drives CLK of ``nb_pulsegen_1`` (EN high) with a 100 ps edge. PCLK runs along 60 um of Metal2 to 16 word gates, and the far one, alone selected, drives P and PB along 40 um of Metal1 to eight bit latches. The far latch starts at 0 and is written 1 and then 0, first with CLKDB joined to DLY (``writes`` is 1 when Q ends within 10 % of VDD of each value), then with DLY driven by an ideal !CLK, delayed and given the chain's own CLKDB edge. Eight bisection steps between 0 and 1.5 times ``chain_ps``, from a bracket that the script simulates and checks, give ``least_ps`` as the upper end of the last interval, and ``margin`` is ``chain_ps`` over ``least_ps`` (design-review finding 11). The script fails below 1.25, the specification's ``pulse_margin`` row. The register file's ``pulse`` bench (Benches) takes fewer steps over a narrower bracket, because it runs on the whole extracted block.
+``python -m numberbank.estimates.pulse --corner ss`` drives CLK of ``nb_pulsegen_1`` (EN high) with a 100 ps edge. PCLK runs along 60 um of Metal2 to 16 word gates, and the far one, alone selected, drives P and PB along 40 um of Metal1 to eight bit latches. The far latch starts at 0 and is written 1 and then 0, first with CLKDB joined to DLY (``writes`` is 1 when Q ends within 10 % of VDD of each value), then with DLY driven by an ideal !CLK, delayed and given the chain's own CLKDB edge. Eight bisection steps between 0 and 1.5 times ``chain_ps``, from a bracket that the script simulates and checks, give ``least_ps`` as the upper end of the last interval, and ``margin`` is ``chain_ps`` over ``least_ps`` (design-review finding 11). The script reads the min of the specification's ``pulse_margin`` row (1.25) and of its ``pulse_writes`` row, and fails unless ``margin`` and ``writes`` are each at least their row's min. The register file's ``pulse`` bench (Benches) takes fewer steps over a narrower bracket, because it runs on the whole extracted block.
 
 .. list-table:: runs of 2026-12-20, dense wires unless stated
    :header-rows: 1
@@ -116,12 +118,12 @@ Pulse generator
      - 115.8 ps
      - 404.5 ps
 
-Every run writes both values. The chain is three inverters of 0.30/0.50 um (NMOS/PMOS) with 0.35 um channels. The chain slows 2.19 times from ff to ss and the least delay only 1.99 times, so ff sets the margin, and the chain was sized for about 1.45 there. Channels of 0.5 um would give about twice the least delay at every corner, which the register file would pay in hold time and write energy. A chain cut to one inverter (the fault ``short_pulse_chain``) gives 71 to 134 ps and writes nothing at any corner in a scratch run of the same testbench; the fault itself is not built yet.
+Every run writes both values. The chain is three inverters of 0.30/0.50 um (NMOS/PMOS) with 0.35 um channels. The chain slows 2.19 times from ff to ss and the least delay only 1.99 times, so ff sets the margin, and the chain was sized for about 1.45 there. Channels of 0.5 um would give about twice the least delay at every corner, which the register file would pay in hold time and write energy.
 
 Read path
 ---------
 
-``python -m numberbank.estimates.readpath --corner ss`` simulates the read path from RADDR through ``nb_inv_1`` (address complement), ``nb_nor2_2`` (predecoder), ``nb_nand2_2`` (RB), ``nb_inv_1`` (R) and ``nb_readdrv_1`` onto a bitline of 16 drivers, then ``nb_inv_1`` and ``nb_buf_4`` into 20 fF. RADDR[0] moves the read between words 14 and 15, which lie at the far end of the predecode lines and of the bitline and hold opposite data. Both RDATA edges are taken for both address edges, and the old and new words' drivers overlap for one inverter delay, as in the array. The predecode lines and the bitline are 53.8 um of Metal2, and RB and R run 42.2 um of Metal1 along a row of eight bit pairs of 11 sites. Each line carries real instances of the cells that it drives. The script fails when the worst delay exceeds the specification's ``read_delay`` row (1500 ps at tt and ss). ``--wires isolated`` takes the lighter wires.
+``python -m numberbank.estimates.readpath --corner ss`` simulates the read path from RADDR through ``nb_inv_1`` (address complement), ``nb_nor2_2`` (predecoder), ``nb_nand2_2`` (RB), ``nb_inv_1`` (R) and ``nb_readdrv_1`` onto a bitline of 16 drivers, then ``nb_inv_1`` and ``nb_buf_4`` into 20 fF. RADDR[0] moves the read between words 14 and 15, which lie at the far end of the predecode lines and of the bitline and hold opposite data. Both RDATA edges are taken for both address edges, and the old and new words' drivers overlap for one inverter delay, as in the array. The predecode lines and the bitline are 53.8 um of Metal2, and RB and R run 42.2 um of Metal1 along a row of eight bit pairs of 11 sites. Each line carries real instances of the cells that it drives. The script reads the max of the specification's ``read_delay`` row (1500 ps at tt and ss) and fails when the worst delay is above it. ``--wires isolated`` takes the lighter wires.
 
 .. list-table:: RADDR to RDATA, runs of 2026-12-20
    :header-rows: 1

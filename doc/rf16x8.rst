@@ -110,7 +110,7 @@ Floorplan and flow
    * - periphery
      - global and detailed placement of the other cells, then fill with ``nb_fill_2`` and ``nb_fill_1``
    * - routing
-     - Metal2 to Metal5; the script fails when the detailed router leaves a violation
+     - Metal2 to Metal5; the script fails when the detailed router's report (``5_route_drc.rpt``) is missing, holds a line that ``flow/route_drc.tcl`` cannot read, or lists a violation
    * - outputs
      - ``build/rf16x8/6_final.{odb,def,gds}`` and the abstract ``rf/rf16x8.lef``
 
@@ -147,50 +147,43 @@ From ``make block``, ``signoff run signoff/rf16x8.toml`` and the ``routed`` item
 Simulation cost
 ---------------
 
-``make cost`` extracts the block with ``signoff extract signoff/rf16x8.toml`` and runs ``python -m numberbank.rf.cost`` at tt and ss. The run writes 0x5A into word 10 and 0xA5 into word 5 (CLK high from 1.0 ns to 2.5 ns and from 4.0 ns to 5.5 ns, inputs moved 2 ns after each rising edge), then reads word 5 from 7 ns and word 10 from 10 ns. Words 5 and 10 differ in every address and data bit, so every RDATA bit switches at each read. The run fails unless each read gives the word written, with no bit between 10 % and 90 % of VDD 0.1 ns before the next read, and it reports the latest 50 % crossing of RDATA after the RADDR edge. Each run is one ngspice thread on the netlist with wiring capacitance. The CPU time is the process's, and ngspice's own account of the transient alone is given beside it.
-
-Both corners ran side by side on 2026-12-20 on the block of this page, with nothing else running on the 8-core machine.
+``make cost`` extracts the block with ``signoff extract signoff/rf16x8.toml`` and runs ``python -m numberbank.rf.cost`` at tt and ss. The run writes 0x5A into word 10 and 0xA5 into word 5 (CLK high from 1.0 ns to 2.5 ns and from 4.0 ns to 5.5 ns, inputs moved 2 ns after each rising edge), then reads word 5 from 7 ns and word 10 from 10 ns. Words 5 and 10 differ in every address and data bit, so every RDATA bit switches at each read. The run fails unless each read gives the word written, with no bit between 10 % and 90 % of VDD 0.1 ns before the next read (the sampling time). The read delay is the latest over the bits of the last 50 % crossing of RDATA between the RADDR edge and the sampling time, taken from the RDATA waveforms that ngspice writes (``wrdata``), so a bit that glitches through 50 % and settles later is counted at its settling crossing. Each run is one ngspice thread on the netlist with wiring capacitance. The CPU time is the process's, and ngspice's own account of the transient alone is given beside it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 12 12 20 20 24
+   :widths: 26 10 10 14 14 26
 
-   * - corner
-     - simulated
+   * - run
+     - corner
      - CPU
      - CPU per simulated ns
      - transient alone, per ns
      - slowest RDATA bit after RADDR
-   * - tt
-     - 13 ns
+   * - commit 52b8828, first 50 % crossing
+     - tt
      - 443.1 s
      - 34.1 s
      - 32.6 s
      - 1241 ps
-   * - ss
-     - 13 ns
+   * -
+     - ss
      - 385.4 s
      - 29.7 s
      - 28.5 s
      - 2023 ps
+   * - last 50 % crossing
+     - tt
+     - 196.2 s
+     - 15.1 s
+     - 14.2 s
+     - 1241 ps
+   * -
+     - ss
+     - 175.6 s
+     - 13.5 s
+     - 12.9 s
+     - 2023 ps
 
-Both runs read every word as written. An earlier run of 9 ns with one write, on the block before its supply straps moved to Metal5 across Metal4 stripes, gave 28.2 s per ns at tt and 26.2 s at ss, so the rate varies by about 15 % with the sequence and the load of the machine. It is about twice the 14 s per ns that the plan's first review assumed for a stand-in of the array, so the block benches' budget must be set from these figures.
+Every run simulated 13 ns with tt and ss side by side and read every word as written. The runs of commit 52b8828 were made in an earlier session. The last-crossing runs were made on 2026-12-20 on the block built from commit 0103ed3, with ``numberbank/rf/cost.py`` as it now stands, while other simulation jobs shared the 8-core machine. The deck of commit 52b8828, run on the same block and machine just before, gave the same delays at 13.9 and 15.6 CPU-s per ns, because every RDATA bit crosses 50 % once in each read of this sequence. The same deck thus cost about half the CPU time in this session that it cost in the earlier one, so the budget of the block benches must be set from a rate measured on the machine that runs them.
 
-The read is slower than the specification's 1500 ps at ss. A copy of the ss deck with probes on the inner nodes, run by hand on 2026-12-20, splits the read of word 5 (RDATA[0], 1906 ps) as follows.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 60 20
-
-   * - stage
-     - delay at ss
-   * - RADDR to RB of word 5 (complement inverter, NOR2 predecode line rising, NAND2)
-     - 665 ps
-   * - RB to R (``nb_inv_1`` on the word's R line)
-     - 251 ps
-   * - R to the bitline at 50 %
-     - 545 ps
-   * - bitline to RDATA (restore inverter and ``nb_buf_4``)
-     - 445 ps
-
-The word being left is deselected 210 ps after RADDR, because a predecode line falls through the NOR's parallel NMOS. The schematic estimate gave 1574 ps with dense wires (Schematic estimates, Read path), so the extracted block is about 1.2 to 1.3 times slower. The ``array`` bench will measure ``read_ps`` over the worst address changes of its sequence.
+The read is slower than the specification's 1500 ps at ss. No split of the read into its stages is given, because none has been measured by a command of the project yet. The schematic estimate gave 1574 ps with dense wires (Schematic estimates, Read path), so the extracted block is about 1.3 times slower. The ``array`` bench will measure ``read_ps`` over the worst address changes of its sequence.

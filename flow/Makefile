@@ -26,7 +26,7 @@ all: gds
 
 route: $(OUT)/6_final.odb
 
-$(OUT)/6_final.odb: rf.tcl $(NETLIST) $(ARRAY) $(LIB_LEFS)
+$(OUT)/6_final.odb: rf.tcl route_drc.tcl $(NETLIST) $(ARRAY) $(LIB_LEFS)
 	mkdir -p $(OUT) $(dir $(ABSTRACT))
 	openroad -exit -no_init -log $(OUT)/route.log rf.tcl > $(OUT)/route.out 2>&1 || { tail -20 $(OUT)/route.out; exit 1; }
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from numberbank.characterise import deck, liberty, measure, ngspice, pool
+from numberbank.characterise import combinational, deck, liberty, measure, ngspice, pool, tristate
 from numberbank.characterise.deck import Run, Timeline
 from numberbank.characterise.ngspice import CharacteriseError
 
@@ -227,8 +227,6 @@ def test_read_driver_release_against_a_static_sweep(tmp_path):
 def test_read_driver_energies_add_up_to_a_whole_round(tmp_path):
     """Over one round of the enabling sequence the supply gives what the Liberty entries of its edges add up to,
     with the load's CV2 for the one rise of Z."""
-    from numberbank.characterise import combinational, tristate
-
     slew, load = 0.04, 0.004
     driver = tristate.TRISTATES["nb_readdrv_1"]
     timeline, windows = tristate.enabling(driver, slew * 1e-9, combinational.settle(load * 1e-12))
@@ -245,6 +243,36 @@ def test_read_driver_energies_add_up_to_a_whole_round(tmp_path):
               + entry(enable, "rise_power", slew, load) + entry(enable, "fall_power", slew, load)
               + passive_value(passive_a, "rise_power", slew) + passive_value(passive_a, "fall_power", slew)) * 1e-12
     assert stated + load * 1e-12 * VDD ** 2 == pytest.approx(supplied, rel=0.03)
+
+
+# an enabling edge after a drive may be this much slower than the table's
+AFTER_DRIVE = 0.2
+
+
+def enabling_after_a_drive(worker, slew, load):
+    """Delays of Z from R's 50 % crossing on the last round of the characteriser's enabling sequence at tt.
+    Before each enabling edge the driver has driven Z to the other rail and A has moved while it was off."""
+    driver = tristate.TRISTATES["nb_readdrv_1"]
+    corner = ngspice.CORNERS["tt"]
+    timeline, windows = tristate.enabling(driver, slew, combinational.settle(load))
+    run = Run(timeline.waves, {driver.output: load}, timeline.end)
+    for edge in ("rise", "fall"):
+        run.measures += deck.edge_measures(f"after_{edge}", driver.output, edge == "rise", corner.vdd, *windows[f"enable_{edge}"][1:])
+    values = worker.run("after_drive", deck.transient_deck("nb_readdrv_1 enabling after a drive", corner,
+                                                           EXTRACTED / "nb_readdrv_1.spice", "nb_readdrv_1", [run]))
+    return {edge: measure.edge(values, f"after_{edge}", *windows[f"enable_{edge}"], corner.vdd, edge == "rise")[0]
+            for edge in ("rise", "fall")}
+
+
+def test_read_driver_enabling_after_a_drive_is_slower_than_the_table(tmp_path):
+    """The table's enabling edges start from the disabled driver's operating point. After a drive the nodes between
+    the stacked devices still hold the level of that drive, so each enabling edge is slower, though by less than a fifth."""
+    slew, load = 0.15, 0.001
+    found = enabling_after_a_drive(ngspice.Worker(tmp_path), slew * 1e-9, load * 1e-12)
+    arc = next(timing for timing in pin_group("nb_readdrv_1", "Z").all("timing") if timing.get("timing_type") == "three_state_enable")
+    for edge, delay in found.items():
+        stated = entry(arc, f"cell_{edge}", slew, load) * 1e-9
+        assert stated < delay < (1 + AFTER_DRIVE) * stated, f"{edge}: {delay * 1e12:.1f} ps after a drive, {stated * 1e12:.1f} ps in the table"
 
 
 # junction capacitance of the kit's sg13_lv devices (cjorbot per m2, cjorsti and cjorgat per m, built-in

@@ -28,9 +28,37 @@ def test_figures_of_clean_measures():
     assert found["clkdb_slew"] == pytest.approx(100e-12)
 
 
-@pytest.mark.parametrize("writes, margin, result", [(1, 1.2499, "FAIL"), (1, 1.25, "PASS"), (0, 2.0, "FAIL")])
-def test_a_margin_just_under_the_limit_fails(writes, margin, result):
-    assert pulse.verdict(writes, margin) == result
+@pytest.mark.parametrize("change", ["rise", "fall"])
+def test_the_worse_far_pclk_edge_is_reported(change):
+    edge = pulse.EDGES[0]
+    values = clean(SS.vdd)
+    if change == "fall":
+        values["far_fall_lower"] = edge + 780e-12
+    found = pulse.chain_figures(values, SS.vdd)
+    assert found["pclk_slew_ps"] == pytest.approx(100 if change == "rise" else 130)
+
+
+@pytest.mark.parametrize("name, offset, passed", [("clkdb_upper", 1e-12, True), ("clkdb_upper", -1e-12, False),
+                                                  ("clkdb_lower", -1e-12, True), ("clkdb_lower", 1e-12, False)])
+def test_clkdb_falls_while_clk_is_high(name, offset, passed):
+    bound = pulse.EDGES[0] if name == "clkdb_upper" else pulse.EDGES[0] + pulse.HIGH
+    values = clean(SS.vdd) | {name: bound + offset}
+    if passed:
+        assert pulse.chain_figures(values, SS.vdd)["chain_ps"] == pytest.approx(400)
+    else:
+        with pytest.raises(CharacteriseError, match="CLKDB"):
+            pulse.chain_figures(values, SS.vdd)
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_limits_are_the_specification_rows(corner):
+    assert pulse.limits(CORNERS[corner], ROOT) == {"pulse_writes": 1, "pulse_margin": pytest.approx(1.25)}
+
+
+@pytest.mark.parametrize("writes, offset, result", [(1, 0.0, "PASS"), (1, -1e-4, "FAIL"), (1, 1e-4, "PASS"), (0, 0.75, "FAIL")])
+def test_a_margin_just_under_the_limit_fails(writes, offset, result):
+    least = pulse.limits(SS, ROOT)
+    assert pulse.verdict({"writes": writes, "margin": least["pulse_margin"] + offset}, least) == result
 
 
 @pytest.mark.parametrize("least", [0.3e-9, 0.7e-9])

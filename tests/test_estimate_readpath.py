@@ -6,37 +6,84 @@ import pytest
 
 from numberbank.characterise import ngspice
 from numberbank.characterise.ngspice import CORNERS, CharacteriseError
-from numberbank.estimates import readpath
+from numberbank.estimates import readpath, spec
 
 ROOT = Path(__file__).parent.parent
 SS = CORNERS["ss"]
+EVENTS = {"up": 0.5e-9, "down": 4.5e-9}
+
+# the data that each case reads at each address edge, and the stages from RADDR[0] to RDATA
+READS = {("d1", "up"): 1, ("d1", "down"): 0, ("d0", "up"): 0, ("d0", "down"): 1}
+STAGES = {("up", 1): ("complement", "predecoder", "rb", "r", "driver", "restore", "output"),
+          ("up", 0): ("complement", "predecoder", "rb", "driver", "restore", "output"),
+          ("down", 1): ("predecoder", "rb", "r", "driver", "restore", "output"),
+          ("down", 0): ("predecoder", "rb", "driver", "restore", "output")}
+CELLS = {"complement": "nb_inv_1", "predecoder": "nb_nor2_2", "rb": "nb_nand2_2", "r": "nb_inv_1", "driver": "nb_readdrv_1",
+         "restore": "nb_inv_1", "output": "nb_buf_4"}
+# each stage at ss with dense wires, in ps, about half and twice the schematic run's figure
+SS_STAGES = {"complement": (40, 160), "predecoder": (130, 540), "rb": (120, 480), "r": (90, 370), "driver": (230, 1000),
+             "restore": (75, 300), "output": (85, 370)}
 
 
 def result(delay):
     return readpath.Result("up", 1, delay, [], 0.0)
 
 
+def spans(tag, edge):
+    """Stage times of a clean run in seconds, each stage and each case its own."""
+    count = len(STAGES[edge, READS[tag, edge]])
+    offset = list(READS).index((tag, edge))
+    return [(60 + 40 * k + 5 * offset) * 1e-12 for k in range(count)]
+
+
+def slew(tag, edge):
+    return (400 + 10 * list(READS).index((tag, edge))) * 1e-12
+
+
 def plausible(vdd):
-    """Measures as a clean run would print them, 100 ps per stage."""
+    """Measures as a clean run would print them."""
     values = {}
-    for tag in readpath.CASES:
-        for edge in readpath.EDGES:
-            data = readpath.read(tag, edge)
-            event, start, stop = readpath.window(edge)
-            name = f"{tag}_{edge}"
-            count = len(readpath.path(edge, data))
-            values |= {f"{name}_{k}": event + 100e-12 * (k + 1) for k in range(count)}
-            values |= {f"{name}_low": event + 300e-12, f"{name}_high": event + 700e-12,
-                       f"{name}_final": data * vdd, f"{name}_line": (1 - data) * vdd}
+    for (tag, edge), data in READS.items():
+        name = f"{tag}_{edge}"
+        time = EVENTS[edge]
+        for k, span in enumerate(spans(tag, edge)):
+            time += span
+            values[f"{name}_{k}"] = time
+        values |= {f"{name}_low": EVENTS[edge] + 300e-12, f"{name}_high": EVENTS[edge] + 300e-12 + slew(tag, edge),
+                   f"{name}_final": data * vdd, f"{name}_line": (1 - data) * vdd}
     return values
+
+
+def limits_file(root, text):
+    path = root / spec.LIMITS
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    return path
 
 
 def test_a_delay_just_past_the_limit_fails():
     most = readpath.limit(SS, ROOT)
     assert most == pytest.approx(1500e-12)
-    assert readpath.verdict(1500e-12, most) == "PASS"
-    assert readpath.verdict(1500.5e-12, most) == "FAIL"
+    assert readpath.verdict(most, most) == "PASS"
+    assert readpath.verdict(most + 0.5e-12, most) == "FAIL"
     assert readpath.limit(CORNERS["ff"], ROOT) is None
+
+
+def test_a_limits_file_without_the_row_fails(tmp_path):
+    path = limits_file(tmp_path, '[[spec]]\nname = "pulse_slew"\nmax = 150\nunit = "ps"\n')
+    with pytest.raises(CharacteriseError, match=f"{re.escape(str(path))} has no row read_delay"):
+        readpath.limit(SS, tmp_path)
+
+
+def test_a_row_without_its_max_fails(tmp_path):
+    path = limits_file(tmp_path, '[[spec]]\nname = "read_delay"\nmin = 1500\nunit = "ps"\ncorners = ["ss"]\n')
+    with pytest.raises(CharacteriseError, match=f"{re.escape(str(path))}, row read_delay: no max"):
+        readpath.limit(SS, tmp_path)
+
+
+def test_a_missing_limits_file_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match=f"cannot read the limits file {re.escape(str(tmp_path / spec.LIMITS))}"):
+        readpath.limit(SS, tmp_path)
 
 
 def test_the_worse_delay_is_picked_in_either_order():
@@ -45,10 +92,32 @@ def test_the_worse_delay_is_picked_in_either_order():
     assert readpath.worst([fast, slow]) is slow
 
 
-def test_stages_add_up_to_the_delay():
-    for found in readpath.results(plausible(SS.vdd), SS.vdd):
-        assert sum(seconds for _, seconds in found.stages) == pytest.approx(found.delay)
-        assert found.slew == pytest.approx(400e-12)
+def test_each_stage_takes_its_own_time():
+    measured = {(found.edge, found.data): found for found in readpath.results(plausible(SS.vdd), SS.vdd)}
+    assert sorted(measured) == sorted(STAGES)
+    for (tag, edge), data in READS.items():
+        found = measured[edge, data]
+        expected = spans(tag, edge)
+        assert [cell for cell, _ in found.stages] == [CELLS[stage] for stage in STAGES[edge, data]]
+        assert [seconds for _, seconds in found.stages] == pytest.approx(expected, abs=1e-15)
+        assert found.delay == pytest.approx(sum(expected), abs=1e-15)
+        assert found.slew == pytest.approx(slew(tag, edge), abs=1e-15)
+
+
+@pytest.mark.parametrize("edge", ["up", "down"])
+@pytest.mark.parametrize("end, offset, passed", [("start", -1e-13, False), ("start", 1e-13, True),
+                                                 ("stop", -1e-13, True), ("stop", 1e-13, False)])
+def test_a_crossing_outside_its_window_raises(edge, end, offset, passed):
+    event, start, stop = readpath.window(edge)
+    assert start < event < stop
+    values = plausible(SS.vdd)
+    last = len(STAGES[edge, READS["d1", edge]]) - 1
+    values[f"d1_{edge}_{0 if end == 'start' else last}"] = (start if end == "start" else stop) + offset
+    if passed:
+        assert len(readpath.results(values, SS.vdd)) == len(READS)
+    else:
+        with pytest.raises(CharacteriseError, match=f"d1_{edge}, a crossing lies outside its window"):
+            readpath.results(values, SS.vdd)
 
 
 @pytest.mark.parametrize("change", ["missing", "failed", "late", "unsettled"])
@@ -84,11 +153,23 @@ def test_missing_ngspice_stops_with_a_message(tmp_path, monkeypatch):
 
 def test_ss_run(ngspice, tmp_path):
     shutil.copytree(ROOT / "cells", tmp_path / "cells")
-    measured = readpath.estimate(SS, tmp_path)
-    assert sorted((found.edge, found.data) for found in measured) == [("down", 0), ("down", 1), ("up", 0), ("up", 1)]
-    for found in measured:
-        assert 0.3e-9 < found.delay < 5e-9
-        assert all(seconds > 0 for _, seconds in found.stages)
-        assert sum(seconds for _, seconds in found.stages) == pytest.approx(found.delay)
-        assert 0 < found.slew < 3e-9
-    assert (tmp_path / "build" / "estimates" / "readpath" / "ss" / "readpath.log").is_file()
+    measured = {(found.edge, found.data): found for found in readpath.estimate(SS, tmp_path)}
+    assert sorted(measured) == sorted(STAGES)
+    log = (tmp_path / "build" / "estimates" / "readpath" / "ss" / "readpath.log").read_text()
+
+    for (tag, edge), data in READS.items():
+        found, stages = measured[edge, data], STAGES[edge, data]
+        for stage, (cell, seconds) in zip(stages, found.stages, strict=True):
+            low, high = SS_STAGES[stage]
+            assert cell == CELLS[stage]
+            assert low * 1e-12 < seconds < high * 1e-12, f"{tag}_{edge} {stage}"
+        # the bitline is the slowest stage of every read
+        assert max(found.stages, key=lambda stage: stage[1])[0] == "nb_readdrv_1"
+        last = float(re.search(rf"(?m)^{tag}_{edge}_{len(stages) - 1}\s*=\s*(\S+)", log)[1])
+        assert found.delay == pytest.approx(last - EVENTS[edge], abs=1e-15)
+        assert 0.5e-9 < found.slew < 1.5e-9
+
+    # the rising read through R after the address complement is the slowest
+    assert readpath.worst(list(measured.values())) is measured["up", 1]
+    assert measured["up", 1].delay > measured["down", 1].delay
+    assert measured["up", 0].delay > measured["down", 0].delay

@@ -36,12 +36,26 @@ def test_figures_of_clean_measures():
     assert found["closing_skew"] == pytest.approx(50e-12)
 
 
-@pytest.mark.parametrize("slew, passed", [(149.5e-12, True), (150e-12, False), (150.5e-12, False)])
-def test_a_slew_just_past_the_limit_fails(slew, passed):
-    found = wordgate.figures(clean(SS.vdd), SS.vdd) | {"pb_fall_slew": slew}
-    judged = wordgate.verdict(found)
+@pytest.mark.parametrize("offset, passed", [(-0.5e-12, True), (0.0, True), (0.5e-12, False)])
+def test_a_slew_just_past_the_limit_fails(offset, passed):
+    most = wordgate.limit(SS, ROOT)
+    assert most == pytest.approx(150e-12)
+    assert wordgate.limit(CORNERS["ff"], ROOT) == most
+    found = wordgate.figures(clean(SS.vdd), SS.vdd) | {"pb_fall_slew": most + offset}
+    judged = wordgate.verdict(found, most)
     assert judged.startswith("PASS") == passed
     assert ("pb_fall_slew" in judged) != passed
+
+
+@pytest.mark.parametrize("share, passed", [(-0.099, True), (-0.101, False), (0.099, True), (0.101, False)])
+def test_the_far_latch_ends_within_a_tenth_of_the_supply(share, passed):
+    values = clean(SS.vdd)
+    values["q_end"] += share * SS.vdd
+    if passed:
+        assert wordgate.figures(values, SS.vdd)["opening_skew"] == pytest.approx(50e-12)
+    else:
+        with pytest.raises(CharacteriseError, match="far latch holds"):
+            wordgate.figures(values, SS.vdd)
 
 
 @pytest.mark.parametrize("change", ["missing", "failed", "disordered", "unwritten"])
@@ -77,7 +91,7 @@ def test_missing_ngspice_stops_with_a_message(tmp_path, monkeypatch):
 
 def test_ss_run(ngspice, tmp_path):
     found = wordgate.estimate(SS, ROOT, runs=tmp_path)
-    assert wordgate.verdict(found).startswith("PASS")
+    assert wordgate.verdict(found, wordgate.limit(SS, ROOT)).startswith("PASS")
     for name, value in found.items():
         if name.endswith("_slew"):
             assert 30e-12 < value < 150e-12, name

@@ -78,3 +78,27 @@ def test_signal_pins_lie_on_a_parents_vertical_tracks_and_supply_pins_run_across
             assert layer == "Metal5" and right - left > 10 * (top - bottom), name
         else:
             assert layer == "Metal2" and bottom == 0 and (left + right) // 2 % SITE == 0, name
+
+
+def route_check(report, folder):
+    tclsh, = needed("tclsh")
+    script = folder / "check.tcl"
+    script.write_text(f"source {ROOT / 'flow/route_drc.tcl'}\ncheck_route {report}\n")
+    return subprocess.run([tclsh, str(script)], capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("report, says", [
+    ("missing.rpt", "no detailed-route report"),
+    ("route_drc_one.rpt", "left 1 violations"),
+    ("route_drc_two.rpt", "left 2 violations"),
+    ("route_drc_reworded.rpt", "cannot read line 1"),
+])
+def test_a_missing_report_a_violation_or_an_unread_line_fails_the_route(report, says, tmp_path):
+    done = route_check(ROOT / "tests/cases/flow" / report, tmp_path)
+    assert done.returncode != 0 and says in done.stderr
+
+
+def test_an_empty_report_is_a_clean_route(tmp_path):
+    (tmp_path / "clean.rpt").write_text("")
+    done = route_check(tmp_path / "clean.rpt", tmp_path)
+    assert done.returncode == 0 and done.stdout == "flow: 0 routing violations\n"

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from numberbank.characterise.ngspice import CORNERS, CharacteriseError
@@ -5,6 +7,9 @@ from numberbank.rf import cost
 
 PORTS = ("CLK WE WADDR[0] WADDR[1] WADDR[2] WADDR[3] DIN[0] DIN[1] DIN[2] DIN[3] DIN[4] DIN[5] DIN[6] DIN[7] "
          "RADDR[0] RADDR[1] RADDR[2] RADDR[3] RDATA[0] RDATA[1] RDATA[2] RDATA[3] RDATA[4] RDATA[5] RDATA[6] RDATA[7] VDD VSS")
+
+
+CASES = Path(__file__).parent / "cases" / "rf_cost"
 
 
 @pytest.fixture
@@ -115,3 +120,63 @@ def test_the_analysis_time_is_read():
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(CharacteriseError, match="signoff extract"):
         cost.run("ss", root=tmp_path)
+
+
+def table_delay(case, vdd=1.08):
+    values = levels(0xA5, vdd, 0) | levels(0x5A, vdd, 1)
+    values |= cost.crossings(cost.waveforms(CASES / case, 8), vdd, 8)
+    return cost.read_delay(values, vdd, 8)
+
+
+def test_a_glitch_through_the_middle_reports_the_late_settle():
+    # RDATA[2] crosses at 7.4 ns, falls back at 7.7 ns and settles at 8.1 ns
+    assert table_delay("glitch_then_settle.txt") == pytest.approx(1100)
+
+
+@pytest.mark.parametrize("case", ["slow_bit_first.txt", "slow_bit_last.txt", "slow_read_last.txt"])
+def test_the_slowest_bit_is_found_wherever_it_lies(case):
+    assert table_delay(case) == pytest.approx(900)
+
+
+@pytest.mark.parametrize("crossing, found", [(6.999, None), (7.001, 7.001), (9.899, 9.899), (9.901, None)])
+def test_a_crossing_counts_only_between_the_raddr_edge_and_the_sampling_time(crossing, found):
+    times = [0.0, (crossing - 0.0005) * 1e-9, (crossing + 0.0005) * 1e-9, 13e-9]
+    at = cost.last_crossing(times, [0.0, 0.0, 1.0, 1.0], 0.5, 7e-9, cost.sampled(0) * 1e-9)
+    assert at == (None if found is None else pytest.approx(found * 1e-9))
+
+
+def test_the_sampling_times_are_just_before_the_next_read_and_the_end():
+    assert [cost.sampled(k) for k in range(len(cost.READS))] == pytest.approx([9.9, 12.9])
+
+
+@pytest.mark.parametrize("change, says", [
+    ("missing", "no RDATA waveforms"),
+    ("header", "does not start with the columns"),
+    ("short", "line 3 has 8 columns"),
+    ("garbled", "line 4 holds a value that is no number"),
+    ("backwards", "no rising time scale"),
+])
+def test_a_missing_or_garbled_waveform_table_fails(change, says, tmp_path):
+    lines = (CASES / "slow_bit_first.txt").read_text().splitlines()
+    if change == "header":
+        lines[0] = lines[0].replace("v(rdata7)", "v(rdata8)")
+    elif change == "short":
+        lines[2] = lines[2].rsplit(maxsplit=1)[0]
+    elif change == "garbled":
+        lines[3] = lines[3].replace("1.08", "1.08e", 1)
+    elif change == "backwards":
+        lines[2], lines[3] = lines[3], lines[2]
+    path = tmp_path / "rdata.txt"
+    if change != "missing":
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(CharacteriseError, match=says.replace("(", r"\(")):
+        cost.waveforms(path, 8)
+
+
+def test_the_deck_writes_every_rdata_bit_and_samples_each_read(netlist, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    text = cost.deck(CORNERS["ss"], netlist, "rf16x8", 8, 4)
+    assert f"wrdata {cost.WAVEFORMS} {' '.join(f'v(rdata{bit})' for bit in range(8))}" in text
+    assert "set wr_singlescale" in text and "set wr_vecnames" in text
+    assert "find v(rdata7) at=9.9e-09" in text and "find v(rdata0) at=1.29e-08" in text
+    assert "cross=1" not in text

@@ -1,4 +1,5 @@
 import re
+import shutil
 import subprocess
 from collections import Counter
 from pathlib import Path
@@ -125,8 +126,30 @@ def test_spice_follows_the_schematics_port_order(rf):
 def test_spice_fails_on_a_schematic_without_a_pin(rf):
     schematics = {cell: (ROOT / "cells" / f"{cell}.spice").read_text() for cell in ROW_CELLS}
     schematics["nb_inv_1"] = schematics["nb_inv_1"].replace(".subckt nb_inv_1 A Y", ".subckt nb_inv_1 A Y EXTRA")
-    with pytest.raises(ValueError, match="EXTRA"):
+    with pytest.raises(GeneratorError, match="EXTRA"):
         write.spice(rf, schematics, "cells")
+
+
+@pytest.mark.parametrize("change, says", [
+    ("extra pin", "the schematic of nb_inv_1 has pins ['EXTRA'] that the generator does not connect"),
+    ("two subckts", "the schematic of nb_inv_1 has 2 .subckt lines"),
+    ("missing", "no schematic"),
+])
+def test_the_command_names_a_bad_schematic_and_writes_nothing(change, says, tmp_path, capsys):
+    cells = tmp_path / "cells"
+    shutil.copytree(ROOT / "cells", cells)
+    path = cells / "nb_inv_1.spice"
+    if change == "extra pin":
+        path.write_text(path.read_text().replace(".subckt nb_inv_1 A Y", ".subckt nb_inv_1 A Y EXTRA"))
+    elif change == "two subckts":
+        path.write_text(path.read_text() * 2)
+    else:
+        path.unlink()
+    out = tmp_path / "out"
+    assert main(["--cells", str(cells), "--out", str(out)]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("numberbank.rf: ") and says in error and "Traceback" not in error
+    assert not out.exists()
 
 
 def test_committed_files_are_the_generators(tmp_path):

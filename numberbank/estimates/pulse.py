@@ -6,6 +6,7 @@ from pathlib import Path
 from numberbank.characterise import pool
 from numberbank.characterise.deck import Wave, ports, pwl
 from numberbank.characterise.ngspice import CORNERS, CharacteriseError, Worker, header, transient_options
+from numberbank.estimates import spec
 from numberbank.estimates.wires import WIRES, ladder
 
 CELL = "nb_pulsegen_1"
@@ -15,7 +16,7 @@ SCHEMATIC = "cells/{cell}.spice"
 EXTRACTED = "build/extracted/{cell}.spice"
 RUNS = "build/estimates/pulse"
 
-MARGIN = 1.25
+ROWS = {"pulse_writes": "writes", "pulse_margin": "margin"}
 STEPS = 8
 # bracket of the DLY delay, as shares of chain_ps
 BRACKET = (0.0, 1.5)
@@ -153,8 +154,14 @@ def bisect(trial, low, high, steps, ends):
     return high
 
 
-def verdict(writes, margin):
-    return "PASS" if writes == 1 and margin >= MARGIN else "FAIL"
+def limits(corner, root):
+    """The minimums of the pulse_writes and pulse_margin rows at the corner, None for a row that names other corners."""
+    return {row: spec.limit(root, row, "min", corner) for row in ROWS}
+
+
+def verdict(found, least):
+    passed = all(spec.meets(found[ROWS[row]], "min", value) for row, value in least.items() if value is not None)
+    return "PASS" if passed else "FAIL"
 
 
 def estimate(corner, root, extracted=False, wires="dense", runs=None, deck_copy=None):
@@ -193,14 +200,17 @@ def main():
     parser.add_argument("--wires", choices=sorted(WIRES), default="dense")
     parser.add_argument("--deck", type=Path, help="also write the chain deck here")
     args = parser.parse_args()
+    corner, root = CORNERS[args.corner], Path.cwd()
     try:
-        found = estimate(CORNERS[args.corner], Path.cwd(), args.extracted, args.wires, deck_copy=args.deck)
+        found = estimate(corner, root, args.extracted, args.wires, deck_copy=args.deck)
+        least = limits(corner, root)
     except CharacteriseError as error:
         sys.exit(f"pulse: {error}")
     shown = ", ".join(f"{name} {'none' if value is None else f'{value:.4g}'}" for name, value in found.items())
     print(f"pulse {args.corner} ({'extracted' if args.extracted else 'schematic'} {CELL}, {args.wires} wires): {shown}")
-    result = verdict(found["writes"], found["margin"])
-    print(f"{result}: margin {found['margin']:.3f} against {MARGIN}, writes {found['writes']}")
+    result = verdict(found, least)
+    against = ", ".join(f"{ROWS[row]} {found[ROWS[row]]:.4g} against {row} min {value:g}" for row, value in least.items() if value is not None)
+    print(f"{result}: {against}")
     if result == "FAIL":
         sys.exit(1)
 

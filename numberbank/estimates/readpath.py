@@ -2,18 +2,17 @@ import argparse
 import math
 import shutil
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from numberbank.characterise.deck import GUARD, LONGEST_STEP, TIME_STEP, Wave, pwl, ramp
 from numberbank.characterise.measure import settled
 from numberbank.characterise.ngspice import CORNERS, CharacteriseError, Worker, header, transient_options
+from numberbank.estimates import spec
 from numberbank.estimates.wires import WIRES, ladder
 
 CELLS = ("nb_inv_1", "nb_nor2_2", "nb_nand2_2", "nb_readdrv_1", "nb_buf_4")
 SCHEMATIC = "cells/{cell}.spice"
-LIMITS = "signoff/rf16x8.limits.toml"
 RUNS = "build/estimates/readpath/{corner}"
 
 # floorplan, in um
@@ -165,13 +164,12 @@ def worst(measured):
 
 
 def limit(corner, root):
-    """The specification's read-delay limit at the corner, in seconds, or None where it has no row there."""
-    spec = next(spec for spec in tomllib.loads((root / LIMITS).read_text())["spec"] if spec["name"] == "read_delay")
-    return spec["max"] * 1e-12 if corner.name in spec["corners"] else None
+    """The read_delay row's max at the corner, in seconds, or None where the row names other corners."""
+    return spec.limit(root, "read_delay", "max", corner)
 
 
 def verdict(delay, most):
-    return "PASS" if delay <= most else "FAIL"
+    return "PASS" if spec.meets(delay, "max", most) else "FAIL"
 
 
 def label(result):
@@ -202,11 +200,12 @@ def main():
     corner, root = CORNERS[args.corner], Path.cwd()
     try:
         measured = estimate(corner, root, args.deck, args.wires)
+        most = limit(corner, root)
     except CharacteriseError as error:
         sys.exit(f"readpath: {error}")
     for result in measured:
         print(describe(result))
-    slowest, most = worst(measured), limit(corner, root)
+    slowest = worst(measured)
     if most is None:
         print(f"worst {label(slowest)}; read_delay has no row at {corner.name}")
         return

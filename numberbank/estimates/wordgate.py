@@ -4,6 +4,7 @@ from pathlib import Path
 
 from numberbank.characterise.deck import ports
 from numberbank.characterise.ngspice import CORNERS, CharacteriseError, Worker, header, transient_options
+from numberbank.estimates import spec
 from numberbank.estimates.wires import WIRES, ladder
 
 CELL = "nb_wordgate_4"
@@ -12,7 +13,6 @@ SCHEMATIC = "cells/{cell}.spice"
 EXTRACTED = "build/extracted/{cell}.spice"
 RUNS = "build/estimates/wordgate"
 
-LIMIT = 150e-12
 LATCHES = 8
 LENGTH = 40.0
 
@@ -99,11 +99,16 @@ def figures(values, vdd):
     return found
 
 
-def verdict(found, limit=LIMIT):
-    slow = [name for name, value in found.items() if name.endswith("_slew") and not value < limit]
+def limit(corner, root):
+    """The pulse_slew row's max at the corner, in seconds, or None where the row names other corners."""
+    return spec.limit(root, "pulse_slew", "max", corner)
+
+
+def verdict(found, most):
+    slow = [name for name, value in found.items() if name.endswith("_slew") and not spec.meets(value, "max", most)]
     if slow:
-        return f"FAIL: {', '.join(slow)} not under {limit * 1e12:g} ps"
-    return f"PASS: every slew under {limit * 1e12:g} ps"
+        return f"FAIL: {', '.join(slow)} over {most * 1e12:g} ps, the pulse_slew row's max"
+    return f"PASS: every slew at most {most * 1e12:g} ps, the pulse_slew row's max"
 
 
 def estimate(corner, root, extracted=False, wires="dense", runs=None, deck=None):
@@ -123,9 +128,10 @@ def main():
     parser.add_argument("--wires", choices=sorted(WIRES), default="dense")
     parser.add_argument("--deck", type=Path, help="also write the deck here")
     args = parser.parse_args()
-    corner = CORNERS[args.corner]
+    corner, root = CORNERS[args.corner], Path.cwd()
     try:
-        found = estimate(corner, Path.cwd(), args.extracted, args.wires, deck=args.deck)
+        found = estimate(corner, root, args.extracted, args.wires, deck=args.deck)
+        most = limit(corner, root)
     except CharacteriseError as error:
         sys.exit(f"wordgate: {error}")
 
@@ -137,7 +143,10 @@ def main():
                   f"  delay from PCLK {found[f'{line}_{edge}_delay'] * 1e12:6.1f} ps")
     for edge in ("opening", "closing"):
         print(f"{edge} skew, P less PB {found[f'{edge}_skew'] * 1e12:6.1f} ps")
-    judged = verdict(found)
+    if most is None:
+        print(f"pulse_slew has no row at {corner.name}")
+        return
+    judged = verdict(found, most)
     if judged.startswith("FAIL"):
         sys.exit(judged)
     print(judged)

@@ -6,6 +6,13 @@ from numberbank.rf import write
 from numberbank.rf.netlist import GeneratorError, build
 
 
+def schematic(folder, cell):
+    path = Path(folder, f"{cell}.spice")
+    if not path.is_file():
+        raise GeneratorError(f"no schematic {path} for {cell}")
+    return path.read_text()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m numberbank.rf", description="register file netlists and array placement")
     parser.add_argument("--words", type=int, default=16)
@@ -15,15 +22,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         rf = build(args.words, args.bits)
+        schematics = {cell: schematic(args.cells, cell) for cell in sorted({one.cell for one in rf.instances})}
+        files = {f"{rf.name}.v": write.verilog(rf), f"{rf.name}.spice": write.spice(rf, schematics, args.cells),
+                 f"{rf.name}_array.tcl": write.placement(rf)}
     except GeneratorError as error:
         print(f"numberbank.rf: {error}", file=sys.stderr)
         return 2
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    schematics = {cell: Path(args.cells, f"{cell}.spice").read_text() for cell in {one.cell for one in rf.instances}}
-    (out / f"{rf.name}.v").write_text(write.verilog(rf))
-    (out / f"{rf.name}.spice").write_text(write.spice(rf, schematics, args.cells))
-    (out / f"{rf.name}_array.tcl").write_text(write.placement(rf))
+    for name, text in files.items():
+        (out / name).write_text(text)
     print(f"{rf.name}: {len(rf.instances)} instances, {len(rf.nets())} nets, written to {out}")
     return 0
 

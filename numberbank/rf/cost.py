@@ -10,6 +10,7 @@ from numberbank.characterise.ngspice import CORNERS, CharacteriseError, Worker, 
 
 NETLIST = "build/extracted/{name}.spice"
 RUNS = "build/rf_cost/{corner}"
+WAVEFORMS = "rdata.txt"
 SLEW = 80e-12
 LOAD = 5e-15
 
@@ -87,15 +88,59 @@ def waves(bits, address):
     return found
 
 
-def read_measures(bits, vdd):
-    """The 50 % crossing of every RDATA bit after each read's RADDR edge, and the level before the next."""
-    lines = []
-    for k, (time, word) in enumerate(READS):
-        until = READS[k + 1][0] if k + 1 < len(READS) else END
-        for bit in range(bits):
-            lines.append(f"meas tran read{k}_{bit} when v(rdata{bit})={vdd / 2:.6g} cross=1 td={time * 1e-9:.12g}")
-            lines.append(f"meas tran level{k}_{bit} find v(rdata{bit}) at={(until - 0.1) * 1e-9:.12g}")
+def sampled(k):
+    """The time of read k's levels, in ns: 0.1 ns before the next read or the end."""
+    return (READS[k + 1][0] if k + 1 < len(READS) else END) - 0.1
+
+
+def read_measures(bits):
+    """Every RDATA bit's level at each read's sampling time, and the RDATA waveforms for their last crossings."""
+    lines = [f"meas tran level{k}_{bit} find v(rdata{bit}) at={sampled(k) * 1e-9:.12g}"
+             for k in range(len(READS)) for bit in range(bits)]
+    lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"wrdata {WAVEFORMS} {' '.join(f'v(rdata{bit})' for bit in range(bits))}"]
     return lines
+
+
+def waveforms(path, bits):
+    """{bit: (times, volts)} from the wrdata table of the RDATA bits."""
+    if not Path(path).is_file():
+        raise CharacteriseError(f"no RDATA waveforms {path}")
+    lines = Path(path).read_text().splitlines()
+    wanted = ["time"] + [f"v(rdata{bit})" for bit in range(bits)]
+    if not lines or lines[0].split() != wanted:
+        raise CharacteriseError(f"{path} does not start with the columns {' '.join(wanted)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(wanted):
+            raise CharacteriseError(f"{path}, line {number} has {len(fields)} columns, not {len(wanted)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise CharacteriseError(f"{path}, line {number} holds a value that is no number") from None
+    if len(rows) < 2 or any(later[0] < earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise CharacteriseError(f"{path} holds no rising time scale")
+    times = [row[0] for row in rows]
+    return {bit: (times, [row[bit + 1] for row in rows]) for bit in range(bits)}
+
+
+def last_crossing(times, volts, level, start, until):
+    """The time of the last crossing of level between start and until, interpolated, or None."""
+    found = None
+    for (t0, v0), (t1, v1) in zip(zip(times, volts), zip(times[1:], volts[1:])):
+        if t1 <= start or t0 >= until or (v0 - level) * (v1 - level) > 0 or v0 == v1:
+            continue
+        time = t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+        if start < time < until:
+            found = time
+    return found
+
+
+def crossings(table, vdd, bits):
+    """{read<k>_<bit>: time} of every bit's last 50 % crossing between its read's RADDR edge and sampling time."""
+    return {f"read{k}_{bit}": last_crossing(*table[bit], vdd / 2, time * 1e-9, sampled(k) * 1e-9)
+            for k, (time, _) in enumerate(READS) for bit in range(bits)}
 
 
 def deck(corner, netlist, name, bits, address):
@@ -113,7 +158,7 @@ def deck(corner, netlist, name, bits, address):
     lines += [f"c{pin} {pin} 0 {LOAD:g}" for pin in outputs]
     lines += [transient_options(corner), ".control", "set num_threads=1",
               f"tran {TIME_STEP:.3g} {END * 1e-9:.12g} 0 {LONGEST_STEP:.3g}"]
-    lines += read_measures(bits, corner.vdd)
+    lines += read_measures(bits)
     lines.append("rusage all")
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
@@ -147,16 +192,18 @@ def run(corner_name, name="rf16x8", bits=8, address=4, root=Path(".")):
     worker = Worker(root / RUNS.format(corner=corner_name))
     text = deck(corner, netlist, name, bits, address)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    crossings = [f"read{k}_{bit}" for k in range(len(READS)) for bit in range(bits)]
-    values = worker.run(f"{name}_write_read", text, optional=crossings)
+    (worker.folder / WAVEFORMS).unlink(missing_ok=True)
+    values = worker.run(f"{name}_write_read", text)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     log = (worker.folder / f"{name}_write_read.log").read_text()
+    values |= crossings(waveforms(worker.folder / WAVEFORMS, bits), corner.vdd, bits)
     return Result(corner_name, END, cpu, analysis_time(log), read_delay(values, corner.vdd, bits))
 
 
 def read_delay(values, vdd, bits):
-    """The slowest RDATA bit over the reads, in ps; each read must give the word written, with every bit switched."""
+    """The slowest RDATA bit over the reads by its last 50 % crossing, in ps; each read must give the word written,
+    with every bit switched."""
     worst = 0.0
     for k, (time, word_read) in enumerate(READS):
         found, wanted = word(values, vdd, bits, k), stored()[word_read]
@@ -164,8 +211,7 @@ def read_delay(values, vdd, bits):
             raise CharacteriseError(f"read {k} of word {word_read} gave {found:#04x}, not {wanted:#04x}")
         for bit in range(bits):
             crossing = values[f"read{k}_{bit}"]
-            until = READS[k + 1][0] if k + 1 < len(READS) else END
-            if crossing is None or not time * 1e-9 < crossing < until * 1e-9:
+            if crossing is None or not time * 1e-9 < crossing < sampled(k) * 1e-9:
                 raise CharacteriseError(f"RDATA[{bit}] did not switch within read {k}")
             worst = max(worst, (crossing - time * 1e-9) * 1e12)
     return worst

@@ -48,7 +48,7 @@ The `*.limits.toml` files are locked copies of the specification and are never e
 | `numberbank/verilog.py` | Verilog cell models with delays from the tt Liberty |
 | `numberbank/rf/` | the register file's netlist generator and its simulation cost run |
 | `rf/` | the register file's generated Verilog, SPICE and array placement, and its LEF abstract from the flow |
-| `flow/` | OpenROAD script, GDS merge and picture for the register file |
+| `flow/` | OpenROAD script, detailed-route report check, GDS merge and picture for the register file |
 | `cells/` | hand-written schematics |
 | `lef/`, `lib/`, `verilog/` | committed views, equal to the built ones |
 | `doc/` | row template, cells, register file, schematic estimates and their decks, bench definitions, design review |
