@@ -210,7 +210,7 @@ Three tests in ``tests/test_characterise_ngspice.py`` hold the figures that sign
 
 Every delay, slew and internal energy is taken on the second of two identical toggles of its input, so that the inner nodes that float in the measured state start where the same sequence leaves them, not at the operating point's solution. In the latch these are the input stage's nodes between its D and clock devices (nd, pd) while the latch holds, and the feedback stage's (nf, pf) while it is open. With the floating node preset to either rail at tt, slew 10 ps and 0.5 fF, the D and P energies of the first toggle differ by 0.11 to 0.27 fJ, those of each edge of the second by at most 7.4 aJ, and the second's lie within 3.7 aJ of the tables (``tests/test_characterise_ngspice.py``, run of 2026-12-19).
 
-One history is left out of the tables. While the latch is open with D at 0, nd charges toward X through the P device, and the first D rise after the latch has closed discharges it (pd likewise with D at 1). At tt a rise where 0 is stored plus a fall where 1 is, each the first D edge after the latch closed, cost 0.37 fJ, against 0.046 fJ for rise plus fall in the table and 0.17 fJ for the same two edges in steady toggling (the two latch energy tests in ``tests/test_characterise_ngspice.py``, run of 2026-12-19). For the item ``nb_bitlatch_1/tt/energy/D``, ``signoff run signoff/nb_cells.toml --only arcs -v`` reports 0.3647 fJ from its own ngspice run against the table's 0.04629 fJ (run of 2026-12-20), near the 0.37 fJ of the first edges after the latch closes. It passes the item, although the ratio of about 8 is beyond the factor of 1.35 that the check documents, so the item stands in ``signoff/pending`` with a reason that starts with 'tool:', and the test ``test_latch_d_energy_holds_for_the_first_edge_after_the_latch_closes``, a listed miss (xfail), is the own check that stands in. The register file's energy will be measured on its extracted netlist by the ``array`` bench (Benches), which sees this history.
+One history is left out of the tables. While the latch is open with D at 0, nd charges toward X through the P device, and the first D rise after the latch has closed discharges it (pd likewise with D at 1). At tt a rise where 0 is stored plus a fall where 1 is, each the first D edge after the latch closed, cost 0.37 fJ, against 0.046 fJ for rise plus fall in the table and 0.17 fJ for the same two edges in steady toggling (the two latch energy tests in ``tests/test_characterise_ngspice.py``, run of 2026-12-19). For the item ``nb_bitlatch_1/tt/energy/D``, ``signoff run signoff/nb_cells.toml --only arcs -v`` reports 0.3647 fJ from its own ngspice run against the table's 0.04629 fJ (run of 2026-12-20), near the 0.37 fJ of the first edges after the latch closes. It passes the item, although the ratio of about 8 is beyond the factor of 1.35 that the check documents, so the item stands in ``signoff/pending`` with a reason that starts with 'tool:', and the test ``test_latch_d_energy_holds_for_the_first_edge_after_the_latch_closes``, a listed miss (xfail), is the own check that stands in. The same run passes the item ``nb_bitlatch_1/tt/energy/P`` with the table's 0.001068 fJ against its own −0.1341 fJ, also beyond that factor, and that item stands in ``signoff/pending`` in the same way. The register file's energy will be measured on its extracted netlist by the ``array`` bench (Benches), which sees this history.
 
 The figures below are read from the committed ``lib/nb_cells_ss.lib`` (1.08 V, 125 °C), as written by ``make lib``, and the kit's from its slow_1p08V_125C Liberty. Delays are interpolated at an input slew of 80 ps and a load of 8 fF; the latch's constraints are at slews of 0.01 ns.
 
