@@ -144,6 +144,8 @@ def test_a_garbled_measure_raises():
 
 def test_missing_ngspice_stops_with_a_message(tmp_path, monkeypatch):
     shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff/rf16x8.limits.toml", tmp_path / "signoff")
     monkeypatch.chdir(tmp_path)
     monkeypatch.setenv("PATH", str(tmp_path))
     monkeypatch.setattr("sys.argv", ["readpath", "--corner", "ss"])

@@ -1,4 +1,5 @@
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -82,6 +83,8 @@ def test_a_garbled_measure_raises():
 
 
 def test_missing_ngspice_stops_with_a_message(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff/rf16x8.limits.toml", tmp_path / "signoff")
     monkeypatch.chdir(tmp_path)
     monkeypatch.setenv("PATH", str(tmp_path))
     monkeypatch.setattr("sys.argv", ["wordgate", "--corner", "ss"])
@@ -100,3 +103,11 @@ def test_ss_run(ngspice, tmp_path):
         else:
             assert abs(value) < 80e-12, name
     assert (tmp_path / "wordgate_ss_dense.log").is_file()
+
+
+def test_a_missing_limits_file_stops_before_any_simulation(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["wordgate", "--corner", "ss"])
+    with pytest.raises(SystemExit, match="cannot read the limits file"):
+        wordgate.main()

@@ -202,8 +202,8 @@ def main():
     args = parser.parse_args()
     corner, root = CORNERS[args.corner], Path.cwd()
     try:
-        found = estimate(corner, root, args.extracted, args.wires, deck_copy=args.deck)
         least = limits(corner, root)
+        found = estimate(corner, root, args.extracted, args.wires, deck_copy=args.deck)
     except CharacteriseError as error:
         sys.exit(f"pulse: {error}")
     shown = ", ".join(f"{name} {'none' if value is None else f'{value:.4g}'}" for name, value in found.items())

@@ -199,8 +199,8 @@ def main():
     args = parser.parse_args()
     corner, root = CORNERS[args.corner], Path.cwd()
     try:
-        measured = estimate(corner, root, args.deck, args.wires)
         most = limit(corner, root)
+        measured = estimate(corner, root, args.deck, args.wires)
     except CharacteriseError as error:
         sys.exit(f"readpath: {error}")
     for result in measured:

@@ -130,8 +130,8 @@ def main():
     args = parser.parse_args()
     corner, root = CORNERS[args.corner], Path.cwd()
     try:
-        found = estimate(corner, root, args.extracted, args.wires, deck=args.deck)
         most = limit(corner, root)
+        found = estimate(corner, root, args.extracted, args.wires, deck=args.deck)
     except CharacteriseError as error:
         sys.exit(f"wordgate: {error}")
 
