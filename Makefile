@@ -60,14 +60,14 @@ block: gds rf
 	@echo "== stage route"
 	time $(MAKE) -C flow gds
 
-# one write and read on the extracted block at tt and ss, for the benches' budget; not part of the tests
+# writes and reads on the extracted block at tt and ss, read by the options comparison test
 cost: block
 	@echo "== stage cost"
 	signoff extract signoff/rf16x8.toml
 	time { pids=; for corner in tt ss; do $(PY) -m numberbank.rf.cost --corner $$corner & pids="$$pids $$!"; done; \
 	  failed=0; for pid in $$pids; do wait $$pid || failed=1; done; exit $$failed; }
 
-pytest: views
+pytest: views cost
 	@echo "== stage pytest"
 	time $(PY) -m pytest -q tests
 

@@ -228,4 +228,4 @@ The table gives the simulated time of each run in write cycles T and read slots 
      -
      - 102.2
 
-``make cost`` gives the rate with the characteriser's transient options (Register file rf16x8, Simulation cost). At 15.1 CPU-s per ns at tt and 13.5 at ss, the rates of its last run, and the tt rate taken for ff, the 345.6 ns of rf16x8 take about 82 CPU-minutes before the netlist reading, and at the earlier session's 34.1 and 29.7 about 183 CPU-minutes. The block transients therefore need the faster options that the plan sets for them (``method=trap trtol=7``), which are not in use yet. The rate of the kit array is not measured, because the array is not built.
+Block transients run with ``method=trap trtol=7`` and otherwise the characteriser's options, start from ``.ic`` of a table of words and check every storage node against the table at the operating point and at the last time point (``numberbank/rf/block.py``). ``make cost`` uses them now (Register file rf16x8, Reads and energy on the extracted block). At its rates of 4.69 CPU-s of transient per ns at tt and 4.33 at ss, with the tt rate taken for ff, the 345.6 ns of rf16x8 take about 26 CPU-minutes, and about 16 CPU-s of fixed cost come on top of each run. The same runs took 27 % less in another set, so the budget test will take the higher rates. The runs with signoff's options that confirm a verdict cost about 12 CPU-s per ns. The rate of the kit array is not measured, because the array is not built.

@@ -1,106 +1,34 @@
+import json
+import os
+import re
 from pathlib import Path
 
 import pytest
 
-from numberbank.characterise.ngspice import CORNERS, CharacteriseError
-from numberbank.rf import cost
+from numberbank.characterise.ngspice import CORNERS, CharacteriseError, Worker, header
+from numberbank.rf import block, cost
 
-PORTS = ("CLK WE WADDR[0] WADDR[1] WADDR[2] WADDR[3] DIN[0] DIN[1] DIN[2] DIN[3] DIN[4] DIN[5] DIN[6] DIN[7] "
-         "RADDR[0] RADDR[1] RADDR[2] RADDR[3] RDATA[0] RDATA[1] RDATA[2] RDATA[3] RDATA[4] RDATA[5] RDATA[6] RDATA[7] VDD VSS")
-
-
-CASES = Path(__file__).parent / "cases" / "rf_cost"
+ROOT = Path(__file__).parent.parent
 
 
-@pytest.fixture
-def netlist(tmp_path):
-    path = tmp_path / "rf16x8.spice"
-    path.write_text(f"* extracted\n.subckt rf16x8 {PORTS}\n.ends\n")
-    return path
+def test_the_reads_include_the_nearest_and_farthest_word_and_move_every_address_bit():
+    sequence = cost.SEQUENCE
+    words = [word for _, word in sequence.reads]
+    assert 0 in words and 15 in words
+    moved = [sequence.previous(k) ^ word for k, (_, word) in enumerate(sequence.reads)]
+    assert 0b1111 in moved and moved.count(0b1111) == 3
+    for k, (time, word) in enumerate(sequence.reads):
+        assert sequence.stored(time)[word] ^ sequence.stored(time)[sequence.previous(k)] == 0xFF
 
 
-def test_port_names_become_plain_nodes():
-    assert cost.node("WADDR[3]") == "waddr3" and cost.node("CLK") == "clk"
-    with pytest.raises(CharacteriseError, match="A-B"):
-        cost.node("A-B")
-
-
-def test_the_deck_drives_every_port_in_the_netlists_order(netlist, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    text = cost.deck(CORNERS["ss"], netlist, "rf16x8", 8, 4)
-    instance = next(line for line in text.splitlines() if line.startswith("x1 "))
-    assert instance.split()[1:4] == ["clk", "we", "waddr0"] and instance.split()[-3:] == ["vdd", "vss", "rf16x8"]
-    assert "rusage all" in text and "set num_threads=1" in text
-
-
-def test_a_port_the_sequence_does_not_know_fails(netlist, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    netlist.write_text(netlist.read_text().replace(" VDD VSS", " SPARE VDD VSS"))
-    with pytest.raises(CharacteriseError, match="spare"):
-        cost.deck(CORNERS["ss"], netlist, "rf16x8", 8, 4)
-
-
-def test_a_netlist_without_the_block_fails(netlist, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    netlist.write_text("* nothing here\n")
-    with pytest.raises(CharacteriseError, match="no .subckt rf16x8"):
-        cost.deck(CORNERS["ss"], netlist, "rf16x8", 8, 4)
-
-
-def test_the_writes_close_before_their_inputs_move_and_every_read_address_bit_moves():
-    waves = cost.waves(8, 4)
-    assert [round(time * 1e9, 3) for time, _ in waves["clk"].edges] == [1.0, 2.5, 4.0, 5.5]
-    # the second write's address and data move after the first write's CLK has fallen, WE after the second's
-    assert {round(time * 1e9, 3) for pin in ("waddr0", "din0") for time, _ in waves[pin].edges} == {3.0}
-    assert [round(time * 1e9, 3) for time, _ in waves["we"].edges] == [6.0]
-    # words 10 and 5 are 1010 and 0101, so every read address bit moves at both reads
-    assert all([round(time * 1e9, 3) for time, _ in waves[f"raddr{bit}"].edges] == [7.0, 10.0] for bit in range(4))
-    assert [waves[f"din{bit}"].start for bit in range(8)] == [0, 1, 0, 1, 1, 0, 1, 0]
-    assert cost.stored() == {10: 0x5A, 5: 0xA5}
-
-
-def levels(word, vdd, k, high=0.9, low=0.1):
-    return {f"level{k}_{bit}": (high if word >> bit & 1 else low) * vdd for bit in range(8)}
-
-
-def test_the_word_is_read_at_both_levels_and_fails_between():
-    vdd = 1.08
-    assert cost.word(levels(0xAA, vdd, 0), vdd, 8, 0) == 0xAA
-    assert cost.word(levels(0x55, vdd, 1), vdd, 8, 1) == 0x55
-    for volts in (0.899 * vdd, 0.101 * vdd):
-        values = levels(0x55, vdd, 0) | {"level0_3": volts}
-        with pytest.raises(CharacteriseError, match=r"RDATA\[3\] of read 0"):
-            cost.word(values, vdd, 8, 0)
-
-
-def reads(vdd, delays=(300e-12, 400e-12)):
-    values = levels(0xA5, vdd, 0) | levels(0x5A, vdd, 1)
-    for k, ((time, _), delay) in enumerate(zip(cost.READS, delays)):
-        values |= {f"read{k}_{bit}": time * 1e-9 + delay + bit * 1e-12 for bit in range(8)}
-    return values
-
-
-def test_the_slowest_bit_of_either_read_is_the_read_delay():
-    vdd = 1.08
-    assert cost.read_delay(reads(vdd, (300e-12, 400e-12)), vdd, 8) == pytest.approx(407)
-    assert cost.read_delay(reads(vdd, (400e-12, 300e-12)), vdd, 8) == pytest.approx(407)
-
-
-def test_a_read_of_the_wrong_word_fails():
-    vdd = 1.08
-    values = reads(vdd) | levels(0x5A, vdd, 0)
-    with pytest.raises(CharacteriseError, match="read 0 of word 5 gave 0x5a"):
-        cost.read_delay(values, vdd, 8)
-
-
-def test_a_bit_that_does_not_switch_within_its_read_fails():
-    vdd = 1.08
-    values = reads(vdd) | {"read1_6": None}
-    with pytest.raises(CharacteriseError, match=r"RDATA\[6\] did not switch within read 1"):
-        cost.read_delay(values, vdd, 8)
-    values = reads(vdd) | {"read0_2": (cost.READS[1][0] + 0.001) * 1e-9}
-    with pytest.raises(CharacteriseError, match=r"RDATA\[2\] did not switch within read 0"):
-        cost.read_delay(values, vdd, 8)
+def test_the_writes_invert_their_words_and_the_idle_window_lies_between_edges():
+    sequence = cost.SEQUENCE
+    for time, word, data in sequence.writes:
+        assert sequence.stored(time)[word] ^ data == 0xFF
+    start, end = sequence.idle
+    edges = [time for time, _, _ in sequence.writes] + [time for time, _ in sequence.reads]
+    assert start >= sequence.writes[-1][0] + block.INPUTS_AFTER + 0.5
+    assert all(end <= edge - block.OPENS or start >= edge + 1.0 for edge in edges)
 
 
 @pytest.mark.parametrize("log, says", [
@@ -119,64 +47,124 @@ def test_the_analysis_time_is_read():
 
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(CharacteriseError, match="signoff extract"):
-        cost.run("ss", root=tmp_path)
+        cost.simulate("ss", cost.SEQUENCE, tmp_path / "run", root=tmp_path)
 
 
-def table_delay(case, vdd=1.08):
-    values = levels(0xA5, vdd, 0) | levels(0x5A, vdd, 1)
-    values |= cost.crossings(cost.waveforms(CASES / case, 8), vdd, 8)
-    return cost.read_delay(values, vdd, 8)
+def report_at(tmp_path, text):
+    path = tmp_path / cost.RUNS.format(corner="ss") / cost.REPORT
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    return path
 
 
-def test_a_glitch_through_the_middle_reports_the_late_settle():
-    # RDATA[2] crosses at 7.4 ns, falls back at 7.7 ns and settles at 8.1 ns
-    assert table_delay("glitch_then_settle.txt") == pytest.approx(1100)
-
-
-@pytest.mark.parametrize("case", ["slow_bit_first.txt", "slow_bit_last.txt", "slow_read_last.txt"])
-def test_the_slowest_bit_is_found_wherever_it_lies(case):
-    assert table_delay(case) == pytest.approx(900)
-
-
-@pytest.mark.parametrize("crossing, found", [(6.999, None), (7.001, 7.001), (9.899, 9.899), (9.901, None)])
-def test_a_crossing_counts_only_between_the_raddr_edge_and_the_sampling_time(crossing, found):
-    times = [0.0, (crossing - 0.0005) * 1e-9, (crossing + 0.0005) * 1e-9, 13e-9]
-    at = cost.last_crossing(times, [0.0, 0.0, 1.0, 1.0], 0.5, 7e-9, cost.sampled(0) * 1e-9)
-    assert at == (None if found is None else pytest.approx(found * 1e-9))
-
-
-def test_the_sampling_times_are_just_before_the_next_read_and_the_end():
-    assert [cost.sampled(k) for k in range(len(cost.READS))] == pytest.approx([9.9, 12.9])
-
-
-@pytest.mark.parametrize("change, says", [
-    ("missing", "no RDATA waveforms"),
-    ("header", "does not start with the columns"),
-    ("short", "line 3 has 8 columns"),
-    ("garbled", "line 4 holds a value that is no number"),
-    ("backwards", "no rising time scale"),
+@pytest.mark.parametrize("text, says", [
+    (None, "no report"),
+    ("{", "names no read slot"),
+    ('{"sequence": {}}', "names no read slot"),
+    ('{"slot": {"read": 4}}', "names no read slot"),
 ])
-def test_a_missing_or_garbled_waveform_table_fails(change, says, tmp_path):
-    lines = (CASES / "slow_bit_first.txt").read_text().splitlines()
-    if change == "header":
-        lines[0] = lines[0].replace("v(rdata7)", "v(rdata8)")
-    elif change == "short":
-        lines[2] = lines[2].rsplit(maxsplit=1)[0]
-    elif change == "garbled":
-        lines[3] = lines[3].replace("1.08", "1.08e", 1)
-    elif change == "backwards":
-        lines[2], lines[3] = lines[3], lines[2]
-    path = tmp_path / "rdata.txt"
-    if change != "missing":
-        path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(CharacteriseError, match=says.replace("(", r"\(")):
-        cost.waveforms(path, 8)
+def test_a_missing_or_garbled_report_fails_the_comparison(tmp_path, text, says):
+    if text is not None:
+        report_at(tmp_path, text)
+    with pytest.raises(CharacteriseError, match=says):
+        cost.compare("ss", root=tmp_path)
 
 
-def test_the_deck_writes_every_rdata_bit_and_samples_each_read(netlist, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    text = cost.deck(CORNERS["ss"], netlist, "rf16x8", 8, 4)
-    assert f"wrdata {cost.WAVEFORMS} {' '.join(f'v(rdata{bit})' for bit in range(8))}" in text
-    assert "set wr_singlescale" in text and "set wr_vecnames" in text
-    assert "find v(rdata7) at=9.9e-09" in text and "find v(rdata0) at=1.29e-08" in text
-    assert "cross=1" not in text
+def test_a_report_older_than_the_netlist_fails_the_comparison(tmp_path):
+    path = report_at(tmp_path, '{"slot": {"read": 3}}')
+    netlist = tmp_path / cost.NETLIST.format(name="rf16x8")
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("* extracted\n")
+    os.utime(path, (1, 1))
+    with pytest.raises(CharacteriseError, match="older than"):
+        cost.compare("ss", root=tmp_path)
+
+
+def test_the_printout_gives_every_read_its_split_and_the_energies():
+    read = {"word": 0, "from": 15, "delay_ps": 1862.4, "bit": 2, "floating_ps": 471.0,
+            "split_ps": {"raddr_rb": 518, "rb_r": 244, "r_bitline": 617, "bitline_rdata": 483}}
+    sequence = {"tight": False, "simulated_ns": 20.0, "cpu_s": 95.1, "per_ns": 3.91, "fixed_s": 17.0, "reads": [read],
+                "net_fj": {"write0": 741.0, "read0": 705.8}, "leakage_uw": 0.5}
+    text = cost.printed("ss", {"sequence": sequence, "slot": {"read": 0, "cpu_s": 61.0, "simulated_ns": 3.2}, "read_ps": 1866.0})
+    assert "read 0 of word 0 from 15: 1862 ps (RDATA[2]; raddr_rb 518, rb_r 244, r_bitline 617, bitline_rdata 483; no driver 471)" in text
+    assert "write0 741.0, read0 705.8; leakage 0.500 uW" in text and "signoff's options: 1866 ps" in text
+
+
+def test_block_options_agree_with_signoffs_on_the_slowest_read_and_a_write():
+    found = cost.compare("ss", root=ROOT)
+    print(json.dumps(found))
+    assert cost.disagreements(found) == []
+
+
+def agreeing(**changes):
+    return {"read_delay": (1500e-12, 1500e-12), "read_energy": (700e-15, 700e-15), "write_energy": (400e-15, 400e-15)} | changes
+
+
+@pytest.mark.parametrize("delays, passes", [((1500e-12, 1502e-12), True), ((1500e-12, 1502.1e-12), False),
+                                            ((1502.1e-12, 1500e-12), False), ((1502e-12, 1500e-12), True)])
+def test_the_delay_bound_of_the_comparison(delays, passes):
+    assert (cost.disagreements(agreeing(read_delay=delays)) == []) == passes
+
+
+@pytest.mark.parametrize("name", ["read_energy", "write_energy"])
+@pytest.mark.parametrize("energies, passes", [((100.5e-15, 100e-15), True), ((100.51e-15, 100e-15), False),
+                                              ((99.49e-15, 100e-15), False), ((99.5e-15, 100e-15), True)])
+def test_the_energy_bound_of_the_comparison(name, energies, passes):
+    found = cost.disagreements(agreeing(**{name: energies}))
+    assert (found == []) == passes
+    assert passes or found[0].startswith(name.replace("_", " "))
+
+
+# zero-bias junction capacitance of the kit's lv devices: bottom (F/m2), field-edge and gate-edge sidewall (F/m)
+JUNCTION = {"sg13_lv_nmos": (0.976e-3, 2.53e-11, 3.0e-11), "sg13_lv_pmos": (0.863e-3, 3.19e-11, 2.75e-11)}
+OXIDE = 1e-2
+DEVICE = re.compile(r"^X\S* (\S+) (\S+) (\S+) \S+ (sg13_lv_[np]mos) (.*)$")
+
+
+def size(text, key):
+    number = re.search(rf"\b{key}=([\d.e+-]+)([pfu]?)\b", text)
+    return float(number[1]) * {"p": 1e-12, "f": 1e-15, "u": 1e-6, "": 1.0}[number[2]]
+
+
+def bitline_capacitance(netlist, net):
+    """Wiring capacitance on net, the drain junctions on it and the gates that it drives, in F."""
+    wiring = junction = gate = 0.0
+    for line in netlist.read_text().splitlines():
+        fields = line.split()
+        if line.startswith("C") and net in fields[1:3]:
+            wiring += float(fields[3])
+        match = DEVICE.match(line)
+        if not match:
+            continue
+        drain, gate_net, source, model, sizes = match.groups()
+        width = size(sizes, "w")
+        bottom, field, edge = JUNCTION[model]
+        for terminal, side in ((drain, "d"), (source, "s")):
+            if terminal == net:
+                junction += bottom * size(sizes, f"a{side}") + field * (size(sizes, f"p{side}") - width) + edge * width
+        if gate_net == net:
+            gate += OXIDE * width * size(sizes, "l")
+    return wiring, junction, gate
+
+
+def pull_down_current(corner, tmp_path):
+    """The current that the read driver sinks from Z with A and R at VDD, averaged over Z at VDD and VDD/2, in A."""
+    netlist = (ROOT / "build/extracted/nb_readdrv_1.spice").resolve()
+    lines = ["* read driver pull-down", header(corner), f".include {netlist}", f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0",
+             f"va a 0 {corner.vdd:g}", f"vr r 0 {corner.vdd:g}", "vrb rb 0 0", f"vz z 0 {corner.vdd:g}",
+             "x1 a r rb z vdd vss nb_readdrv_1", ".control", "op", "let full = i(vz)", "print full",
+             f"alter vz dc = {corner.vdd / 2:g}", "op", "let half = i(vz)", "print half", ".endc", ".end", ""]
+    values = Worker(tmp_path).run("pull_down", "\n".join(lines))
+    return -(values["full"] + values["half"]) / 2
+
+
+def test_the_r_to_bitline_stage_at_ss_is_within_a_factor_of_two_of_the_hand_calculation(tmp_path):
+    corner = CORNERS["ss"]
+    found = json.loads((ROOT / cost.RUNS.format(corner="ss") / cost.REPORT).read_text())["sequence"]
+    read = found["reads"][found["slowest"]]
+    bit = max((bit for bit, rising in enumerate(read["rising"]) if not rising), key=lambda bit: read["bitline_ps"][bit])
+    stage = (read["bitline_ps"][bit] - read["r_ps"]) * 1e-12
+    capacitance = sum(bitline_capacitance(ROOT / cost.NETLIST.format(name="rf16x8"), f"bl{bit}"))
+    hand = capacitance * corner.vdd / 2 / pull_down_current(corner, tmp_path)
+    print(f"bl{bit}: {capacitance * 1e15:.1f} fF, hand {hand * 1e12:.0f} ps, simulated {stage * 1e12:.0f} ps")
+    assert 0.5 <= stage / hand <= 2

@@ -1,177 +1,58 @@
 import argparse
+import json
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from numberbank.characterise.deck import LONGEST_STEP, TIME_STEP, Wave, pwl
-from numberbank.characterise.ngspice import CORNERS, CharacteriseError, Worker, header, transient_options
+from numberbank.characterise.ngspice import CORNERS, CharacteriseError, Worker
+from numberbank.rf import block
+from numberbank.rf.block import Sequence
 
 NETLIST = "build/extracted/{name}.spice"
 RUNS = "build/rf_cost/{corner}"
-WAVEFORMS = "rdata.txt"
-SLEW = 80e-12
-LOAD = 5e-15
+REPORT = "report.json"
+# a slot run starts this many ns before its edge, from the operating point
+LEAD = 0.2
+# the block's options against signoff's: ps of read delay, and a fraction of window energy
+AGREE_PS = 2.0
+AGREE_ENERGY = 0.005
 
-# two words written with complementary data, then read one after the other, so that every RDATA bit
-# switches at each read; (time, word, data) of the writes and (time, word) of the reads, in ns
-WRITES = [(1.0, 10, 0x5A), (4.0, 5, 0xA5)]
-READS = [(7.0, 5), (10.0, 10)]
-CLK_HIGH, INPUTS_AFTER, END = 1.5, 2.0, 13.0
+# words below 8 hold 0xA5 and the others 0x5A; the writes invert words 3 and 12, and the reads alternate between
+# the halves, so every RDATA bit switches at each read; reads 0, 1 and 3 move all four address bits and read the
+# nearest (0) and the farthest (15) word
+SEQUENCE = Sequence(table=tuple(0xA5 if word < 8 else 0x5A for word in range(16)), raddr=15, end=20.0,
+                    writes=[(1.0, 3, 0x5A), (4.0, 12, 0xA5)], idle=(7.0, 7.9),
+                    reads=[(8.0, 0), (11.0, 15), (14.0, 5), (17.0, 10)])
 
 
 @dataclass
-class Result:
+class Outcome:
     corner: str
+    tight: bool
     simulated_ns: float
     cpu_s: float
-    # ngspice's own account of the transient, without loading and the operating point
+    # ngspice's own account of the transient, without loading the netlist and the operating point
     transient_s: float
-    read_ps: float
+    reads: list
+    # {window: J} with the leakage left in, and less the leakage where the sequence has an idle window
+    energies: dict
+    net: dict
+    leakage_w: float
+
+    @property
+    def fixed_s(self):
+        return self.cpu_s - self.transient_s
 
     @property
     def per_ns(self):
-        return self.cpu_s / self.simulated_ns
-
-    @property
-    def transient_per_ns(self):
         return self.transient_s / self.simulated_ns
 
-
-def ports(text, name):
-    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", text)
-    if not match:
-        raise CharacteriseError(f"the netlist has no .subckt {name}")
-    return match[1].split()
-
-
-def node(port):
-    """A plain node name for a port: WADDR[3] becomes waddr3."""
-    match = re.fullmatch(r"(\w+)(?:\[(\d+)\])?", port)
-    if not match:
-        raise CharacteriseError(f"cannot name a node for the port {port}")
-    return (match[1] + (match[2] or "")).lower()
-
-
-def levels(value, width):
-    return [value >> bit & 1 for bit in range(width)]
-
-
-def stored():
-    return {word: data for _, word, data in WRITES}
-
-
-def waves(bits, address):
-    """{node: Wave}; the inputs of each write move INPUTS_AFTER ns after its CLK edge, RADDR moves at each read."""
-    found = {"clk": Wave(0), "we": Wave(1)}
-    found |= {f"waddr{bit}": Wave(level) for bit, level in enumerate(levels(WRITES[0][1], address))}
-    found |= {f"din{bit}": Wave(level) for bit, level in enumerate(levels(WRITES[0][2], bits))}
-    found |= {f"raddr{bit}": Wave(level) for bit, level in enumerate(levels(WRITES[0][1], address))}
-    for k, (time, word, data) in enumerate(WRITES):
-        found["clk"].toggle(time * 1e-9, SLEW).toggle((time + CLK_HIGH) * 1e-9, SLEW)
-        after = (time + INPUTS_AFTER) * 1e-9
-        if k + 1 < len(WRITES):
-            _, word_next, data_next = WRITES[k + 1]
-            for name, old, new, width in (("waddr", word, word_next, address), ("din", data, data_next, bits)):
-                for bit, (a, b) in enumerate(zip(levels(old, width), levels(new, width))):
-                    if a != b:
-                        found[f"{name}{bit}"].toggle(after, SLEW)
-        else:
-            found["we"].toggle(after, SLEW)
-    now = WRITES[0][1]
-    for time, word in READS:
-        for bit, (a, b) in enumerate(zip(levels(now, address), levels(word, address))):
-            if a != b:
-                found[f"raddr{bit}"].toggle(time * 1e-9, SLEW)
-        now = word
-    return found
-
-
-def sampled(k):
-    """The time of read k's levels, in ns: 0.1 ns before the next read or the end."""
-    return (READS[k + 1][0] if k + 1 < len(READS) else END) - 0.1
-
-
-def read_measures(bits):
-    """Every RDATA bit's level at each read's sampling time, and the RDATA waveforms for their last crossings."""
-    lines = [f"meas tran level{k}_{bit} find v(rdata{bit}) at={sampled(k) * 1e-9:.12g}"
-             for k in range(len(READS)) for bit in range(bits)]
-    lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              f"wrdata {WAVEFORMS} {' '.join(f'v(rdata{bit})' for bit in range(bits))}"]
-    return lines
-
-
-def waveforms(path, bits):
-    """{bit: (times, volts)} from the wrdata table of the RDATA bits."""
-    if not Path(path).is_file():
-        raise CharacteriseError(f"no RDATA waveforms {path}")
-    lines = Path(path).read_text().splitlines()
-    wanted = ["time"] + [f"v(rdata{bit})" for bit in range(bits)]
-    if not lines or lines[0].split() != wanted:
-        raise CharacteriseError(f"{path} does not start with the columns {' '.join(wanted)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(wanted):
-            raise CharacteriseError(f"{path}, line {number} has {len(fields)} columns, not {len(wanted)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise CharacteriseError(f"{path}, line {number} holds a value that is no number") from None
-    if len(rows) < 2 or any(later[0] < earlier[0] for earlier, later in zip(rows, rows[1:])):
-        raise CharacteriseError(f"{path} holds no rising time scale")
-    times = [row[0] for row in rows]
-    return {bit: (times, [row[bit + 1] for row in rows]) for bit in range(bits)}
-
-
-def last_crossing(times, volts, level, start, until):
-    """The time of the last crossing of level between start and until, interpolated, or None."""
-    found = None
-    for (t0, v0), (t1, v1) in zip(zip(times, volts), zip(times[1:], volts[1:])):
-        if t1 <= start or t0 >= until or (v0 - level) * (v1 - level) > 0 or v0 == v1:
-            continue
-        time = t0 + (level - v0) / (v1 - v0) * (t1 - t0)
-        if start < time < until:
-            found = time
-    return found
-
-
-def crossings(table, vdd, bits):
-    """{read<k>_<bit>: time} of every bit's last 50 % crossing between its read's RADDR edge and sampling time."""
-    return {f"read{k}_{bit}": last_crossing(*table[bit], vdd / 2, time * 1e-9, sampled(k) * 1e-9)
-            for k, (time, _) in enumerate(READS) for bit in range(bits)}
-
-
-def deck(corner, netlist, name, bits, address):
-    order = ports(netlist.read_text(), name)
-    nodes = [node(port) for port in order]
-    inputs = waves(bits, address)
-    outputs = [f"rdata{bit}" for bit in range(bits)]
-    wanted = set(inputs) | set(outputs) | {"vdd", "vss"}
-    if set(nodes) != wanted:
-        raise CharacteriseError(f"{name} has ports {sorted(set(nodes) ^ wanted)} that the sequence does not drive or read")
-    lines = [f"* one write and read of {name} at {corner.name} on the extracted netlist",
-             header(corner), f".include {netlist.resolve()}",
-             f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0", f"x1 {' '.join(nodes)} {name}"]
-    lines += [f"v{pin} {pin} 0 pwl({pwl(wave.points(corner.vdd))})" for pin, wave in inputs.items()]
-    lines += [f"c{pin} {pin} 0 {LOAD:g}" for pin in outputs]
-    lines += [transient_options(corner), ".control", "set num_threads=1",
-              f"tran {TIME_STEP:.3g} {END * 1e-9:.12g} 0 {LONGEST_STEP:.3g}"]
-    lines += read_measures(bits)
-    lines.append("rusage all")
-    return "\n".join(lines + ["quit", ".endc", ".end", ""])
-
-
-def word(values, vdd, bits, k):
-    """The word of read k, from its levels just before the next read; a bit between 10 and 90 % of VDD fails."""
-    found = 0
-    for bit in range(bits):
-        volts = values[f"level{k}_{bit}"]
-        if 0.1 * vdd < volts < 0.9 * vdd:
-            raise CharacteriseError(f"RDATA[{bit}] of read {k} is at {volts:.3f} V, neither level")
-        found |= (volts >= 0.9 * vdd) << bit
-    return found
+    @property
+    def slowest(self):
+        return max(range(len(self.reads)), key=lambda k: self.reads[k].delay)
 
 
 def analysis_time(log):
@@ -184,52 +65,137 @@ def analysis_time(log):
         raise CharacteriseError(f"cannot read the transient analysis time {found[0]!r}") from None
 
 
-def run(corner_name, name="rf16x8", bits=8, address=4, root=Path(".")):
+def evaluate(values, table, sequence, corner, bits, address):
+    """Storage checks, reads and window energies of one run from its measures and its waveform table."""
+    block.check_storage(values, sequence.table, corner.vdd, bits, "start")
+    block.check_storage(values, sequence.stored(), corner.vdd, bits, "end")
+    reads = [block.measure_read(table, sequence, k, corner.vdd, bits) for k in range(len(sequence.reads))]
+    inputs = list(sequence.waves(bits, address))
+    watts = block.power(table, corner.vdd, inputs)
+    windows = sequence.windows()
+    energies = {name: block.energy(table["time"], watts, start * 1e-9, end * 1e-9)
+                for name, (start, end) in windows.items()}
+    net, leakage = block.net_energies(table["time"], watts, windows, sequence.idle) if sequence.idle else ({}, None)
+    return reads, energies, net, leakage
+
+
+def simulate(corner_name, sequence, folder, tight=False, name="rf16x8", bits=8, address=4, root=Path(".")):
     corner = CORNERS[corner_name]
     netlist = root / NETLIST.format(name=name)
     if not netlist.exists():
         raise CharacteriseError(f"no extracted netlist {netlist}; run signoff extract first")
-    worker = Worker(root / RUNS.format(corner=corner_name))
-    text = deck(corner, netlist, name, bits, address)
+    worker = Worker(folder)
+    text = block.deck(corner, netlist, name, sequence, bits, address, tight)
+    (worker.folder / block.WAVES).unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (worker.folder / WAVEFORMS).unlink(missing_ok=True)
-    values = worker.run(f"{name}_write_read", text)
+    values = worker.run(name, text)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    log = (worker.folder / f"{name}_write_read.log").read_text()
-    values |= crossings(waveforms(worker.folder / WAVEFORMS, bits), corner.vdd, bits)
-    return Result(corner_name, END, cpu, analysis_time(log), read_delay(values, corner.vdd, bits))
+    log = (worker.folder / f"{name}.log").read_text()
+    inputs = list(sequence.waves(bits, address))
+    table = block.read_table(worker.folder / block.WAVES, block.columns(inputs, 2 ** address, bits))
+    reads, energies, net, leakage = evaluate(values, table, sequence, corner, bits, address)
+    return Outcome(corner_name, tight, sequence.end, cpu, analysis_time(log), reads, energies, net, leakage)
 
 
-def read_delay(values, vdd, bits):
-    """The slowest RDATA bit over the reads by its last 50 % crossing, in ps; each read must give the word written,
-    with every bit switched."""
-    worst = 0.0
-    for k, (time, word_read) in enumerate(READS):
-        found, wanted = word(values, vdd, bits, k), stored()[word_read]
-        if found != wanted:
-            raise CharacteriseError(f"read {k} of word {word_read} gave {found:#04x}, not {wanted:#04x}")
-        for bit in range(bits):
-            crossing = values[f"read{k}_{bit}"]
-            if crossing is None or not time * 1e-9 < crossing < sampled(k) * 1e-9:
-                raise CharacteriseError(f"RDATA[{bit}] did not switch within read {k}")
-            worst = max(worst, (crossing - time * 1e-9) * 1e12)
-    return worst
+def described(outcome):
+    found = {key: getattr(outcome, key) for key in ("corner", "tight", "simulated_ns", "cpu_s", "transient_s", "fixed_s", "per_ns")}
+    found["reads"] = [{"word": read.word, "from": read.previous, "delay_ps": read.delay * 1e12, "bit": read.slowest,
+                       "split_ps": {stage: time * 1e12 for stage, time in read.split().items()},
+                       "floating_ps": read.floating * 1e12, "r_ps": read.r * 1e12,
+                       "bitline_ps": [time * 1e12 for time in read.bitlines], "rdata_ps": [time * 1e12 for time in read.outputs],
+                       "rising": read.rising} for read in outcome.reads]
+    found["slowest"] = outcome.slowest
+    found["energy_fj"] = {window: joules * 1e15 for window, joules in outcome.energies.items()}
+    found["net_fj"] = {window: joules * 1e15 for window, joules in outcome.net.items()}
+    found["leakage_uw"] = None if outcome.leakage_w is None else outcome.leakage_w * 1e6
+    return found
+
+
+def report(corner_name, tight, root=Path(".")):
+    """make cost at one corner: the sequence with the block's options (or signoff's when tight), and, with the
+    block's, its slowest read again from .ic with signoff's options, which gives the read delay."""
+    folder = root / RUNS.format(corner=corner_name)
+    outcome = simulate(corner_name, SEQUENCE, folder / ("sequence_tight" if tight else "sequence"), tight, root=root)
+    found = {"sequence": described(outcome)}
+    if not tight:
+        slot = SEQUENCE.read_slot(outcome.slowest, LEAD)
+        found["slot"] = described(simulate(corner_name, slot, folder / "slot_tight", True, root=root))
+        found["slot"]["read"] = outcome.slowest
+        found["read_ps"] = found["slot"]["reads"][0]["delay_ps"]
+    (folder / ("report_tight.json" if tight else REPORT)).write_text(json.dumps(found, indent=1) + "\n")
+    return found
+
+
+def compare(corner_name="ss", root=Path(".")):
+    """The slowest read slot of make cost's report and the first write, each from .ic with both option sets:
+    {slot: (block options, signoff's)} of the read delay and the window energy, in s and J."""
+    path = root / RUNS.format(corner=corner_name) / REPORT
+    netlist = root / NETLIST.format(name="rf16x8")
+    if not path.is_file():
+        raise CharacteriseError(f"no report {path}; run make cost first")
+    if netlist.exists() and path.stat().st_mtime < netlist.stat().st_mtime:
+        raise CharacteriseError(f"{path} is older than {netlist}; run make cost again")
+    try:
+        k = json.loads(path.read_text())["slot"]["read"]
+        SEQUENCE.reads[k]
+    except (ValueError, KeyError, TypeError, IndexError):
+        raise CharacteriseError(f"{path} names no read slot of the sequence") from None
+    slots = {"read": SEQUENCE.read_slot(k, LEAD), "write": SEQUENCE.write_slot(0, LEAD)}
+    folder = root / RUNS.format(corner=corner_name) / "compare"
+    jobs = [(slot, tight) for slot in slots for tight in (False, True)]
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        done = dict(zip(jobs, pool.map(lambda job: simulate(corner_name, slots[job[0]], folder / f"{job[0]}_{'tight' if job[1] else 'block'}",
+                                                            job[1], root=root), jobs)))
+    return {"read_delay": (done["read", False].reads[0].delay, done["read", True].reads[0].delay),
+            "read_energy": (done["read", False].energies["read0"], done["read", True].energies["read0"]),
+            "write_energy": (done["write", False].energies["write0"], done["write", True].energies["write0"]),
+            "read": k}
+
+
+def disagreements(found):
+    """What of compare's figures differs beyond AGREE_PS or AGREE_ENERGY between the two option sets."""
+    wrong = []
+    loose, tight = found["read_delay"]
+    if round(abs(loose - tight) * 1e12, 6) > AGREE_PS:
+        wrong.append(f"read delay {loose * 1e12:.1f} ps with the block's options, {tight * 1e12:.1f} ps with signoff's")
+    for name in ("read_energy", "write_energy"):
+        loose, tight = found[name]
+        if round(abs(loose - tight), 21) > AGREE_ENERGY * abs(tight):
+            wrong.append(f"{name.replace('_', ' ')} {loose * 1e15:.2f} fJ with the block's options, {tight * 1e15:.2f} fJ with signoff's")
+    return wrong
+
+
+def printed(corner, found):
+    sequence = found["sequence"]
+    lines = [f"rf16x8 {corner}, {'signoff' if sequence['tight'] else 'block'} options: {sequence['simulated_ns']:g} ns in "
+             f"{sequence['cpu_s']:.1f} CPU s, {sequence['per_ns']:.2f} CPU s per ns of transient, "
+             f"{sequence['fixed_s']:.1f} s fixed"]
+    for k, read in enumerate(sequence["reads"]):
+        split = ", ".join(f"{stage} {time:.0f}" for stage, time in read["split_ps"].items())
+        lines.append(f"  read {k} of word {read['word']} from {read['from']}: {read['delay_ps']:.0f} ps (RDATA[{read['bit']}]; "
+                     f"{split}; no driver {read['floating_ps']:.0f})")
+    lines.append("  window energy less leakage (fJ): " + ", ".join(f"{window} {value:.1f}" for window, value in sequence["net_fj"].items())
+                 + f"; leakage {sequence['leakage_uw']:.3f} uW")
+    if "slot" in found:
+        slot = found["slot"]
+        lines.append(f"  read {slot['read']} again from .ic with signoff's options: {found['read_ps']:.0f} ps, "
+                     f"{slot['cpu_s']:.1f} CPU s for {slot['simulated_ns']:g} ns")
+    return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m numberbank.rf.cost",
-                                     description="CPU time of one write and read on the extracted register file")
+                                     description="writes, reads and their energy on the extracted register file")
     parser.add_argument("--corner", choices=sorted(CORNERS), required=True)
+    parser.add_argument("--tight", action="store_true", help="the sequence with signoff's transient options")
     args = parser.parse_args(argv)
     try:
-        result = run(args.corner)
+        found = report(args.corner, args.tight)
     except CharacteriseError as error:
         print(f"numberbank.rf.cost: {error}", file=sys.stderr)
         return 1
-    print(f"rf16x8 {result.corner}: {result.simulated_ns:g} ns simulated in {result.cpu_s:.1f} CPU s, "
-          f"{result.per_ns:.2f} CPU s per ns ({result.transient_per_ns:.2f} in the transient alone); "
-          f"every read as written, slowest RDATA bit {result.read_ps:.0f} ps after RADDR")
+    print(printed(args.corner, found))
     return 0
 
 

@@ -1,0 +1,333 @@
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from numberbank.characterise.deck import LONGEST_STEP, TIME_STEP, Wave, pwl, ramp
+from numberbank.characterise.ngspice import TRANSIENT_OPTIONS, CharacteriseError, header, transient_options
+
+# transients on the extracted block; the characteriser and signoff keep TRANSIENT_OPTIONS
+BLOCK_OPTIONS = "noinit klu method=trap reltol=1e-3 chgtol=1e-16 trtol=7"
+WAVES = "waves.txt"
+SLEW = 80e-12
+LOAD = 5e-15
+CLK_HIGH = 1.5
+INPUTS_AFTER = 2.0
+# a measure at the very last time point fails, so runs go on a little past their end
+GUARD = 10e-12
+# energy windows open this many ns before their edge's 50 % point, so that each holds one whole input ramp and
+# ends a little before the next ramp, whose first time point already carries its current
+OPENS = (ramp(SLEW) / 2 + GUARD) * 1e9
+# a storage node must lie within this fraction of VDD of its level
+STORAGE_BAND = 0.1
+
+
+def options(corner, tight=False):
+    """The transient options line: signoff's when tight, else the block's."""
+    line = transient_options(corner)
+    return line if tight else line.replace(TRANSIENT_OPTIONS, BLOCK_OPTIONS)
+
+
+def levels(value, width):
+    return [value >> bit & 1 for bit in range(width)]
+
+
+def storage(word, bit):
+    return f"x1.q{word}_{bit}"
+
+
+@dataclass
+class Sequence:
+    """Inputs of one block run, in ns. The storage nodes start from table by .ic. Each write raises CLK at its time,
+    with WADDR, DIN and WE already at its values; they move INPUTS_AFTER later to the next write's, and WE falls
+    after the last. RADDR starts at raddr and moves at each read."""
+
+    table: tuple
+    raddr: int
+    end: float
+    writes: list = field(default_factory=list)
+    reads: list = field(default_factory=list)
+    waddr: int = 0
+    din: int = 0
+    we: int = 0
+    idle: tuple = None
+    slot: float = 3.0
+
+    def waves(self, bits, address):
+        first = self.writes[0] if self.writes else (None, self.waddr, self.din)
+        found = {"clk": Wave(0), "we": Wave(1 if self.writes else self.we)}
+        found |= {f"waddr{bit}": Wave(level) for bit, level in enumerate(levels(first[1], address))}
+        found |= {f"din{bit}": Wave(level) for bit, level in enumerate(levels(first[2], bits))}
+        found |= {f"raddr{bit}": Wave(level) for bit, level in enumerate(levels(self.raddr, address))}
+        for k, (time, word, data) in enumerate(self.writes):
+            found["clk"].toggle(time * 1e-9, SLEW).toggle((time + CLK_HIGH) * 1e-9, SLEW)
+            after = (time + INPUTS_AFTER) * 1e-9
+            if k + 1 < len(self.writes):
+                _, word_next, data_next = self.writes[k + 1]
+                for name, old, new, width in (("waddr", word, word_next, address), ("din", data, data_next, bits)):
+                    for bit, (a, b) in enumerate(zip(levels(old, width), levels(new, width))):
+                        if a != b:
+                            found[f"{name}{bit}"].toggle(after, SLEW)
+            else:
+                found["we"].toggle(after, SLEW)
+        now = self.raddr
+        for time, word in self.reads:
+            for bit, (a, b) in enumerate(zip(levels(now, address), levels(word, address))):
+                if a != b:
+                    found[f"raddr{bit}"].toggle(time * 1e-9, SLEW)
+            now = word
+        return found
+
+    def stored(self, time=math.inf):
+        """The table after every write whose CLK edge comes before time."""
+        table = list(self.table)
+        for edge, word, data in self.writes:
+            if edge < time:
+                table[word] = data
+        return tuple(table)
+
+    def previous(self, k):
+        """The word that RADDR leaves at read k."""
+        return self.reads[k - 1][1] if k else self.raddr
+
+    def sampled(self, k):
+        """The time of read k's levels: 0.1 ns before the next read or the end."""
+        return (self.reads[k + 1][0] if k + 1 < len(self.reads) else self.end) - 0.1
+
+    def windows(self):
+        """{name: (start, end)} of the energy windows, in ns: each write's CLK cycle and each read's slot, from
+        just before the ramp of its edge."""
+        found = {f"write{k}": time - OPENS for k, (time, _, _) in enumerate(self.writes)}
+        found |= {f"read{k}": time - OPENS for k, (time, _) in enumerate(self.reads)}
+        found = {name: (start, start + self.slot) for name, start in found.items()}
+        for name, (start, end) in found.items():
+            if start < 0 or end > self.end:
+                raise CharacteriseError(f"the window {name} from {start:.4g} to {end:.4g} ns is not inside the run")
+        return found
+
+    def read_slot(self, k, lead):
+        """Read k alone, from the storage and inputs that the sequence holds just before it, with its RADDR edge
+        lead ns after the start."""
+        time, word = self.reads[k]
+        last = self.writes[-1] if self.writes and self.writes[-1][0] < time else None
+        return Sequence(self.stored(time), self.previous(k), lead + self.slot, reads=[(lead, word)],
+                        waddr=last[1] if last else self.waddr, din=last[2] if last else self.din,
+                        we=0 if last else self.we, slot=self.slot)
+
+    def write_slot(self, k, lead):
+        """Write k alone, as the last write, with its CLK edge lead ns after the start."""
+        time, word, data = self.writes[k]
+        before = [read for read in self.reads if read[0] < time]
+        return Sequence(self.stored(time), before[-1][1] if before else self.raddr, lead + self.slot,
+                        writes=[(lead, word, data)], slot=self.slot)
+
+
+def ports(text, name):
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", text)
+    if not match:
+        raise CharacteriseError(f"the netlist has no .subckt {name}")
+    return match[1].split()
+
+
+def node(port):
+    """A plain node name for a port: WADDR[3] becomes waddr3."""
+    match = re.fullmatch(r"(\w+)(?:\[(\d+)\])?", port)
+    if not match:
+        raise CharacteriseError(f"cannot name a node for the port {port}")
+    return (match[1] + (match[2] or "")).lower()
+
+
+def probes(words, bits):
+    """Nodes written out for the read measures, besides the inputs and the supply current."""
+    return ([f"v(rdata{bit})" for bit in range(bits)] + [f"v(x1.bl{bit})" for bit in range(bits)]
+            + [f"v(x1.rb{word})" for word in range(words)] + [f"v(x1.r{word})" for word in range(words)])
+
+
+def columns(inputs, words, bits):
+    found = ["i(vvdd)"] + [f"{kind}({prefix}{pin})" for pin in inputs for kind, prefix in (("v", ""), ("i", "v"))]
+    return found + probes(words, bits)
+
+
+def deck(corner, netlist, name, sequence, bits, address, tight=False):
+    words = 2 ** address
+    order = ports(netlist.read_text(), name)
+    nodes = [node(port) for port in order]
+    inputs = sequence.waves(bits, address)
+    outputs = [f"rdata{bit}" for bit in range(bits)]
+    wanted = set(inputs) | set(outputs) | {"vdd", "vss"}
+    if set(nodes) != wanted:
+        raise CharacteriseError(f"{name} has ports {sorted(set(nodes) ^ wanted)} that the sequence does not drive or read")
+    if len(sequence.table) != words:
+        raise CharacteriseError(f"the storage table holds {len(sequence.table)} words, not {words}")
+    end = sequence.end * 1e-9
+    cells = [(word, bit) for word in range(words) for bit in range(bits)]
+    lines = [f"* {name} at {corner.name} on the extracted netlist, storage from .ic",
+             header(corner), f".include {netlist.resolve()}",
+             f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0", f"x1 {' '.join(nodes)} {name}"]
+    lines += [f"v{pin} {pin} 0 pwl({pwl(wave.points(corner.vdd))})" for pin, wave in inputs.items()]
+    lines += [f"c{pin} {pin} 0 {LOAD:g}" for pin in outputs]
+    lines += [".ic " + " ".join(f"v({storage(word, bit)})={corner.vdd * (sequence.table[word] >> bit & 1):g}"
+                                for word, bit in cells[start:start + bits]) for start in range(0, len(cells), bits)]
+    lines += [options(corner, tight), ".control", "set num_threads=1",
+              "save " + " ".join(columns(inputs, words, bits) + [f"v({storage(word, bit)})" for word, bit in cells]),
+              f"tran {TIME_STEP:.3g} {end + GUARD:.12g} 0 {LONGEST_STEP:.3g}"]
+    lines += [f"meas tran start_{word}_{bit} find v({storage(word, bit)}) at=0" for word, bit in cells]
+    lines += [f"meas tran end_{word}_{bit} find v({storage(word, bit)}) at={end:.12g}" for word, bit in cells]
+    lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"wrdata {WAVES} {' '.join(columns(inputs, words, bits))}", "rusage all"]
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+
+def check_storage(values, table, vdd, bits, when):
+    """Every storage node within STORAGE_BAND of VDD of its level in table, at when (start or end)."""
+    wrong = []
+    for word, data in enumerate(table):
+        for bit in range(bits):
+            level = vdd * (data >> bit & 1)
+            volts = values.get(f"{when}_{word}_{bit}")
+            if volts is None:
+                raise CharacteriseError(f"no value for {when}_{word}_{bit}")
+            if abs(volts - level) > STORAGE_BAND * vdd:
+                wrong.append(f"q{word}_{bit} at {volts:.3f} V")
+    if wrong:
+        place = "at the operating point" if when == "start" else "at the end"
+        raise CharacteriseError(f"{len(wrong)} storage nodes off the table {place}: {', '.join(wrong[:4])}")
+
+
+def read_table(path, wanted):
+    """{column: values} of a wrdata table whose header is time and then wanted."""
+    if not Path(path).is_file():
+        raise CharacteriseError(f"no waveform table {path}")
+    lines = Path(path).read_text().splitlines()
+    names = ["time"] + list(wanted)
+    if not lines or lines[0].split() != names:
+        raise CharacteriseError(f"{path} does not start with the columns {' '.join(names)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise CharacteriseError(f"{path}, line {number} has {len(fields)} columns, not {len(names)}")
+        try:
+            rows.append([float(value) for value in fields])
+        except ValueError:
+            raise CharacteriseError(f"{path}, line {number} holds a value that is no number") from None
+    if len(rows) < 2 or any(later[0] < earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise CharacteriseError(f"{path} holds no rising time scale")
+    return {name: [row[k] for row in rows] for k, name in enumerate(names)}
+
+
+def power(table, vdd, inputs):
+    """The power that the supply and the input sources deliver into the block, at each time point."""
+    found = [-vdd * current for current in table["i(vvdd)"]]
+    for pin in inputs:
+        for k, (volts, current) in enumerate(zip(table[f"v({pin})"], table[f"i(v{pin})"])):
+            found[k] -= volts * current
+    return found
+
+
+def at(times, values, time):
+    """values at time, by linear interpolation."""
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    raise CharacteriseError(f"{time * 1e9:g} ns is outside the run")
+
+
+def energy(times, watts, start, end):
+    """The integral of watts from start to end, trapezoidal, with both ends interpolated."""
+    if not times[0] <= start < end <= times[-1]:
+        raise CharacteriseError(f"the window {start * 1e9:g} to {end * 1e9:g} ns is not inside the run")
+    inside = [(time, value) for time, value in zip(times, watts) if start < time < end]
+    points = [(start, at(times, watts, start))] + inside + [(end, at(times, watts, end))]
+    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+
+
+def net_energies(times, watts, windows, idle):
+    """{window: energy less leakage} in J, with the leakage power taken over the idle window."""
+    leak = energy(times, watts, idle[0] * 1e-9, idle[1] * 1e-9) / ((idle[1] - idle[0]) * 1e-9)
+    return {name: energy(times, watts, start * 1e-9, end * 1e-9) - leak * (end - start) * 1e-9
+            for name, (start, end) in windows.items()}, leak
+
+
+def last_crossing(times, volts, level, start, until):
+    """The time of the last crossing of level between start and until, interpolated, or None."""
+    found = None
+    for (t0, v0), (t1, v1) in zip(zip(times, volts), zip(times[1:], volts[1:])):
+        if t1 <= start or t0 >= until or (v0 - level) * (v1 - level) > 0 or v0 == v1:
+            continue
+        time = t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+        if start < time < until:
+            found = time
+    return found
+
+
+def crossing(table, column, vdd, start, until, what):
+    found = last_crossing(table["time"], table[column], vdd / 2, start, until)
+    if found is None:
+        raise CharacteriseError(f"{what} ({column}) does not cross 50 % between {start * 1e9:g} and {until * 1e9:g} ns")
+    return found
+
+
+def word_read(table, sequence, k, vdd, bits):
+    """The word on RDATA at read k's sampling time; a bit between 10 and 90 % of VDD fails."""
+    found = 0
+    for bit in range(bits):
+        volts = at(table["time"], table[f"v(rdata{bit})"], sequence.sampled(k) * 1e-9)
+        if 0.1 * vdd < volts < 0.9 * vdd:
+            raise CharacteriseError(f"RDATA[{bit}] of read {k} is at {volts:.3f} V, neither level")
+        found |= (volts >= 0.9 * vdd) << bit
+    return found
+
+
+@dataclass
+class Read:
+    word: int
+    previous: int
+    # last 50 % crossings after the RADDR edge, in s: the new word's RB and R, each bitline and RDATA bit
+    rb: float
+    r: float
+    bitlines: list
+    outputs: list
+    rising: list
+    # the time for which neither word drives the bitlines; negative while both do
+    floating: float
+
+    @property
+    def delay(self):
+        return max(self.outputs)
+
+    @property
+    def slowest(self):
+        return max(range(len(self.outputs)), key=lambda bit: self.outputs[bit])
+
+    def split(self, bit=None):
+        """RADDR to RB, RB to R, R to the bitline and the bitline to RDATA of a bit (the slowest), in s."""
+        bit = self.slowest if bit is None else bit
+        return {"raddr_rb": self.rb, "rb_r": self.r - self.rb, "r_bitline": self.bitlines[bit] - self.r,
+                "bitline_rdata": self.outputs[bit] - self.bitlines[bit]}
+
+
+def measure_read(table, sequence, k, vdd, bits):
+    """Read k: the word must be the one stored, every RDATA bit must switch, and each probe must cross 50 %
+    between the RADDR edge and the sampling time."""
+    time, word = sequence.reads[k]
+    previous = sequence.previous(k)
+    if previous == word:
+        raise CharacteriseError(f"read {k} does not move RADDR")
+    wanted = sequence.stored(time)[word]
+    found = word_read(table, sequence, k, vdd, bits)
+    if found != wanted:
+        raise CharacteriseError(f"read {k} of word {word} gave {found:#04x}, not {wanted:#04x}")
+    if wanted ^ sequence.stored(time)[previous] != 2 ** bits - 1:
+        raise CharacteriseError(f"read {k} does not switch every RDATA bit")
+    start, until = time * 1e-9, sequence.sampled(k) * 1e-9
+
+    def after(column, what):
+        return crossing(table, column, vdd, start, until, what) - start
+
+    rb, r = after(f"v(x1.rb{word})", f"RB of word {word}"), after(f"v(x1.r{word})", f"R of word {word}")
+    off = min(after(f"v(x1.rb{previous})", f"RB of word {previous}"), after(f"v(x1.r{previous})", f"R of word {previous}"))
+    bitlines = [after(f"v(x1.bl{bit})", f"bitline {bit}") for bit in range(bits)]
+    outputs = [after(f"v(rdata{bit})", f"RDATA[{bit}]") for bit in range(bits)]
+    return Read(word, previous, rb, r, bitlines, outputs, [not wanted >> bit & 1 for bit in range(bits)],
+                max(rb, r) - off)
