@@ -184,7 +184,7 @@ Each read changes every RDATA bit and reads the nearest (0) or the farthest (15)
 
 The energy of a window is the power that the supply and every input source deliver into the block, integrated over 3 ns from 77 ps before the window's edge (the start of the input ramp, less 10 ps), less the leakage power measured over the idle window times 3 ns. The slowest read is then run again alone with signoff's transient options, from ``.ic`` with the storage and the inputs that the sequence holds just before it and its RADDR edge 0.2 ns after the start. Its delay is the one compared with the specification's ``read_delay``.
 
-Block transients run with ``method=trap trtol=7`` and otherwise the characteriser's options (reltol 1e-3, the same abstol, 1 ps first step, 20 ps largest step), and only the nodes that the measures read are saved. The characteriser and signoff keep ``method=gear trtol=0.15``. The test ``test_block_options_agree_with_signoffs_on_the_slowest_read_and_a_write`` runs the slowest read slot of the ss report and the first write, each from ``.ic``, with both option sets, and fails beyond 2 ps on the read delay or 0.5 % on either window energy.
+Block transients run with ``method=trap trtol=7`` and otherwise the characteriser's options (reltol 1e-3, the same abstol, 1 ps first step, 20 ps largest step), and only the nodes that the measures read are saved. The characteriser and signoff keep ``method=gear trtol=0.15``. The test ``test_block_options_agree_with_signoffs_on_the_slowest_read_and_a_write`` runs the slowest read slot of the ss report and the first write, each from ``.ic``, with both option sets, and fails beyond 2 ps on the read delay or 0.5 % on either window energy, which it takes with the leakage left in, since a slot has no idle window.
 
 Results
 ~~~~~~~
