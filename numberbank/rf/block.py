@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from numberbank.characterise.deck import LONGEST_STEP, TIME_STEP, Wave, pwl, ramp
+from numberbank.characterise.deck import ports as deck_ports
 from numberbank.characterise.ngspice import TRANSIENT_OPTIONS, CharacteriseError, header, transient_options
 
 # transients on the extracted block; the characteriser and signoff keep TRANSIENT_OPTIONS
@@ -122,13 +123,6 @@ class Sequence:
                         writes=[(lead, word, data)], slot=self.slot)
 
 
-def ports(text, name):
-    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", text)
-    if not match:
-        raise CharacteriseError(f"the netlist has no .subckt {name}")
-    return match[1].split()
-
-
 def node(port):
     """A plain node name for a port: WADDR[3] becomes waddr3."""
     match = re.fullmatch(r"(\w+)(?:\[(\d+)\])?", port)
@@ -150,7 +144,7 @@ def columns(inputs, words, bits):
 
 def deck(corner, netlist, name, sequence, bits, address, tight=False):
     words = 2 ** address
-    order = ports(netlist.read_text(), name)
+    order = deck_ports(netlist, name)
     nodes = [node(port) for port in order]
     inputs = sequence.waves(bits, address)
     outputs = [f"rdata{bit}" for bit in range(bits)]
