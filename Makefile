@@ -7,8 +7,8 @@ export UV_CACHE_DIR ?= $(CURDIR)/build/uv-cache
 export PDK_ROOT ?= /opt/pdk
 export TIMEFORMAT = wall %R s, cpu %U s user + %S s system
 
-CELLS := nb_bitlatch_1 nb_readdrv_1 nb_pulsegen_1 nb_wordgate_4 nb_nand2_2 nb_nor2_2 nb_inv_1 nb_buf_4 nb_tie_1 \
-	nb_tap_1 nb_fill_1 nb_fill_2
+CELLS := nb_bitlatch_1 nb_readdrv_1 nb_pulsegen_1 nb_wordgate_4 nb_nand2_2 nb_nor2_2 nb_inv_1 nb_inv_4 nb_buf_4 \
+	nb_tie_1 nb_tap_1 nb_fill_1
 CORNERS := tt ss ff
 CONFIGS := nb_cells rf16x8_kit rf16x8
 

@@ -228,4 +228,4 @@ The table gives the simulated time of each run in write cycles T and read slots 
      -
      - 102.2
 
-Block transients run with ``method=trap trtol=7`` and otherwise the characteriser's options, start from ``.ic`` of a table of words and check every storage node against the table at the operating point and at the last time point (``numberbank/rf/block.py``). ``make cost`` uses them now (Register file rf16x8, Reads and energy on the extracted block). At its rates of 4.69 CPU-s of transient per ns at tt and 4.33 at ss, with the tt rate taken for ff, the 345.6 ns of rf16x8 take about 26 CPU-minutes, and about 16 CPU-s of fixed cost come on top of each run. The same runs took 27 % less in another set, so the budget test will take the higher rates. The runs with signoff's options that confirm a verdict cost about 12 CPU-s per ns. The rate of the kit array is not measured, because the array is not built.
+Block transients run with ``method=trap trtol=7`` and otherwise the characteriser's options, start from ``.ic`` of a table of words and check every storage node against the table at the operating point and at the last time point (``numberbank/rf/block.py``). ``make cost`` uses them now (Register file rf16x8, Reads and energy on the extracted block). At its rates on the block with the resized read path, 3.15 CPU-s of transient per ns at tt and 2.93 at ss, with the tt rate taken for ff, the 345.6 ns of rf16x8 take about 18 CPU-minutes, and about 15 CPU-s of fixed cost come on top of each run. The first block's runs of an earlier set, whose transient share was taken from ngspice's wall-clock account, gave up to 4.69 CPU-s per ns, so the budget test will take the higher rates. The runs with signoff's options that confirm a verdict cost about 12 CPU-s per ns. The rate of the kit array is not measured, because the array is not built.

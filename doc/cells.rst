@@ -1,7 +1,7 @@
 Cells
 =====
 
-The twelve cells of the plan are drawn on the row template (Row template) and signed off by ``signoff run signoff/nb_cells.toml``. Every channel is 0.13 um long except in the pulse generator's delay chain.
+The twelve cells of the plan are drawn on the row template (Row template) and signed off by ``signoff run signoff/nb_cells.toml``. Every channel is 0.13 um long except in the pulse generator's delay chain. ``nb_inv_4`` drives the register file's read lines and outputs, and it takes the place of ``nb_fill_2``, which the library gave up to stay at twelve cells, since ``nb_fill_1`` fills every gap. The locked specification still holds the row ``row_height_fill_2`` for that cell, which therefore stands open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -55,6 +55,12 @@ The twelve cells of the plan are drawn on the row template (Row template) and si
      - 4.84
      - Y = !A
      - A (input), Y (output)
+   * - ``nb_inv_4``
+     - 6
+     - 2.88
+     - 9.68
+     - Y = !A, four times the drive of ``nb_inv_1``
+     - A (input), Y (output)
    * - ``nb_buf_4``
      - 7
      - 3.36
@@ -77,12 +83,6 @@ The twelve cells of the plan are drawn on the row template (Row template) and si
      - 1
      - 0.48
      - 1.61
-     - filler
-     -
-   * - ``nb_fill_2``
-     - 2
-     - 0.96
-     - 3.23
      - filler
      -
 
@@ -119,7 +119,7 @@ Every channel is 0.13 um long. The gate columns read D, PB over P, X, P over PB,
 Read driver
 -----------
 
-``nb_readdrv_1`` is a C²MOS tristate inverter: a PMOS stack (A, then RB) from VDD to Z and an NMOS stack (A, then R) from VSS to Z, each device 0.92 um (PMOS) and 0.56 um (NMOS) wide. The enable devices sit next to Z, so a driver that is off loads its bitline with the drains of two devices only (1.56 fF at ss, against 5.62 fF for ``sg13g2_ebufn_2``). Both stacks are one straight row of contact, gate, gate and contact. Such a row needs 1.12 um, and P+ Activ must stay 0.18 um inside pSD, which ends at the cell edge (pSD.c), so three sites hold a PMOS stack of at most 0.42 um. That stack makes the bitline rise too slowly for the register file's read, so the cell is four sites wide, and the bit pair (latch and driver) is 17.74 um2 against the goal of 17.2 um2 (``signoff/pending``). Like the latch, the driver is judged with ``legal = "R ^ RB"``.
+``nb_readdrv_1`` is a C²MOS tristate inverter: a PMOS stack (A, then RB) from VDD to Z and an NMOS stack (A, then R) from VSS to Z, each device 0.97 um (PMOS) and 0.68 um (NMOS) wide. The enable devices sit next to Z, so a driver that is off loads its bitline with the drains of two devices only (1.70 fF at ss, against 5.62 fF for ``sg13g2_ebufn_2``). R and RB reach their gates through poly lanes to pads at 1.295 um and 1.775 um on the last site, 0.18 um apart, and each lane keeps 0.07 um from the Activ beside it. The pads therefore trade the NMOS width against the PMOS width. The PMOS takes the whole PMOS strip of the template, because the slowest reads end on a rising bitline, and the NMOS the rest. The first routed block had 0.92 um and 0.56 um (Register file, Read path). Both stacks are one straight row of contact, gate, gate and contact. Such a row needs 1.12 um, and P+ Activ must stay 0.18 um inside pSD, which ends at the cell edge (pSD.c), so three sites hold a PMOS stack of at most 0.42 um. That stack makes the bitline rise too slowly for the register file's read, so the cell is four sites wide, and the bit pair (latch and driver) is 17.74 um2 against the goal of 17.2 um2 (``signoff/pending``). Like the latch, the driver is judged with ``legal = "R ^ RB"``.
 
 Pulse generator and word gate
 -----------------------------
@@ -141,6 +141,8 @@ Logic and tie cells
      - two fingers per input: series NMOS 0.74 per finger, written as two parallel stacks, parallel PMOS 0.97 per finger
    * - ``nb_nor2_2``
      - two fingers per input: parallel NMOS 0.74 per finger, series PMOS 0.97 per finger, written as two parallel stacks
+   * - ``nb_inv_4``
+     - four fingers, 2.96 / 3.88, the gates joined by a poly bar across the gap from the A pad on the first site, the two drain columns by a Metal1 strap over the middle supply column, which has one contact on each Activ
    * - ``nb_buf_4``
      - input inverter 0.74 / 0.97, output inverter of four fingers 2.96 / 3.88
    * - ``nb_tie_1``
@@ -162,7 +164,7 @@ Every signal pin is Metal1 and contains a via1 access point on a site centre and
    * - ``nb_bitlatch_1``
      - D (0.24, 1.68); P (0.72, 1.26), (0.72, 1.68); PB (1.68, 1.26); Q (3.12, every signal track)
    * - ``nb_readdrv_1``
-     - A (0.24, 1.26), (0.24, 1.68); R (1.68, 0.84), (1.68, 1.26); RB (1.68, 2.10), (1.68, 2.52); Z (1.20, every signal track)
+     - A (0.24, 1.68); R (1.68, 0.84), (1.68, 1.26); RB (1.68, 2.10), (1.68, 2.52); Z (1.20, every signal track)
    * - ``nb_pulsegen_1``
      - CLKDB (0.24, 1.68); CLK (2.64, 1.68); EN (4.56, 1.26); DLY (5.04, 1.68); PCLK (7.92, 1.68)
    * - ``nb_wordgate_4``
@@ -173,6 +175,8 @@ Every signal pin is Metal1 and contains a via1 access point on a site centre and
      - A (1.20, 1.68), (1.68, 1.68); B (1.20, 2.10), (1.68, 2.10); Y (0.72 to 2.16, 1.26)
    * - ``nb_inv_1``
      - A (0.24, 1.68); Y (1.20, every signal track)
+   * - ``nb_inv_4``
+     - A (0.24, 1.68); Y (1.20, 1.68), (1.68, 1.68)
    * - ``nb_buf_4``
      - A (0.72, 1.68); X (1.68, 1.68), (2.16, 1.68)
    * - ``nb_tie_1``
@@ -193,9 +197,9 @@ Liberty is written by ``numberbank.characterise`` (``make lib``) from the netlis
    * - latch Q, pulse generator CLKDB
      - 0.5 to 5
      - drive one pin beside the cell
-   * - read driver Z, word gate P and PB, pulse generator PCLK, ``nb_nor2_2`` Y, ``nb_buf_4`` X
+   * - read driver Z, word gate P and PB, pulse generator PCLK, ``nb_nor2_2`` Y, ``nb_inv_4`` Y, ``nb_buf_4`` X
      - 1 to 64
-     - drive the register file's bitlines, word lines, PCLK (about 60 fF with dense wiring), predecode and data lines
+     - drive the register file's bitlines, word lines, PCLK (about 60 fF with dense wiring), predecode, R and data lines and the RDATA pins
    * - all others
      - 0.5 to 20
      -
@@ -237,13 +241,13 @@ The figures below are read from the committed ``lib/nb_cells_ss.lib`` (1.08 V, 1
      - 11.29 um2
      - ``sg13g2_dlhq_1`` 30.84 um2
    * - read driver A to Z, rise and fall
-     - 162, 146 ps
+     - 160, 127 ps
      - ``sg13g2_ebufn_2`` 144, 130 ps
    * - read driver A capacitance, Z capacitance while off
-     - 2.03, 1.56 fF
+     - 2.19, 1.70 fF
      - ``sg13g2_ebufn_2`` 2.44, 5.62 fF
    * - read driver area, leakage
-     - 6.45 um2, 178 pW
+     - 6.45 um2, 198 pW
      - ``sg13g2_ebufn_2`` 18.14 um2, 932 pW
    * - pulse generator CLK rising to CLKDB falling at 4 fF (the pulse width)
      - 424 ps (tt 268 ps, ff 185 ps)
@@ -257,8 +261,13 @@ The figures below are read from the committed ``lib/nb_cells_ss.lib`` (1.08 V, 1
    * - ``nb_inv_1`` A to Y, rise and fall; A capacitance; area
      - 91, 78 ps; 2.73 fF; 4.84 um2
      - ``sg13g2_inv_1`` 85, 81 ps; 2.70 fF; 5.44 um2
+   * - ``nb_inv_4`` A to Y, rise and fall; A capacitance; area; leakage
+     - 56, 50 ps; 10.42 fF; 9.68 um2; 1087 pW
+     - ``sg13g2_inv_4`` 49, 48 ps; 10.55 fF; 10.89 um2; 1226 pW
    * - ``nb_buf_4`` A to X, rise and fall; A capacitance; area
      - 127, 144 ps; 2.93 fF; 11.29 um2
      - ``sg13g2_buf_4`` 154, 133 ps; 3.46 fF; 14.52 um2
+
+``nb_inv_4`` is 4 to 14 % slower than ``sg13g2_inv_4`` at ss at this slew and load (42 and 37 ps against 35 and 35 ps at tt), in 11 % less area and with 11 % less leakage. The rising output is the slower, because its PMOS is 3.88 um against the kit cell's 4.48 um, four fingers of 0.97 um, the most that this template's PMOS strip holds. The NMOS is the same 2.96 um.
 
 The hold is negative. A change of D that arrives less than this before P falls cannot move X far before the input stage shuts, and the feedback stage then restores X. The register file defines its own hold of DIN, WADDR and WE over the whole write pulse (Benches).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library and the register file had two reviews before any bench was written, the bench definitions and the row template as built (Benches, Row template) had a third, and the routed register file a fourth. Each table gives the failing case, its severity, the fix taken into the plan and the test or run that keeps the fix in place. A test or run marked (not built yet) does not exist in the repository yet.
+The plan of the library and the register file had two reviews before any bench was written, the bench definitions and the row template as built (Benches, Row template) had a third, the routed register file a fourth, and the resized read path a fifth. Each table gives the failing case, its severity, the fix taken into the plan and the test or run that keeps the fix in place. A test or run marked (not built yet) does not exist in the repository yet.
 
 First review of the plan
 ------------------------
@@ -223,8 +223,8 @@ This review read the plan, the first review, the limit files, the issue that bui
    * - 2
      - Taps at alternate positions shift the bit columns of neighbouring rows, which lengthens the bitlines and data lines.
      - moderate
-     - Kept for now. The built offsets are 0.96 um to 2.88 um between the rows of one column. Reserving the union of all rows' tap positions in every word row aligns the columns, and the word row then needs 132 sites. The flow's die is CORE_SITES × 0.48 um + 2 × 0.72 um wide and 20 × 3.36 um + 2 × 0.84 um high (``flow/rf.tcl``), so 132 sites give 64.80 um by 68.88 um (4463.4 um2), which is under the 4,500 um2 goal. Only 134 sites or more exceed it (4529.5 um2). Whether the columns are aligned is decided with the read path.
-     - ``array`` bench ``read_ps`` at ss on the extracted block (not built yet)
+     - Kept for now. The built offsets are 0.96 um to 2.88 um between the rows of one column. Reserving the union of all rows' tap positions in every word row aligns the columns, and the word row then needs 132 sites. The flow's die is CORE_SITES × 0.48 um + 2 × 0.72 um wide and 20 × 3.36 um + 2 × 0.84 um high (``flow/rf.tcl``), so 132 sites give 64.80 um by 68.88 um (4463.4 um2), which is under the 4,500 um2 goal. Only 134 sites or more exceed it (4529.5 um2). Whether the columns are aligned is decided with the read path. Changed later with the resized read path: the generator places the word rows' taps, at both ends and once between the third and fourth bit pair, and the columns align.
+     - ``tests/test_flow.py``, ``test_bit_columns_align_from_row_to_row``; ``array`` bench ``read_ps`` at ss on the extracted block (not built yet)
    * - 3
      - The supply pins were vertical Metal5 stripes 9.6 um apart. A parent grid on the kit's pattern lands vertical TopMetal1 straps on Metal5 and runs parallel to them, so no placement of the macro joins both nets.
      - moderate
@@ -233,8 +233,8 @@ This review read the plan, the first review, the limit files, the issue that bui
    * - 4
      - The generator takes any bit count, but a word row of 11 bits needs more than the flow's 128 sites.
      - minor
-     - The flow stops with "row N is full" and names CORE_SITES, which a wider block sets. The longest row of rf16x8 takes 125 of its 128 sites.
-     - ``tests/test_flow.py`` with 126 sites, which fails on the top word row
+     - The flow stops with "row N is full" and names CORE_SITES, which a wider block sets. The longest row of rf16x8 takes 125 of its 128 sites. Changed later with the resized read path: the generator places each word row and fails one that does not fit in ``--sites``, and the flow stops unless CORE_SITES equals the array script's sites.
+     - ``tests/test_rf_generator.py``, ``test_a_word_row_that_does_not_fit_fails``; ``tests/test_flow.py``, ``test_a_core_narrower_than_the_array_script_fails``
    * - 5
      - Signal pins lay at 0.24 um plus multiples of 0.48 um from the macro origin, half a pitch off a parent's Metal2 tracks at offset 0.
      - minor
@@ -243,7 +243,7 @@ This review read the plan, the first review, the limit files, the issue that bui
    * - 6
      - The build departs from the plan: the address pins have no ``nb_buf_4``, the supply stripes were vertical on Metal5, and nothing keeps periphery cells out of the free sites at the right end of the word rows.
      - minor
-     - The stripes follow no. 3. The unbuffered address is kept for the read path and stated in Register file rf16x8, Circuit. The free sites stay open to the placer, which put three bitline restore inverters there, beside their columns.
+     - The stripes follow no. 3. The unbuffered address is kept for the read path and stated in Register file rf16x8, Circuit. The free sites stay open to the placer, which put three bitline restore inverters there, beside their columns. With the resized read path the free sites lie between the last bit pair and the end tap.
      - none needed
    * - 7
      - DRC of the routed block covers LU.a only if the kit's extra rules run.
@@ -255,3 +255,60 @@ This review read the plan, the first review, the limit files, the issue that bui
      - minor
      - ``flow/merge.py`` fails unless every file holds exactly one cell named as the file and no name comes from two files, and fails on a placed master with no GDS.
      - ``tests/test_flow.py``, a merge without ``nb_tie_1``'s GDS fails
+
+Review of the resized read path
+-------------------------------
+
+One reviewer saw the specification, the work item and the plan, with a description of the changed read path and its ``make cost`` figures (then 1360 ps at ss, with a driver of 0.92 um PMOS and 0.72 um NMOS), and read the kit's files. It ran small ngspice stand-ins of the read path with guessed cell sizes and plain wire capacitors, and worked the row fit and the tap distances by hand. It did not read the project's files or run its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - The locked row ``row_height_fill_2`` judges ``nb_fill_2``, which left the library, and every locked row names one of the first twelve cells, so no cell can leave without failing a locked row.
+     - serious
+     - Kept, as the plan's Cells section asks. The row stands open in ``signoff/pending`` as a disagreement between the plan and the lock, which only the lock's owner can settle. The candidates of the what-if runs that need no four-times inverter (a wider driver NMOS, a wider NAND) each gave 1840 ps or more at ss.
+     - ``signoff run signoff/nb_cells.toml``, in which ``row_height_fill_2`` fails and stands open
+   * - 2
+     - The map sends ``nb_readdrv_1`` to ``sg13g2_ebufn_2``, a buffer, while ``sg13g2_einvn_2`` has the driver's function. The buffer's input and enable inverters and the inverted storage's extra stage on the data lines are paid by the kit array alone, which favours the library in both energy ratios.
+     - serious
+     - Stands. The specification's energy rows and the plan compare with an array of ``sg13g2_dlhq_1`` and ``sg13g2_ebufn_2``, the users' reference. The kit array's report must give the energy of its extra data-line stage apart, so that a study can take it out.
+     - ``array`` bench on ``rf16x8_kit`` with the energy of the extra stage (not built yet)
+   * - 3
+     - Copied cell for cell, the kit array would drive nets that its cells never use: R, since ``sg13g2_ebufn_2`` is enabled by TE_B alone, and the word gate's PB chain, since ``sg13g2_dlhq_1`` has no PB. About 25 fJ per read would fall on the kit side.
+     - moderate
+     - Changed in part. The map's word gate is ``sg13g2_nand3_1`` and ``sg13g2_inv_4`` to P alone. The kit array must leave out the R inverters, whose net has no kit sink.
+     - ``test_every_instance_has_a_kit_cell``; the kit array's netlist test (not built yet)
+   * - 4
+     - A rising bitline is enabled by RB through the PMOS stack, not by R, so the stage split misstates the slowest reads, which all end on rising bitlines. The wider NMOS and the four-times output gate load the bitline, and the R inverter loads RB.
+     - moderate
+     - Changed. The driver now has 0.97 um PMOS (the whole strip) and 0.68 um NMOS, and the slowest read at ss fell from 1360 ps to 1296 ps. The results state that RB to R and R to the bitline together are the RB-to-bitline time of a rising bitline. The split is still taken from R for every bit.
+     - ``make cost`` at ss (Register file rf16x8, Reads and energy on the extracted block)
+   * - 5
+     - Each RADDR pin now loads an ``nb_inv_4`` and two NAND2 inputs, about 80 % more than before, which the 80 ps ideal input ramps of ``make cost`` hide.
+     - moderate
+     - Kept. The register file's Liberty will give the pin capacitance, and a read with RADDR driven through a kit cell shows the cost of a real driver.
+     - Read 15 to 0 at ss with RADDR driven through a kit buffer (not built yet); register file Liberty (not built yet)
+   * - 6
+     - The pins moved, which shortens the WADDR paths and so the hold, and the driver's wider A devices load Q, which the write pulse must charge. Neither the pulse nor the hold bench has run on the changed block.
+     - moderate
+     - The writes of ``make cost`` pass their storage checks at tt and ss. The pulse and hold benches will measure both.
+     - ``pulse`` and ``hold`` benches at tt, ss and ff (not built yet)
+   * - 7
+     - The row-fit tests at 2, 8 and 9 sites wider than the first block's decoder end do not bracket the changed row, which has five free sites.
+     - minor
+     - Changed. The changed row is also tested 5 and 6 sites wider.
+     - ``test_the_changed_decoder_end_may_grow_by_five_sites``
+   * - 8
+     - The first block's slowest read is 2026 ps here and 2023 ps in the work item.
+     - minor
+     - The work item's figure came from an earlier run of the first block. This page's 2026 ps is the ``make cost`` sequence with the block's options and 2030 ps its re-run with signoff's, and the options comparison on that read gave 2029.4 ps against 2029.8 ps.
+     - ``test_block_options_agree_with_signoffs_on_the_slowest_read_and_a_write``
+
+The reviewer also worked through these cases and found them sound: address changes in which bits fall are the slowest, because the complement adds a stage, and both 15 to 0 and 5 to 10 are in ``make cost``; a NAND whose two inputs switch together is 9 to 18 ps slower than one with a single input switching; with rising address bits the old word lets go 11 to 37 ps before the new one drives, so no two words fight; the bitlines droop by less than 1 mV while they float; the row's cells end at site 121 with taps 30.72 um and 29.76 um apart and every P+ Activ in NWell within about 14.9 um of an NWell tie; the output polarity holds in both arrays; and the map covers every cell that the generator uses.

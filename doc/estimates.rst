@@ -123,7 +123,7 @@ Every run writes both values. The chain is three inverters of 0.30/0.50 um (NMOS
 Read path
 ---------
 
-``python -m numberbank.estimates.readpath --corner ss`` simulates the read path from RADDR through ``nb_inv_1`` (address complement), ``nb_nor2_2`` (predecoder), ``nb_nand2_2`` (RB), ``nb_inv_1`` (R) and ``nb_readdrv_1`` onto a bitline of 16 drivers, then ``nb_inv_1`` and ``nb_buf_4`` into 20 fF. RADDR[0] moves the read between words 14 and 15, which lie at the far end of the predecode lines and of the bitline and hold opposite data. Both RDATA edges are taken for both address edges, and the old and new words' drivers overlap for one inverter delay, as in the array. The predecode lines and the bitline are 53.8 um of Metal2, and RB and R run 42.2 um of Metal1 along a row of eight bit pairs of 11 sites. Each line carries real instances of the cells that it drives. The script reads the max of the specification's ``read_delay`` row (1500 ps at tt and ss) and fails when the worst delay is above it. ``--wires isolated`` takes the lighter wires.
+``python -m numberbank.estimates.readpath --corner ss`` simulates the read path from RADDR through ``nb_inv_4`` (address complement), ``nb_nand2_2`` and ``nb_inv_4`` (predecode line), ``nb_nand2_2`` (RB), ``nb_inv_4`` (R) and ``nb_readdrv_1`` onto a bitline of 16 drivers, then ``nb_inv_4`` into 20 fF. RADDR[0] moves the read between words 14 and 15, which lie at the far end of the predecode lines and of the bitline and hold opposite data. Both RDATA edges are taken for both address edges, and the old and new words' drivers overlap for one inverter delay, as in the array. The predecode lines and the bitline are 53.8 um of Metal2, and RB and R run 42.2 um of Metal1 along a row of eight bit pairs of 11 sites. Each line carries real instances of the cells that it drives. The script reads the max of the specification's ``read_delay`` row (1500 ps at tt and ss) and fails when the worst delay is above it. ``--wires isolated`` takes the lighter wires.
 
 .. list-table:: RADDR to RDATA, runs of 2026-12-20
    :header-rows: 1
@@ -134,16 +134,16 @@ Read path
      - isolated wires
      - worst case, dense
    * - ss
-     - 1574 ps (fails)
-     - 1157 ps
-     - RADDR[0] and RDATA rising, bitline falling through the driver's NMOS, which waits for R
+     - 1195 ps
+     - 941 ps
+     - RADDR[0] falling through the address complement, RDATA falling, bitline rising through the driver's PMOS
    * - tt
-     - 977 ps
+     - 752 ps
      -
      -
    * - ff
-     - 644 ps
+     - 489 ps
      -
      -
 
-At ss with dense wires the stages of the worst case take 81 (address complement), 269 (predecoder), 243 (RB), 186 (R), 474 (driver and bitline), 149 (bitline inverter) and 172 ps (buffer), and the bitline's 10 % to 90 % edge takes 768 to 943 ps. Dense wires on every line are the pessimistic bound. The bitlines lie one bit pair (5.28 um) apart, so the isolated figure is nearer for them. Whether the block meets the row is decided by ``read_ps`` of the ``array`` bench on the extracted block, which stands in ``signoff/pending`` until then.
+At ss with dense wires the stages of the worst case take 57 (address complement), 75 (predecode NAND), 94 (line driver), 171 (RB), 595 (driver and bitline) and 204 ps (output stage), and the bitline's 10 % to 90 % edge takes 1133 ps. The path of the first routed block (``nb_inv_1`` complement, ``nb_nor2_2`` predecoder, ``nb_inv_1`` for R, ``nb_inv_1`` and ``nb_buf_4`` at the output) gave 1574 ps at ss with dense wires in the same script. Dense wires on every line are the pessimistic bound. The bitlines lie one bit pair (5.28 um) apart, so the isolated figure is nearer for them. Whether the block meets the row is decided by ``read_ps`` of the ``array`` bench on the extracted block, which stands in ``signoff/pending`` until then.

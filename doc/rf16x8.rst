@@ -45,7 +45,7 @@ Every signal pin is on Metal2 at the bottom edge, beside the periphery, centred 
 Circuit
 -------
 
-The netlists are written by ``python -m numberbank.rf`` (``--words`` 4, 8 or 16, ``--bits`` any) into ``rf/rf16x8.v``, ``rf/rf16x8.spice`` and ``rf/rf16x8_array.tcl``, which are committed and compared with a fresh run by signoff's ``rebuilt`` item. The SPICE netlist includes the cells' schematics from ``cells/``.
+The netlists are written by ``python -m numberbank.rf`` (``--words`` 4, 8 or 16, ``--bits`` any, ``--sites`` of a word row, 128 by default) into ``rf/rf16x8.v``, ``rf/rf16x8.spice`` and ``rf/rf16x8_array.tcl``, which are committed and compared with a fresh run by signoff's ``rebuilt`` item. The SPICE netlist includes the cells' schematics from ``cells/``.
 
 .. list-table::
    :header-rows: 1
@@ -67,27 +67,123 @@ The netlists are written by ``python -m numberbank.rf`` (``--words`` 4, 8 or 16,
      - 1
      - PCLK from CLK and WE, with CLKDB joined to DLY by a routed wire
    * - ``nb_nor2_2``
-     - 16
-     - predecoders, four one-hot lines from each pair of address bits (WADDR and RADDR)
+     - 8
+     - write predecoders, four one-hot lines from each pair of WADDR bits
    * - ``nb_nand2_2``
-     - 16
-     - read select, RB of one word from its two read select lines
+     - 24
+     - read select, RB of one word from its two read select lines (16); read predecoders (8)
+   * - ``nb_inv_4``
+     - 36
+     - R from RB (16), read predecode line drivers (8), RADDR complements (4), output stage onto RDATA (8)
    * - ``nb_inv_1``
-     - 32
-     - R from RB (16), address complements (8), bitline restore (8)
+     - 4
+     - WADDR complements
    * - ``nb_buf_4``
-     - 16
-     - DIN onto the column data lines (8), RDATA outputs (8)
+     - 8
+     - DIN onto the column data lines
    * - ``nb_tie_1`` and one each of ``nb_nand2_2``, ``nb_nor2_2``, ``nb_inv_1``
      - 4
      - spare island for metal-only changes; NAND inputs on HI, NOR and inverter inputs on LO
 
-The low address bits (``[1:0]``) select the SA lines and the high bits the SB lines. A predecoder line is a NOR of the true bit where its index has a 0 and the complement where it has a 1. The address pins drive their complement inverter and the predecoders without a buffer, because a buffer would add a stage to the read path, whose schematic estimate already exceeds the specification's 1500 ps at ss with dense wires (Schematic estimates, Read path). Each address pin loads one inverter and two NOR inputs, and each complement two NOR inputs.
+The low address bits (``[1:0]``) select the SA lines and the high bits the SB lines. A write predecoder line is a NOR of the true bit where its index has a 0 and the complement where it has a 1. A read predecoder line is a NAND of the true bit where its index has a 1 and the complement where it has a 0, driven onto the line by ``nb_inv_4``. Each RADDR pin drives its ``nb_inv_4`` complement and two NAND inputs (about 13 fF of gates), and each WADDR pin its ``nb_inv_1`` complement and two NOR inputs. The address pins have no buffer, because a buffer would add a stage to the read path.
+
+Read path
+~~~~~~~~~
+
+The read path was sized on the extracted block of the first routed block, which read in 2026 ps at ss (``make cost``, Reads and energy on the extracted block). Every stage uses a function and drive that the kit also has.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - stage
+     - first routed block
+     - now
+   * - RADDR complement
+     - ``nb_inv_1``
+     - ``nb_inv_4``
+   * - predecode line
+     - ``nb_nor2_2``
+     - ``nb_nand2_2``, then ``nb_inv_4`` onto the line
+   * - RB of a word
+     - ``nb_nand2_2``
+     - ``nb_nand2_2``
+   * - R of a word
+     - ``nb_inv_1``
+     - ``nb_inv_4``
+   * - read driver
+     - ``nb_readdrv_1``, PMOS 0.92 um, NMOS 0.56 um
+     - ``nb_readdrv_1``, PMOS 0.97 um, NMOS 0.68 um in the same four sites
+   * - output stage
+     - ``nb_inv_1``, then ``nb_buf_4`` onto RDATA
+     - one ``nb_inv_4`` onto RDATA
+
+The candidates were weighed first on copies of the first block's extracted netlist in which the devices of one stage were scaled in width (the output stage was replaced by one inverter onto RDATA), at ss with the block's options, on the reads 5 to 10 and 0 to 15 of ``make cost``. These were one-off runs of 2026-12-20 whose scripts were not kept. A stronger stage is also a larger load on the stage before it, and the scaled copies carry that load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - candidate, alone
+     - 5 to 10 (ps)
+     - 0 to 15 (ps)
+   * - none (the first block)
+     - 2029
+     - 1980
+   * - one inverter of four times the drive as the output stage
+     - 1684
+     - 1632
+   * - address complements four times, predecode NORs twice as wide
+     - 1790
+     - 1747
+   * - read driver NMOS 0.74 um
+     - 1895
+     - 1840
+   * - R inverter four times
+     - 1913
+     - 1871
+   * - RB NAND twice as wide
+     - 2020
+     - 1990
+   * - all but the wider NAND
+     - 1278
+     - 1336
+
+A NOR2 twice as wide has no kit counterpart, so the predecode lines take a NAND2 and a four-times inverter instead. The schematic estimate of the new path (Schematic estimates, Read path) gives 1195 ps at ss with dense wires. After these changes every slowest read ended on a rising bitline, which the driver's PMOS stack pulls up, so the driver's PMOS was widened to fill its strip and its NMOS narrowed to 0.68 um (Cells, Read driver).
+
+The comparison array ``rf16x8_kit`` copies the block stage for stage through one fixed table in the generator (``KIT`` in ``numberbank/rf/netlist.py``), and the test ``test_an_instance_without_a_kit_cell_fails`` fails an instance whose cell has no entry. Because ``sg13g2_ebufn_2`` does not invert, the kit array stores its data inverted, through one more inverting stage on its column data lines, so its bitlines carry the same polarity as this block's and both arrays end in the same ``nb_inv_4`` or ``sg13g2_inv_4`` output stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - library cell
+     - kit cells in its place
+   * - ``nb_bitlatch_1``
+     - ``sg13g2_dlhq_1`` (GATE from P)
+   * - ``nb_readdrv_1``
+     - ``sg13g2_ebufn_2`` (A from Q, TE_B from RB)
+   * - ``nb_pulsegen_1``
+     - ``sg13g2_dlygate4sd3_1`` and ``sg13g2_inv_1`` (CLKDB), ``sg13g2_nand3_1`` and ``sg13g2_inv_4`` (PCLK)
+   * - ``nb_wordgate_4``
+     - ``sg13g2_nand3_1``, then ``sg13g2_inv_4`` to P; no PB, since ``sg13g2_dlhq_1`` has none
+   * - ``nb_nand2_2``, ``nb_nor2_2``
+     - ``sg13g2_nand2_2``, ``sg13g2_nor2_2``
+   * - ``nb_inv_1``, ``nb_inv_4``, ``nb_buf_4``
+     - ``sg13g2_inv_1``, ``sg13g2_inv_4``, ``sg13g2_buf_4``
+   * - ``nb_tie_1``
+     - ``sg13g2_tiehi`` and ``sg13g2_tielo``
+   * - ``nb_tap_1``
+     - none, since the kit's cells hold their own ties
+   * - ``nb_fill_1``
+     - ``sg13g2_fill_1``
+
+The pulse generator's and the word gate's kit cells are sized with the kit array, so that it writes at every corner.
 
 Floorplan and flow
 ------------------
 
-``make block`` runs ``flow/Makefile``, which runs ``flow/rf.tcl`` in OpenROAD and merges the GDS in KLayout (``flow/merge.py``). OpenROAD adds only ``nb_tap_1`` and the fill cells, so the routed netlist is the generator's.
+``make block`` runs ``flow/Makefile``, which runs ``flow/rf.tcl`` in OpenROAD and merges the GDS in KLayout (``flow/merge.py``). OpenROAD adds only ``nb_tap_1`` and the fill cells, and the word rows' taps named by the array script, so the routed netlist is the generator's.
 
 .. list-table::
    :header-rows: 1
@@ -96,32 +192,32 @@ Floorplan and flow
    * - step
      - what is done
    * - rows
-     - 20 rows of 128 sites, created by the script with the core corner at (0.72, 0.84) um, row 0 unflipped and the others alternately flipped, so both macro edges are VSS rails
+     - 20 rows of 128 sites, created by the script with the core corner at (0.72, 0.84) um, row 0 unflipped and the others alternately flipped, so both macro edges are VSS rails; the script stops unless the array script was written for the same number of sites
    * - tracks
      - the project's own: Metal2 and Metal4 at 0.48 um from offset 0, which is on the site centres, Metal1, Metal3 and Metal5 at 0.42 um on the rows' grid; the platform's track file is not read
    * - taps
-     - ``tapcell -distance 18`` with ``nb_tap_1`` at both row ends, on the empty rows
+     - ``tapcell -distance 18`` with ``nb_tap_1`` at both row ends, on the four periphery rows, which are created first; the word rows are created after it
    * - array
-     - each word row from ``rf/rf16x8_array.tcl`` in order from the decoder end, every cell at the first free site after the cell before it, past any tap, and fixed
+     - each word row from ``rf/rf16x8_array.tcl``: every cell and tap at the site that the generator gives it, and fixed
    * - supply
      - Metal1 rails on every row edge; vertical Metal4 stripes 1.2 um wide at a 19.2 um pitch, joined to every rail they cross; horizontal Metal5 straps 1.2 um wide at a 16.8 um pitch across the stripes, which are the macro's supply pins
    * - pins
-     - signal pins on the bottom edge, at least 0.96 um apart and at least 1 um from any Metal4 stripe, whose via stack on the bottom rail leaves no room for a pin's wire
+     - signal pins on the bottom edge, at least 0.96 um apart and at least 1 um from any Metal4 stripe, whose via stack on the bottom rail leaves no room for a pin's wire; RADDR, WADDR, CLK and WE under the first 48 sites, the decoder end, and DIN and RDATA beside the columns
    * - periphery
-     - global and detailed placement of the other cells, then fill with ``nb_fill_2`` and ``nb_fill_1``
+     - global and detailed placement of the other cells, then fill with ``nb_fill_1``
    * - routing
      - Metal2 to Metal5; the script fails when the detailed router's report (``5_route_drc.rpt``) is missing, holds a line that ``flow/route_drc.tcl`` cannot read, or lists a violation
    * - outputs
      - ``build/rf16x8/6_final.{odb,def,gds}`` and the abstract ``rf/rf16x8.lef``
 
-The taps are inserted before the array is placed, because ``tapcell`` leaves out a tap whose place a fixed cell already holds, without moving it. Each interior word row has one or two interior taps, at positions that alternate from row to row, so the bit columns of neighbouring rows can be offset by one tap width (0.96 um). The longest word row, with its taps, takes 125 of the 128 sites. With 126 sites the top word row, which is the last row and gets taps every 17.28 um, no longer fits and the flow stops.
+The generator places every word row: a tap at site 0, the decoder end (``nb_wordgate_4``, ``nb_nand2_2`` and ``nb_inv_4``, 29 sites), bit pairs 0 to 2, a tap, bit pairs 3 to 7 and a tap at sites 126 and 127. The taps lie 30.72 um and 29.76 um apart, within the 36 um of the row template, and every bit column has the same x in every row. The cells of a row end at site 121, so the decoder end may grow by five sites, and the generator fails a row that does not fit before its end tap or whose taps lie more than 36 um apart (``test_a_word_row_that_does_not_fit_fails``, with the first block's decoder end of 26 sites made 2, 8 and 9 sites wider, of which the last fails).
 
-The supply pins run horizontally so that any vertical strap of a parent grid, such as the kit's TopMetal1 pattern, crosses both nets. The placer may use the free sites at the right end of the word rows, where three bitline restore inverters are in the first run.
+The supply pins run horizontally so that any vertical strap of a parent grid, such as the kit's TopMetal1 pattern, crosses both nets. The placer may use the free sites at the right end of the word rows, between the last bit pair and the end tap.
 
 Results
 -------
 
-From ``make block``, ``signoff run signoff/rf16x8.toml`` and the ``routed`` item of ``signoff run signoff/nb_cells.toml``, in the CI run of 2026-12-20 on a clean clone of commit 52b8828.
+From ``make block``, ``signoff run signoff/rf16x8.toml`` and the ``routed`` item of ``signoff run signoff/nb_cells.toml``, in runs of 2026-12-20 on the layout of the commit that resized the read path. The first routed block (CI run of 2026-12-20 on commit 52b8828) had the same die, 589 instances, 2369 devices and 1837 fF of wiring.
 
 .. list-table::
    :header-rows: 1
@@ -134,15 +230,15 @@ From ``make block``, ``signoff run signoff/rf16x8.toml`` and the ``routed`` item
    * - area (goal 4,500 um2)
      - 4331.2 um2
    * - instances, with taps and fill
-     - 589
+     - 658
    * - devices matched by LVS
-     - 2369
+     - 2353
    * - extracted wiring capacitance
-     - 1837 fF
+     - 1765 fF
    * - detailed routing violations
      - 0
    * - route and GDS merge
-     - 19 s wall, 33 CPU-s, on 8 threads
+     - 33 s wall, 108 CPU-s, on 8 threads
 
 Reads and energy on the extracted block
 ---------------------------------------
@@ -189,7 +285,7 @@ Block transients run with ``method=trap trtol=7`` and otherwise the characterise
 Results
 ~~~~~~~
 
-``make cost`` in the run of 2026-12-20 on the block routed from commit f589565 (layout unchanged by the commit that adds this section), while no other simulation shared the 8-core machine. Delays are in ps; the split is that of the slowest RDATA bit.
+``make cost`` in the run of 2026-12-20 on the block with the resized read path (the layout of the commit that adds these figures). Delays are in ps; the split is that of the slowest RDATA bit, whose bitline rises in every read. A rising bitline is enabled by RB through the driver's PMOS stack, so for it RB to R and R to the bitline together are the time from RB to the bitline.
 
 .. list-table::
    :header-rows: 1
@@ -206,8 +302,96 @@ Results
      - no driver
    * - ss
      - 15 to 0
-     - 1862
+     - 1296
+     - 1
+     - 482
+     - 131
+     - 504
+     - 178
+     - 411
+   * -
+     - 0 to 15
+     - 1197
+     - 5
+     - 391
+     - 121
+     - 502
+     - 184
+     - 265
+   * -
+     - 15 to 5
+     - 1260
+     - 1
+     - 438
+     - 125
+     - 519
+     - 178
+     - 321
+   * -
+     - 5 to 10
+     - 1235
      - 2
+     - 457
+     - 120
+     - 480
+     - 178
+     - 355
+   * - tt
+     - 15 to 0
+     - 806
+     - 1
+     - 310
+     - 78
+     - 316
+     - 103
+     - 251
+   * -
+     - 0 to 15
+     - 748
+     - 5
+     - 256
+     - 73
+     - 314
+     - 106
+     - 164
+   * -
+     - 15 to 5
+     - 786
+     - 1
+     - 283
+     - 76
+     - 325
+     - 102
+     - 195
+   * -
+     - 5 to 10
+     - 771
+     - 2
+     - 295
+     - 72
+     - 300
+     - 103
+     - 217
+
+The slowest read, 15 to 0, run again alone from ``.ic`` with signoff's options gave 1296 ps at ss and 806 ps at tt, against the specification's 1500 ps. Every read at ss settles within 1400 ps, which leaves 100 ps for the address changes of the ``array`` bench that ``make cost`` does not make. The comparison test in the same session gave 1295.6 ps with the block's options against 1295.8 ps with signoff's, 626.8 fJ against 626.1 fJ for that read window and 263.6 fJ against 263.3 fJ for the first write alone.
+
+The first routed block, with the read path of the plan's first release, gave the figures below in ``make cost`` of 2026-12-20 on the block routed from commit f589565. Its slowest read, 5 to 10, took 2030 ps at ss and 1244 ps at tt when run again alone with signoff's options.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - first block
+     - read
+     - delay
+     - RADDR to RB
+     - RB to R
+     - R to bitline
+     - bitline to RDATA
+     - no driver
+   * - ss
+     - 15 to 0
+     - 1862
      - 518
      - 244
      - 617
@@ -216,7 +400,6 @@ Results
    * -
      - 0 to 15
      - 1973
-     - 3
      - 633
      - 220
      - 554
@@ -225,7 +408,6 @@ Results
    * -
      - 15 to 5
      - 1910
-     - 2
      - 563
      - 252
      - 615
@@ -234,7 +416,6 @@ Results
    * -
      - 5 to 10
      - 2026
-     - 3
      - 669
      - 232
      - 562
@@ -243,7 +424,6 @@ Results
    * - tt
      - 15 to 0
      - 1140
-     - 2
      - 337
      - 152
      - 368
@@ -252,7 +432,6 @@ Results
    * -
      - 0 to 15
      - 1212
-     - 3
      - 407
      - 137
      - 332
@@ -261,7 +440,6 @@ Results
    * -
      - 15 to 5
      - 1169
-     - 2
      - 360
      - 157
      - 368
@@ -270,16 +448,13 @@ Results
    * -
      - 5 to 10
      - 1242
-     - 3
      - 429
      - 144
      - 336
      - 333
      - 434
 
-The slowest read, 5 to 10, run again alone from ``.ic`` with signoff's options gave 2030 ps at ss and 1244 ps at tt, against the specification's 1500 ps. It is 4 ps slower than in the sequence at ss, because the slot starts from a settled operating point while the sequence enters it 1 ns after the previous read has settled. The comparison test in the same session gave 2029.4 ps with the block's options against 2029.8 ps with signoff's, 649.8 fJ against 649.3 fJ for that read window and 269.8 fJ against 269.5 fJ for the first write alone (WE falling in place of the next write's inputs).
-
-The reads whose four address bits all change are the slowest, and the farthest row is read 111 ps slower than the nearest at ss. Both R to the bitline and the time without a driver are long. The bitlines float for 450 to 710 ps at ss, since the old word is deselected 140 to 360 ps after the RADDR edge, while the new word's R rises 760 to 900 ps after it.
+The output stage gained most, 300 to 390 ps at ss, and the time without a driver fell from 450 to 710 ps to 265 to 411 ps. R to the bitline is still the longest stage. Its slowest bit rises through the driver's PMOS stack, which now fills its strip, and the output stage's four-times gate adds about 7 fF to each bitline. A driver of 0.92 um PMOS and 0.72 um NMOS, tried first, read in 1360 ps at ss (15 to 0).
 
 .. list-table::
    :header-rows: 1
@@ -293,7 +468,15 @@ The reads whose four address bits all change are the slowest, and the farthest r
      - read 2
      - read 3
      - leakage
-   * - ss
+   * - ss, resized
+     - 662.1
+     - 295.8
+     - 625.9
+     - 656.6
+     - 612.9
+     - 652.0
+     - 0.486 uW
+   * - ss, first block
      - 701.4
      - 286.2
      - 657.6
@@ -301,7 +484,15 @@ The reads whose four address bits all change are the slowest, and the farthest r
      - 617.1
      - 650.0
      - 0.451 uW
-   * - tt
+   * - tt, resized
+     - 826.1
+     - 368.8
+     - 775.6
+     - 814.4
+     - 761.3
+     - 811.5
+     - 0.324 uW
+   * - tt, first block
      - 877.0
      - 356.9
      - 813.3
@@ -310,16 +501,16 @@ The reads whose four address bits all change are the slowest, and the farthest r
      - 805.6
      - 0.312 uW
 
-Write 0 holds the change of WADDR and DIN to the next write's values and write 1 the fall of WE, so they are not two samples of one write. The ``array`` bench will give the energy per access over its cycles.
+The stronger stages left the read energy within 4.8 % below and 1.0 % above the first block's, read by read: the read from 15 to 0 takes 4.6 to 4.8 % less and the others between 0.7 % less and 1.0 % more. The output stage lost two of its three inverters and the bitlines float for a shorter time, while the address complements, line drivers and R inverters are four times wider. The leakage rose by 3.8 to 7.8 %. Write 0, which holds the change of WADDR and DIN to the next write's values, fell by 5.6 to 5.8 % and write 1, which holds the fall of WE, rose by 3.3 to 3.4 %. The write port's circuit is unchanged, while its pins and periphery cells were placed anew. Write 0 and write 1 are not two samples of one write. The ``array`` bench will give the energy per access over its cycles.
 
-The R-to-bitline stage at ss was compared once with a hand calculation (``test_the_r_to_bitline_stage_at_ss_is_within_a_factor_of_two_of_the_hand_calculation``). It takes the falling bitline that crosses last in the slowest read, bl1 at 610 ps after R. Its capacitance is 47.1 fF: 35.6 fF of extracted wiring (every capacitor on the net, to the rails and to other nets), 9.3 fF of drain junctions of the 16 read drivers from their extracted areas and perimeters at the kit's zero-bias values, and 2.2 fF of the output inverter's gate at 10 fF/um2. The read driver of ``build/extracted/nb_readdrv_1.spice`` sinks 61.0 uA with Z at VDD and 55.3 uA with Z at VDD/2 (A and R at VDD, ss), 58.1 uA on average. C times VDD/2 over that current gives 438 ps, and the simulated stage is 1.39 times longer, because R is only at 50 % when the stage starts.
+The R-to-bitline stage at ss was compared once with a hand calculation (``test_the_r_to_bitline_stage_at_ss_is_within_a_factor_of_two_of_the_hand_calculation``). It takes the falling bitline that crosses last in the slowest read, bl5 at 434 ps after R. Its capacitance is 44.3 fF: 25.1 fF of extracted wiring (every capacitor on the net, to the rails and to other nets), 10.3 fF of drain junctions of the 16 read drivers from their extracted areas and perimeters at the kit's zero-bias values, and 8.9 fF of the output inverter's gate at 10 fF/um2. The read driver of ``build/extracted/nb_readdrv_1.spice`` sinks 75.7 uA with Z at VDD and 68.9 uA with Z at VDD/2 (A and R at VDD, ss), 72.3 uA on average. C times VDD/2 over that current gives 331 ps, and the simulated stage is 1.31 times longer, because R is only at 50 % when the stage starts. In the first block the same calculation gave 438 ps for bl1 (47.1 fF, 58.1 uA) against 610 ps simulated.
 
 Simulation cost
 ---------------
 
-The CPU time of each run is the process's, split into ngspice's own account of the transient and the rest (reading the netlist, expanding it and the operating point), which is the run's fixed cost. Two sets of runs were made on 2026-12-20 on the same block. The first ran ``python -m numberbank.rf.cost --corner <corner>`` and the same with ``--tight`` (the sequence with signoff's options) at tt and ss, four runs side by side. The second is the ``make cost`` of the section above, two runs side by side and then the two slots.
+The CPU time of each run is the process's (user and system, from ``getrusage``). ngspice's own account (``rusage all``) gives wall-clock times only, so the run's CPU time is split in the proportion of its transient analysis time to its total elapsed time. The rest (reading the netlist, expanding it and the operating point) is the run's fixed cost. ``test_ngspices_analysis_time_is_wall_clock_time`` shows the wall-clock nature: a run that shares its core with a busy loop reports about twice its CPU time as transient time.
 
-.. list-table::
+.. list-table:: ``make cost`` of 2026-12-20 on the resized block
    :header-rows: 1
    :widths: 34 8 12 16 12 12
 
@@ -329,7 +520,44 @@ The CPU time of each run is the process's, split into ngspice's own account of t
      - transient per ns
      - fixed
      - CPU in all
-   * - sequence, block options, first set
+   * - sequence, block options
+     - ss
+     - 20 ns
+     - 2.93 s
+     - 15.1 s
+     - 73.8 s
+   * -
+     - tt
+     - 20 ns
+     - 3.15 s
+     - 16.1 s
+     - 79.1 s
+   * - slowest read slot, signoff's options
+     - ss
+     - 3.2 ns
+     -
+     -
+     - 44.5 s
+   * -
+     - tt
+     - 3.2 ns
+     -
+     -
+     - 46.1 s
+
+``make cost`` took 125 s wall and 244 CPU-s for both corners. For the first block, two sets of runs were made on 2026-12-20, with the transient taken as ngspice's wall-clock account. The first ran ``python -m numberbank.rf.cost --corner <corner>`` and the same with ``--tight`` (the sequence with signoff's options) at tt and ss, four runs side by side on the otherwise idle 8-core machine, where wall-clock and CPU time agree closely.
+
+.. list-table:: first block
+   :header-rows: 1
+   :widths: 34 8 12 16 12 12
+
+   * - run
+     - corner
+     - simulated
+     - transient per ns
+     - fixed
+     - CPU in all
+   * - sequence, block options
      - ss
      - 20 ns
      - 3.41 s
@@ -341,7 +569,7 @@ The CPU time of each run is the process's, split into ngspice's own account of t
      - 3.69 s
      - 14.9 s
      - 88.7 s
-   * - sequence, signoff's options, first set
+   * - sequence, signoff's options
      - ss
      - 20 ns
      - 11.25 s
@@ -353,29 +581,5 @@ The CPU time of each run is the process's, split into ngspice's own account of t
      - 12.22 s
      - 15.4 s
      - 259.9 s
-   * - sequence, block options, ``make cost``
-     - ss
-     - 20 ns
-     - 4.33 s
-     - 17.6 s
-     - 104.2 s
-   * -
-     - tt
-     - 20 ns
-     - 4.69 s
-     - 16.2 s
-     - 110.1 s
-   * - slowest read slot, signoff's options, ``make cost``
-     - ss
-     - 3.2 ns
-     -
-     -
-     - 66.1 s
-   * -
-     - tt
-     - 3.2 ns
-     -
-     -
-     - 70.4 s
 
-``make cost`` took 181 s wall and 351 CPU-s for both corners. Side by side in the first set, the block's options took 3.3 times less transient time per ns than signoff's, and the delays and energies of the two full runs agree within 1 ps and 0.2 %. The same block-option runs took 27 % longer in ``make cost``, so a rate varies by about that much from run to run on this machine. All these rates are lower than the 13.5 to 34.1 CPU-s per ns of the earlier deck, which saved every node of the block; this deck saves only what its measures read. The fixed cost of about 16 CPU-s a run weighs on short runs such as the slot (a quarter of its CPU time) and the bisection steps of the ``pulse`` bench.
+Side by side, the block's options took 3.3 times less transient time per ns than signoff's, and the delays and energies of the two full runs agree within 1 ps and 0.2 %. All these rates are lower than the 13.5 to 34.1 CPU-s per ns of the earlier deck, which saved every node of the block; this deck saves only what its measures read. The fixed cost of about 15 CPU-s a run weighs on short runs such as the slot (about a third of its CPU time) and the bisection steps of the ``pulse`` bench.

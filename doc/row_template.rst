@@ -143,7 +143,7 @@ The row cells contain no ties. ``nb_tap_1`` is 2 sites (0.96 um) wide, of LEF cl
    * - placement
      - ``nb_tap_1`` at both ends of every row, and at most 36 um apart within a row
    * - OpenROAD
-     - ``tapcell -distance 18``, which places taps in a checkerboard, 36 um apart within a row
+     - ``tapcell -distance 18``, which places taps in a checkerboard, 36 um apart within a row; the register file's word rows take theirs from the generator, at both ends and once inside
    * - latch-up rule
      - LU.a, at most 20 um from any P+ Activ in NWell to an NWell tie
    * - worst distance

@@ -8,8 +8,8 @@ PERIPHERY_ROWS ?= 4
 CORE_SITES ?= 128
 THREADS ?= $(shell nproc)
 
-CELLS := nb_bitlatch_1 nb_readdrv_1 nb_pulsegen_1 nb_wordgate_4 nb_nand2_2 nb_nor2_2 nb_inv_1 nb_buf_4 nb_tie_1 \
-	nb_tap_1 nb_fill_1 nb_fill_2
+CELLS := nb_bitlatch_1 nb_readdrv_1 nb_pulsegen_1 nb_wordgate_4 nb_nand2_2 nb_nor2_2 nb_inv_1 nb_inv_4 nb_buf_4 \
+	nb_tie_1 nb_tap_1 nb_fill_1
 TECH_LEF := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 LIB_LEFS := $(ROOT)/lef/nb_site.lef $(foreach cell,$(CELLS),$(ROOT)/lef/$(cell).lef)
 CELL_GDS := $(foreach cell,$(CELLS),$(ROOT)/build/gds/$(cell).gds)

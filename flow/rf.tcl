@@ -13,6 +13,8 @@ set stripe_width 1.20
 set stripe_pitch 19.20
 set strap_pitch 16.80
 set tap_distance 18
+# the address pins lie under the first sites, the decoder end of the word rows
+set decoder_sites 48
 
 source [file join [file dirname [info script]] route_drc.tcl]
 
@@ -38,10 +40,13 @@ $block setCoreArea [odb::new_Rect [dbu $margin_x] [dbu $margin_y] [dbu [expr {$m
 foreach lib [[ord::get_db] getLibs] {
   if {[$lib findSite nb_site] ne "NULL"} { set nb_site [$lib findSite nb_site] }
 }
-for {set k 0} {$k < $rows} {incr k} {
-  odb::dbRow_create $block ROW_$k $nb_site [dbu $margin_x] [dbu [expr {$margin_y + $k * $row_height}]] \
-    [expr {$k % 2 ? "MX" : "R0"}] HORIZONTAL $CORE_SITES [dbu $site]
+proc make_row {k} {
+  odb::dbRow_create $::block ROW_$k $::nb_site [dbu $::margin_x] [dbu [expr {$::margin_y + $k * $::row_height}]] \
+    [expr {$k % 2 ? "MX" : "R0"}] HORIZONTAL $::CORE_SITES [dbu $::site]
 }
+# the periphery rows first, so that tapcell fills only them; the array script places the word rows' taps
+for {set k 0} {$k < $PERIPHERY_ROWS} {incr k} { make_row $k }
+if {$array_sites != $CORE_SITES} { error "flow: the array script is for $array_sites sites a row, not $CORE_SITES" }
 
 # own tracks: Metal2 and Metal4 on site centres, Metal1, Metal3 and Metal5 on the row's 0.42 um grid; the core
 # corner sits half a site off the 0.48 um grid, so the vertical tracks and pins fall on a parent's tracks at offset 0
@@ -50,44 +55,34 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
 }
 
 tapcell -distance $tap_distance -tapcell_master nb_tap_1 -endcap_master nb_tap_1
+for {set k $PERIPHERY_ROWS} {$k < $rows} {incr k} { make_row $k }
 
-# array rows above the periphery; each cell goes to the first free sites after the one before it, past any tap
+# word rows above the periphery, every cell and tap at its site from the array script
 set sorted [lsort -command {apply {{a b} {expr {[lindex [$a getOrigin] 1] - [lindex [$b getOrigin] 1]}}}} [$block getRows]]
-set taps {}
-foreach inst [$block getInsts] {
-  if {[[$inst getMaster] getName] eq "nb_tap_1"} {
-    set box [$inst getBBox]
-    dict lappend taps [$box yMin] [list [$box xMin] [$box xMax]]
-  }
-}
-
 set widest 0
 for {set word 0} {$word < $word_rows} {incr word} {
   set row [lindex $sorted [expr {$PERIPHERY_ROWS + $word}]]
   lassign [$row getOrigin] x y
-  set end [[$row getBBox] xMax]
-  set here [expr {[dict exists $taps $y] ? [dict get $taps $y] : {}}]
-  foreach name [lindex $array_rows $word] {
+  foreach entry [lindex $array_rows $word] {
+    lassign $entry name master at
     set inst [$block findInst $name]
-    if {$inst eq "NULL"} { error "flow: the netlist has no instance $name" }
-    set width [[$inst getMaster] getWidth]
-    set moved 1
-    while {$moved} {
-      set moved 0
-      foreach tap $here {
-        lassign $tap left right
-        if {$x < $right && $x + $width > $left} { set x $right; set moved 1 }
-      }
+    if {$master eq "nb_tap_1"} {
+      if {$inst ne "NULL"} { error "flow: the netlist already holds $name" }
+      set inst [odb::dbInst_create $block [[ord::get_db] findMaster $master] $name]
+    } elseif {$inst eq "NULL"} {
+      error "flow: the netlist has no instance $name"
+    } elseif {[[$inst getMaster] getName] ne $master} {
+      error "flow: $name is a [[$inst getMaster] getName], not the $master of the array script"
     }
-    if {$x + $width > $end} { error "flow: row $word is full at $name; raise CORE_SITES" }
     $inst setOrient [$row getOrient]
-    $inst setLocation $x $y
+    $inst setLocation [expr {$x + $at * [dbu $site]}] $y
     $inst setPlacementStatus FIRM
-    set x [expr {$x + $width}]
+    if {$master ne "nb_tap_1"} {
+      set widest [expr {max($widest, $at + [[$inst getMaster] getWidth] / [dbu $site])}]
+    }
   }
-  set widest [expr {max($widest, ($x - [lindex [$row getOrigin] 0]) / [dbu $site])}]
 }
-puts "flow: the longest word row, with its taps, takes $widest of $CORE_SITES sites"
+puts "flow: the longest word row ends at site $widest of $CORE_SITES, before its end tap"
 
 # supply: Metal1 rails, Metal4 stripes across them and Metal5 straps across those, which are the macro's pins
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
@@ -102,12 +97,16 @@ add_pdn_connect -grid core -layers {Metal1 Metal4}
 add_pdn_connect -grid core -layers {Metal4 Metal5}
 pdngen
 
-# signal pins on the bottom edge, beside the periphery
-set signals {}
+# signal pins on the bottom edge: addresses, CLK and WE at the decoder end, the data pins beside the columns
+set decoder {}
+set data {}
 foreach bterm [$block getBTerms] {
-  if {[$bterm getSigType] eq "SIGNAL"} { lappend signals [$bterm getName] }
+  if {[$bterm getSigType] ne "SIGNAL"} { continue }
+  if {[regexp {^(RADDR|WADDR|CLK|WE)} [$bterm getName]]} { lappend decoder [$bterm getName] } else { lappend data [$bterm getName] }
 }
-set_io_pin_constraint -region bottom:* -pin_names $signals
+set split [expr {$margin_x + $decoder_sites * $site}]
+set_io_pin_constraint -region bottom:0-$split -pin_names $decoder
+set_io_pin_constraint -region bottom:$split-$die_w -pin_names $data
 # no pin under a stripe, whose via stack down to the rail leaves no room for the pin's wire
 set excluded {}
 foreach net {VDD VSS} {
@@ -124,7 +123,7 @@ place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 0.96 {*}$excluded
 global_placement -density 0.65 -skip_io
 detailed_placement
 check_placement -verbose
-filler_placement {nb_fill_2 nb_fill_1}
+filler_placement nb_fill_1
 check_placement -verbose
 
 set_routing_layers -signal Metal2-Metal5

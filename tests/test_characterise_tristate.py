@@ -170,7 +170,7 @@ def test_an_edge_switches_every_output_that_depends_on_it():
 
 
 def test_an_input_that_no_output_depends_on_is_refused(tmp_path):
-    cell = CELLS["nb_inv_1"].__class__("nb_odd_1", inputs=("A", "B"), outputs=("Y",), functions={"Y": "!A"})
+    cell = CELLS["nb_inv_1"].__class__("nb_odd_1", 3, inputs=("A", "B"), outputs=("Y",), functions={"Y": "!A"})
     with pytest.raises(CharacteriseError, match="no output depends on B"):
         combinational.jobs(cell, TT, tmp_path / "nb_odd_1.spice")
 

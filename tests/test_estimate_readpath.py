@@ -14,15 +14,15 @@ EVENTS = {"up": 0.5e-9, "down": 4.5e-9}
 
 # the data that each case reads at each address edge, and the stages from RADDR[0] to RDATA
 READS = {("d1", "up"): 1, ("d1", "down"): 0, ("d0", "up"): 0, ("d0", "down"): 1}
-STAGES = {("up", 1): ("complement", "predecoder", "rb", "r", "driver", "restore", "output"),
-          ("up", 0): ("complement", "predecoder", "rb", "driver", "restore", "output"),
-          ("down", 1): ("predecoder", "rb", "r", "driver", "restore", "output"),
-          ("down", 0): ("predecoder", "rb", "driver", "restore", "output")}
-CELLS = {"complement": "nb_inv_1", "predecoder": "nb_nor2_2", "rb": "nb_nand2_2", "r": "nb_inv_1", "driver": "nb_readdrv_1",
-         "restore": "nb_inv_1", "output": "nb_buf_4"}
+STAGES = {("up", 1): ("predecoder", "line", "rb", "r", "driver", "output"),
+          ("up", 0): ("predecoder", "line", "rb", "driver", "output"),
+          ("down", 1): ("complement", "predecoder", "line", "rb", "r", "driver", "output"),
+          ("down", 0): ("complement", "predecoder", "line", "rb", "driver", "output")}
+CELLS = {"complement": "nb_inv_4", "predecoder": "nb_nand2_2", "line": "nb_inv_4", "rb": "nb_nand2_2", "r": "nb_inv_4",
+         "driver": "nb_readdrv_1", "output": "nb_inv_4"}
 # each stage at ss with dense wires, in ps, about half and twice the schematic run's figure
-SS_STAGES = {"complement": (40, 160), "predecoder": (130, 540), "rb": (120, 480), "r": (90, 370), "driver": (230, 1000),
-             "restore": (75, 300), "output": (85, 370)}
+SS_STAGES = {"complement": (28, 115), "predecoder": (38, 185), "line": (46, 188), "rb": (84, 346), "r": (52, 210),
+             "driver": (188, 1272), "output": (90, 418)}
 
 
 def result(delay):
@@ -171,7 +171,8 @@ def test_ss_run(ngspice, tmp_path):
         assert found.delay == pytest.approx(last - EVENTS[edge], abs=1e-15)
         assert 0.5e-9 < found.slew < 1.5e-9
 
-    # the rising read through R after the address complement is the slowest
-    assert readpath.worst(list(measured.values())) is measured["up", 1]
-    assert measured["up", 1].delay > measured["down", 1].delay
-    assert measured["up", 0].delay > measured["down", 0].delay
+    # the read after the address complement whose bitline rises through the driver's pmos is the slowest
+    assert readpath.worst(list(measured.values())) is measured["down", 0]
+    # the complement adds a stage to the falling address edge only
+    assert measured["down", 1].delay > measured["up", 1].delay
+    assert measured["down", 0].delay > measured["up", 0].delay

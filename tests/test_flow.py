@@ -18,13 +18,39 @@ def routed():
     return DEF.read_text()
 
 
-def test_a_core_one_site_too_narrow_for_the_top_word_row_fails(tmp_path):
+def test_a_core_narrower_than_the_array_script_fails(tmp_path):
     needed("openroad", "make")
-    done = subprocess.run(["make", "-C", str(ROOT / "flow"), "route", "CORE_SITES=126", f"OUT={tmp_path}",
+    done = subprocess.run(["make", "-C", str(ROOT / "flow"), "route", "CORE_SITES=127", f"OUT={tmp_path}",
                            f"ABSTRACT={tmp_path}/rf16x8.lef", "THREADS=1"],
                           capture_output=True, text=True, env=os.environ | {"MAKEFLAGS": ""}, timeout=300)
     assert done.returncode != 0
-    assert "row 15 is full" in done.stdout + done.stderr
+    assert "the array script is for 128 sites a row, not 127" in done.stdout + done.stderr
+
+
+def placed(text):
+    """{instance: (cell, x, y)} of the placed and fixed instances of a DEF."""
+    return {name: (cell, int(x), int(y)) for name, cell, x, y in
+            re.findall(r"^\s+- (\S+) (\S+) \+ (?:SOURCE \w+ \+ )?(?:PLACED|FIXED|FIRM) \( (\d+) (\d+) \)", text, re.M)}
+
+
+def test_word_rows_have_their_taps_at_both_ends_and_one_inside():
+    cells = placed(routed())
+    rows = {}
+    for name, (cell, x, y) in cells.items():
+        if re.fullmatch(r"tap_w\d+_\d", name):
+            rows.setdefault(y, []).append(x)
+    assert len(rows) == 16
+    for xs in rows.values():
+        xs = sorted(xs)
+        assert len(xs) == 3 and xs[0] == 720 and xs[-1] == 720 + 126 * SITE
+        assert max(later - earlier for earlier, later in zip(xs, xs[1:])) <= 36000
+
+
+def test_bit_columns_align_from_row_to_row():
+    cells = placed(routed())
+    for bit in range(8):
+        xs = {cells[f"w{word}_b{bit}_drive"][1] for word in range(16)}
+        assert len(xs) == 1, (bit, sorted(xs))
 
 
 def test_site_centres_lie_on_the_vertical_tracks_and_rows_on_the_horizontal_ones():

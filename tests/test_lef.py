@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from numberbank import lef
+from numberbank.library import CELLS
 
 CASES = Path(__file__).parent / "cases" / "lef"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
@@ -119,3 +120,10 @@ def test_antenna_areas_match_the_kit_lef(cell, pin, kind, expected):
         assert stated == pytest.approx(expected)
     gate, diffusion = lef.antenna_areas(KIT / "spice/sg13g2_stdcell.spice", cell)
     assert (gate if kind == "gate" else diffusion)[pin] == pytest.approx(stated, abs=1e-4)
+
+
+def test_the_librarys_site_counts_are_the_lefs_widths():
+    for name, cell in CELLS.items():
+        text = (Path(__file__).parent.parent / "lef" / f"{name}.lef").read_text()
+        width = float(re.search(r"SIZE (\S+) BY", text)[1])
+        assert width == pytest.approx(cell.sites * 0.48), name

@@ -1,10 +1,13 @@
 import json
 import os
 import re
+import resource
+import subprocess
 from pathlib import Path
 
 import pytest
 
+from conftest import needed
 from numberbank.characterise.ngspice import CORNERS, CharacteriseError, Worker, header
 from numberbank.rf import block, cost
 
@@ -31,18 +34,45 @@ def test_the_writes_invert_their_words_and_the_idle_window_lies_between_edges():
     assert all(end <= edge - block.OPENS or start >= edge + 1.0 for edge in edges)
 
 
+ELAPSED = "Total elapsed time (seconds) = 10.0 \n"
+
+
 @pytest.mark.parametrize("log, says", [
-    ("Total analysis time = 3\n", "0 transient"),
-    ("Transient analysis time = 2\nTransient analysis time = 3\n", "2 transient"),
-    ("Transient analysis time = soon\n", "cannot read"),
+    (ELAPSED + "Total analysis time = 3\n", "0 lines 'Transient analysis time'"),
+    (ELAPSED + "Transient analysis time = 2\nTransient analysis time = 3\n", "2 lines 'Transient analysis time'"),
+    (ELAPSED + "Transient analysis time = soon\n", "cannot read 'Transient analysis time'"),
+    ("Transient analysis time = 8\n", "0 lines 'Total elapsed"),
+    (ELAPSED + "Transient analysis time = 10.001\n", "a transient of 10.001 s in a run of 10 s"),
+    (ELAPSED + "Transient analysis time = 0\n", "a transient of 0 s"),
 ])
 def test_a_missing_or_garbled_analysis_time_fails(log, says):
-    with pytest.raises(CharacteriseError, match=says):
-        cost.analysis_time(log)
+    with pytest.raises(CharacteriseError, match=re.escape(says)):
+        cost.transient_share(log)
 
 
-def test_the_analysis_time_is_read():
-    assert cost.analysis_time("Total analysis time = 9\nTransient analysis time = 8.5\n") == 8.5
+def test_the_transient_share_is_of_the_elapsed_time():
+    assert cost.transient_share(ELAPSED + "Total analysis time = 9\nTransient analysis time = 8.5\n") == pytest.approx(0.85)
+    assert cost.transient_share(ELAPSED + "Transient analysis time = 10.0\n") == 1.0
+
+
+def test_ngspices_analysis_time_is_wall_clock_time(tmp_path):
+    """A run that shares its core with a busy loop reports about twice its CPU time as transient time."""
+    needed("ngspice", "taskset")
+    deck = tmp_path / "rc.sp"
+    deck.write_text("* rc ladder\nv1 in 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 in n1 1k\nc1 n1 0 1p\n.control\nset num_threads=1\n"
+                    "tran 1p 2u\nrusage all\nquit\n.endc\n.end\n")
+    core = str(max(os.sched_getaffinity(0)))
+    busy = subprocess.Popen(["taskset", "-c", core, "sh", "-c", "while :; do :; done"])
+    try:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log = subprocess.run(["taskset", "-c", core, "ngspice", "-b", str(deck)], capture_output=True, text=True,
+                             cwd=tmp_path, timeout=600).stdout
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    finally:
+        busy.kill()
+        busy.wait()
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    assert cost.logged_time(log, "Transient analysis time") > 1.5 * cpu
 
 
 def test_a_missing_netlist_fails(tmp_path):

@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -9,7 +10,7 @@ import pytest
 from numberbank.library import CELLS
 from numberbank.rf import write
 from numberbank.rf.__main__ import main
-from numberbank.rf.netlist import GeneratorError, build
+from numberbank.rf.netlist import KIT, SITES, GeneratorError, build, kit_cells, place_row
 
 ROOT = Path(__file__).resolve().parents[1]
 ROW_CELLS = [name for name, cell in CELLS.items() if cell.kind in ("core", "tie")]
@@ -33,16 +34,27 @@ def rf():
 def test_every_row_cell_is_used(rf):
     used = {one.cell for one in rf.instances}
     assert set(ROW_CELLS) <= used, sorted(set(ROW_CELLS) - used)
-    assert len(ROW_CELLS) == 9
+    assert len(ROW_CELLS) == 10 and len(CELLS) == 12
 
 
 def test_counts(rf):
     count = Counter(one.cell for one in rf.instances)
     assert count["nb_bitlatch_1"] == count["nb_readdrv_1"] == 128
     assert count["nb_wordgate_4"] == 16 and count["nb_pulsegen_1"] == 1 and count["nb_tie_1"] == 1
-    # 32 read selects and enables, 8 output inverters, 8 address complements and the spare
-    assert count["nb_nand2_2"] == 16 + 1 and count["nb_inv_1"] == 16 + 8 + 8 + 1
-    assert count["nb_nor2_2"] == 16 + 1 and count["nb_buf_4"] == 16
+    # read selects and read predecoders, and the spare
+    assert count["nb_nand2_2"] == 16 + 8 + 1
+    # write address complements and the spare
+    assert count["nb_inv_1"] == 4 + 1
+    # enables, read line drivers, read address complements and the output stage
+    assert count["nb_inv_4"] == 16 + 8 + 4 + 8
+    assert count["nb_nor2_2"] == 8 + 1 and count["nb_buf_4"] == 8
+
+
+def test_read_lines_are_driven_by_four_times_inverters(rf):
+    for line in [f"rs{group}{value}" for group in "ab" for value in range(4)] + [f"r{word}" for word in range(16)]:
+        assert [cell for _, cell, _ in drivers(rf, line)] == ["nb_inv_4"], line
+    for bit in range(8):
+        assert drivers(rf, f"RDATA[{bit}]") == [(f"o{bit}_inv", "nb_inv_4", "Y")]
 
 
 def test_each_word_gate_drives_its_eight_latches(rf):
@@ -69,7 +81,7 @@ def test_each_bitline_has_sixteen_drivers(rf):
         found = drivers(rf, f"bl{bit}")
         assert len(found) == 16 and {cell for _, cell, _ in found} == {"nb_readdrv_1"}
         assert {name.split("_")[1] for name, _, _ in found} == {f"b{bit}"}
-        assert [cell for _, cell, _ in sinks(rf, f"bl{bit}")] == ["nb_inv_1"]
+        assert [cell for _, cell, _ in sinks(rf, f"bl{bit}")] == ["nb_inv_4"]
 
 
 def test_every_net_has_one_driver(rf):
@@ -87,8 +99,83 @@ def test_the_delay_chain_closes_beside_the_pulse_generator(rf):
 def test_rows_hold_each_word_in_order(rf):
     assert len(rf.rows) == 16
     for word, row in enumerate(rf.rows):
-        assert row[:3] == [f"w{word}_gate", f"w{word}_select", f"w{word}_enable"]
-        assert len(row) == 3 + 16
+        names = [name for name, _, _ in row if name]
+        assert names[:3] == [f"w{word}_gate", f"w{word}_select", f"w{word}_enable"]
+        assert len(names) == 3 + 16
+
+
+def test_rows_abut_between_their_taps_and_align_their_columns(rf):
+    for row in rf.rows:
+        assert [cell for _, cell, _ in row].count("nb_tap_1") == 3
+        assert row[0][2] == 0 and row[-1] == (None, "nb_tap_1", SITES - 2)
+        for (_, cell, site), (_, _, after) in zip(row[:-2], row[1:-1]):
+            assert site + CELLS[cell].sites == after
+    assert len({tuple(site for _, _, site in row) for row in rf.rows}) == 1
+
+
+def decoder_row(extra, bits=8):
+    """A word row of the first block (decoder end nb_wordgate_4, nb_nand2_2 and nb_inv_1, 26 sites) with the
+    decoder end made extra sites wider by nb_fill_1 cells."""
+    cells = [("gate", "nb_wordgate_4"), ("select", "nb_nand2_2"), ("enable", "nb_inv_1")]
+    cells += [(f"wide{k}", "nb_fill_1") for k in range(extra)]
+    return cells + [(f"{kind}{bit}", cell) for bit in range(bits) for kind, cell in (("latch", "nb_bitlatch_1"), ("drive", "nb_readdrv_1"))]
+
+
+@pytest.mark.parametrize("extra, fits", [(2, True), (8, True), (9, False)])
+def test_a_word_row_that_does_not_fit_fails(extra, fits):
+    if fits:
+        assert place_row(decoder_row(extra), 8)[-2][2] + CELLS["nb_readdrv_1"].sites == 118 + extra
+    else:
+        with pytest.raises(GeneratorError, match="needs 129 sites"):
+            place_row(decoder_row(extra), 8)
+
+
+@pytest.mark.parametrize("width, fits", [(138, True), (139, False)])
+def test_taps_just_over_36_um_apart_fail(width, fits):
+    if fits:
+        place_row(decoder_row(0), 8, width)
+    else:
+        with pytest.raises(GeneratorError, match="36.48 um apart"):
+            place_row(decoder_row(0), 8, width)
+
+
+def test_the_changed_decoder_end_leaves_five_sites(rf):
+    last = max(site + CELLS[cell].sites for _, cell, site in rf.rows[0][:-1])
+    assert last == SITES - 2 - 5
+
+
+@pytest.mark.parametrize("extra, fits", [(5, True), (6, False)])
+def test_the_changed_decoder_end_may_grow_by_five_sites(rf, extra, fits):
+    cells = [(name, cell) for name, cell, _ in rf.rows[0] if name]
+    cells[3:3] = [(f"wide{k}", "nb_fill_1") for k in range(extra)]
+    if fits:
+        assert place_row(cells, 8)[-1] == (None, "nb_tap_1", SITES - 2)
+    else:
+        with pytest.raises(GeneratorError, match="needs 129 sites"):
+            place_row(cells, 8)
+
+
+def test_every_instance_has_a_kit_cell(rf):
+    found = kit_cells(rf)
+    assert set(found) == {one.name for one in rf.instances}
+    assert found["w0_b0_latch"] == ("sg13g2_dlhq_1",) and found["w0_b0_drive"] == ("sg13g2_ebufn_2",)
+    assert found["o0_inv"] == ("sg13g2_inv_4",) and found["w0_select"] == ("sg13g2_nand2_2",)
+    assert set(KIT) == set(CELLS)
+
+
+def test_every_kit_cell_of_the_map_is_in_the_kit():
+    lef = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+    if not lef.is_file():
+        pytest.fail(f"no kit LEF {lef}", pytrace=False)
+    macros = set(re.findall(r"^MACRO (\S+)", lef.read_text(), re.M))
+    named = {kit for cells in KIT.values() for kit in cells}
+    assert named <= macros, sorted(named - macros)
+
+
+def test_an_instance_without_a_kit_cell_fails(rf, monkeypatch):
+    monkeypatch.delitem(KIT, "nb_inv_4")
+    with pytest.raises(GeneratorError, match="ran0_inv: nb_inv_4 has no kit cell"):
+        kit_cells(rf)
 
 
 @pytest.mark.parametrize("words, bits, says", [
@@ -106,9 +193,9 @@ def test_the_command_fails_on_a_garbled_word_count(tmp_path, capsys):
     assert not list(tmp_path.iterdir())
 
 
-@pytest.mark.parametrize("words, bits", [(4, 1), (8, 3), (16, 8)])
-def test_smaller_files_are_consistent(words, bits):
-    rf = build(words, bits)
+@pytest.mark.parametrize("words, bits, sites", [(4, 1, 48), (8, 3, 70), (16, 8, 128)])
+def test_smaller_files_are_consistent(words, bits, sites):
+    rf = build(words, bits, sites)
     assert len([one for one in rf.instances if one.cell == "nb_bitlatch_1"]) == words * bits
     for net in rf.nets():
         if net.startswith("bl"):

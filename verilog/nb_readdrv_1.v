@@ -10,8 +10,8 @@ module nb_readdrv_1 (A, R, RB, Z);
 
   specify
     // cell_rise and cell_fall of A to Z at index_1 0.08 ns, index_2 0.002 pF
-    (A => Z) = (0.068, 0.064);
+    (A => Z) = (0.069, 0.058);
     // three_state_enable and three_state_disable of R to Z at index_1 0.08 ns, index_2 0.002 pF
-    (R => Z) = (0.055, 0.049, 0.000, 0.055, 0.005, 0.049);
+    (R => Z) = (0.054, 0.045, 0.000, 0.054, 0.004, 0.045);
   endspecify
 endmodule

@@ -11,7 +11,7 @@ from numberbank.characterise.ngspice import CORNERS, CharacteriseError, Worker, 
 from numberbank.estimates import spec
 from numberbank.estimates.wires import WIRES, ladder
 
-CELLS = ("nb_inv_1", "nb_nor2_2", "nb_nand2_2", "nb_readdrv_1", "nb_buf_4")
+CELLS = ("nb_inv_4", "nb_nand2_2", "nb_readdrv_1")
 SCHEMATIC = "cells/{cell}.spice"
 RUNS = "build/estimates/readpath/{corner}"
 
@@ -58,9 +58,12 @@ def netlist(corner, root, wires="dense"):
     lines += [f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0", f"vraddr raddr 0 pwl({pwl(wave.points(corner.vdd))})"]
     lines += [f"vd{row} d{row} 0 {level * corner.vdd:g}" for row, level in levels("d1").items()]
 
-    # predecoders, each with the switching address on its input next to the rail, the slower one
-    lines += ["xcomplement raddr a0b vdd vss nb_inv_1", "xsa1 a0b vdd sa1 vdd vss nb_nor2_2",
-              "xsa2 raddr vss sa2_0 vdd vss nb_nor2_2", "xsa3 a0b vss sa3_0 vdd vss nb_nor2_2"]
+    # predecoders, each with the switching address on the NAND input next to the rail, the slower one; RADDR[1]
+    # is 1, so lines 0 and 1 stay low and only load the address and its complement
+    lines += ["xcomplement raddr a0b vdd vss nb_inv_4"]
+    for value, literal in enumerate(("a0b", "raddr", "a0b", "raddr")):
+        lines.append(f"xsa{value}n {'vdd' if value > 1 else 'vss'} {literal} sa{value}n vdd vss nb_nand2_2")
+    lines += ["xsa2 sa2n sa2_0 vdd vss nb_inv_4", "xsa3 sa3n sa3_0 vdd vss nb_inv_4"]
     lines += ladder("sa2_", metal2, ROWS * ROW_HEIGHT, ROWS) + ladder("sa3_", metal2, ROWS * ROW_HEIGHT, ROWS)
 
     # word selects, SA on the input next to the rail; SB is high in rows 14 and 15 and low in the others
@@ -69,7 +72,7 @@ def netlist(corner, root, wires="dense"):
         if line and row not in SELECTED.values():
             lines.append(f"xselect{row} vss {line}_{row + 1} rb{row}_0 vdd vss nb_nand2_2")
     for row in SELECTED.values():
-        lines += [f"xselect{row} vdd sa{row % 4}_{row + 1} rb{row}_0 vdd vss nb_nand2_2", f"xenable{row} rb{row}_0 r{row}_0 vdd vss nb_inv_1"]
+        lines += [f"xselect{row} vdd sa{row % 4}_{row + 1} rb{row}_0 vdd vss nb_nand2_2", f"xenable{row} rb{row}_0 r{row}_0 vdd vss nb_inv_4"]
         lines += ladder(f"rb{row}_", metal1, BITS * PAIR_WIDTH, BITS) + ladder(f"r{row}_", metal1, BITS * PAIR_WIDTH, BITS)
         for bit in range(BITS - 1):
             lines.append(f"xdrive{row}_{bit} {('vdd', 'vss')[bit % 2]} r{row}_{bit + 1} rb{row}_{bit + 1} z{bit} vdd vss nb_readdrv_1")
@@ -81,19 +84,20 @@ def netlist(corner, root, wires="dense"):
     lines += [f"xdrive{row}_{BITS - 1} {('vdd', 'vss')[row % 2]} vss vdd bl_{row + 1} vdd vss nb_readdrv_1"
               for row in range(ROWS) if row not in SELECTED.values()]
     lines += ladder("bl_", metal2, ROWS * ROW_HEIGHT, ROWS)
-    lines += ["xrestore bl_0 out vdd vss nb_inv_1", "xoutput out rdata vdd vss nb_buf_4", f"cload rdata 0 {LOAD:g}"]
+    lines += ["xoutput bl_0 rdata vdd vss nb_inv_4", f"cload rdata 0 {LOAD:g}"]
     return lines
 
 
 def path(edge, data):
     """(cell, node, rising) of each stage from RADDR[0] to RDATA, for the edge that selects a word holding data."""
     row = SELECTED[edge]
-    stages = [("nb_inv_1", "a0b", False)] if edge == "up" else []
-    stages += [("nb_nor2_2", f"sa{row % 4}_{row + 1}", True), ("nb_nand2_2", f"rb{row}_{BITS}", False)]
+    stages = [("nb_inv_4", "a0b", True)] if edge == "down" else []
+    stages += [("nb_nand2_2", f"sa{row % 4}n", False), ("nb_inv_4", f"sa{row % 4}_{row + 1}", True),
+               ("nb_nand2_2", f"rb{row}_{BITS}", False)]
     # a falling bitline waits for the driver's nmos, which R turns on; a rising one only for RB
     if data:
-        stages.append(("nb_inv_1", f"r{row}_{BITS}", True))
-    return stages + [("nb_readdrv_1", "bl_0", not data), ("nb_inv_1", "out", bool(data)), ("nb_buf_4", "rdata", bool(data))]
+        stages.append(("nb_inv_4", f"r{row}_{BITS}", True))
+    return stages + [("nb_readdrv_1", "bl_0", not data), ("nb_inv_4", "rdata", bool(data))]
 
 
 def window(edge):

@@ -74,7 +74,3 @@ def fill(sites):
 
 def nb_fill_1():
     return fill(1)
-
-
-def nb_fill_2():
-    return fill(2)

@@ -11,11 +11,11 @@ CELLS = {
     "nb_nand2_2": "gates",
     "nb_nor2_2": "gates",
     "nb_inv_1": "basic",
+    "nb_inv_4": "gates",
     "nb_buf_4": "gates",
     "nb_tie_1": "gates",
     "nb_tap_1": "basic",
     "nb_fill_1": "basic",
-    "nb_fill_2": "basic",
 }
 
 

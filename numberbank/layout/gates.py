@@ -204,3 +204,35 @@ def nb_tie_1():
     cell.rect(M1, low[0], low[1], low[2], high_pad + HALF + RULES.m1_endcap)
     cell.signal_pin("LO", (low[0], 1.11, 1.31, 1.41))
     return cell
+
+
+def nb_inv_4():
+    # n: VSS A Y A VSS A Y A VSS, p the same to VDD; four gates joined by a poly bar in the gap
+    cell = start("nb_inv_4", 6)
+    xs = columns(0.465, 5)
+    gates = [x + PITCH / 2 for x in xs[:4]]
+    strips(cell, xs)
+    for x in gates:
+        gate(cell, x)
+
+    # supplies: full columns at the ends, single contacts in the middle to leave the gap to the output strap
+    for x in (xs[0], xs[4]):
+        to_vss(cell, x)
+        to_vdd(cell, x)
+    to_vss(cell, xs[2], N_LOW)
+    to_vdd(cell, xs[2], P_HIGH)
+
+    # A: a pad on the first site, its poly bar across all four gates
+    pin_x = 0.24
+    bar = 1.68
+    cell.rect(POLY, pin_x, bar - GATE, gates[3] + GATE, bar + GATE)
+    cell.poly_contact(pin_x, bar, horizontal=False)
+    cell.signal_pin("A", (0.135, 1.45, 0.345, 1.91))
+
+    # Y: both drain columns through the gap, joined by a strap over the middle column
+    for x in (xs[1], xs[3]):
+        low = cell.diff_contacts(x, *N_FULL)
+        high = cell.diff_contacts(x, *P_FULL)
+        cell.rect(M1, low[0], low[1], high[2], high[3])
+    cell.signal_pin("Y", (xs[1] - HALF, 1.47, xs[3] + HALF, 1.89))
+    return cell

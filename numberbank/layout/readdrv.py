@@ -2,8 +2,8 @@ from numberbank import tech
 from numberbank.layout.draw import ACTIV, M1, POLY, CellDrawing
 from numberbank.tech import RULES
 
-N_WIDTH = 0.56
-P_WIDTH = 0.92
+N_WIDTH = 0.68
+P_WIDTH = 0.97
 
 # one row for both stacks: supply contact, A, R or RB, Z contact
 HALF = RULES.cont / 2
@@ -16,8 +16,8 @@ OUTPUT = ENABLE + GATE + RULES.act_cont_to_gat + HALF
 
 # enable pads on the last site, reached by poly under Z
 SIDE = 3.5 * tech.SITE_WIDTH
-R_PAD = 1.26
-RB_PAD = 1.74
+R_PAD = 1.295
+RB_PAD = 1.775
 TRACK = 1.68
 
 
@@ -58,13 +58,13 @@ def nb_readdrv_1():
     pad = HALF + RULES.gat_enc_cont
     cell.rect(POLY, site, TRACK - pad, DATA, TRACK + pad)
     cell.poly_contact(site, TRACK, horizontal=False)
-    cell.signal_pin("A", (site - 0.105, 1.115, site + 0.105, 1.91))
+    cell.signal_pin("A", (site - 0.105, 1.36, site + 0.105, 1.91))
 
     # R and RB, each by a poly lane to a pad on the last site
     column(ENABLE, poly_bottom, R_PAD)
     lane(R_PAD)
     cell.poly_contact(SIDE, R_PAD, horizontal=False)
-    cell.signal_pin("R", (SIDE - 0.105, 0.695, SIDE + 0.105, 1.405))
+    cell.signal_pin("R", (SIDE - 0.105, 0.695, SIDE + 0.105, R_PAD + HALF + RULES.m1_endcap))
     column(ENABLE, RB_PAD, poly_top)
     lane(RB_PAD)
     cell.poly_contact(SIDE, RB_PAD, horizontal=False)

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from numberbank.rf import write
-from numberbank.rf.netlist import GeneratorError, build
+from numberbank.rf.netlist import SITES, GeneratorError, build
 
 
 def schematic(folder, cell):
@@ -17,11 +17,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m numberbank.rf", description="register file netlists and array placement")
     parser.add_argument("--words", type=int, default=16)
     parser.add_argument("--bits", type=int, default=8)
+    parser.add_argument("--sites", type=int, default=SITES, help="sites of a word row, taps included")
     parser.add_argument("--cells", default="cells", help="folder of the cells' schematics, as the SPICE netlist includes it")
     parser.add_argument("--out", default="build/rf")
     args = parser.parse_args(argv)
     try:
-        rf = build(args.words, args.bits)
+        rf = build(args.words, args.bits, args.sites)
         schematics = {cell: schematic(args.cells, cell) for cell in sorted({one.cell for one in rf.instances})}
         files = {f"{rf.name}.v": write.verilog(rf), f"{rf.name}.spice": write.spice(rf, schematics, args.cells),
                  f"{rf.name}_array.tcl": write.placement(rf)}

@@ -34,7 +34,7 @@ class Outcome:
     tight: bool
     simulated_ns: float
     cpu_s: float
-    # ngspice's own account of the transient, without loading the netlist and the operating point
+    # the share of cpu_s spent in the transient, without loading the netlist and the operating point
     transient_s: float
     reads: list
     # {window: J} with the leakage left in, and less the leakage where the sequence has an idle window
@@ -55,14 +55,24 @@ class Outcome:
         return max(range(len(self.reads)), key=lambda k: self.reads[k].delay)
 
 
-def analysis_time(log):
-    found = re.findall(r"(?m)^Transient analysis time = (\S+)", log)
+def logged_time(log, label):
+    found = re.findall(rf"(?m)^{label} = (\S+)", log)
     if len(found) != 1:
-        raise CharacteriseError(f"ngspice printed {len(found)} transient analysis times, not one")
+        raise CharacteriseError(f"ngspice printed {len(found)} lines '{label}', not one")
     try:
         return float(found[0])
     except ValueError:
-        raise CharacteriseError(f"cannot read the transient analysis time {found[0]!r}") from None
+        raise CharacteriseError(f"cannot read '{label}' {found[0]!r}") from None
+
+
+def transient_share(log):
+    """The fraction of a run's time spent in its transient. ngspice's rusage gives wall-clock times, not CPU
+    times, so the share is taken of its elapsed time and then applied to the process's CPU time."""
+    transient = logged_time(log, "Transient analysis time")
+    elapsed = logged_time(log, r"Total elapsed time \(seconds\)")
+    if not 0 < transient <= elapsed:
+        raise CharacteriseError(f"a transient of {transient:g} s in a run of {elapsed:g} s")
+    return transient / elapsed
 
 
 def evaluate(values, table, sequence, corner, bits, address):
@@ -95,7 +105,7 @@ def simulate(corner_name, sequence, folder, tight=False, name="rf16x8", bits=8, 
     inputs = list(sequence.waves(bits, address))
     table = block.read_table(worker.folder / block.WAVES, block.columns(inputs, 2 ** address, bits))
     reads, energies, net, leakage = evaluate(values, table, sequence, corner, bits, address)
-    return Outcome(corner_name, tight, sequence.end, cpu, analysis_time(log), reads, energies, net, leakage)
+    return Outcome(corner_name, tight, sequence.end, cpu, cpu * transient_share(log), reads, energies, net, leakage)
 
 
 def described(outcome):
