@@ -218,7 +218,7 @@ This review read the plan, the first review, the limit files, the issue that bui
    * - 1
      - The read path at ss is estimated at 1574 ps with dense wires against the 1500 ps row, with eight stages from RADDR to RDATA. The R inverter and the bitline restore inverter each cost about 70 to 120 ps.
      - serious
-     - Not changed in this block. The ``array`` bench measures ``read_ps`` on the extracted block. If it misses, the inversion moves into the write data path (DIN through an inverter and ``nb_buf_4``, the latches holding !DIN, and ``nb_buf_4`` alone after the bitline), which is a change of the plan's circuit and needs its own review. A first figure on the extracted block comes from ``make cost`` (Register file rf16x8, Simulation cost).
+     - Not changed in this block. The ``array`` bench measures ``read_ps`` on the extracted block. If it misses, the inversion moves into the write data path (DIN through an inverter and ``nb_buf_4``, the latches holding !DIN, and ``nb_buf_4`` alone after the bitline), which is a change of the plan's circuit and needs its own review. A first figure on the extracted block comes from ``make cost`` (Register file rf16x8, Simulation cost). Changed later: the first block read in 2030 ps at ss in ``make cost``, and the resized read path (Register file rf16x8, Read path) reads in 1296 ps.
      - ``array`` bench ``read_ps`` at ss (not built yet)
    * - 2
      - Taps at alternate positions shift the bit columns of neighbouring rows, which lengthens the bitlines and data lines.
