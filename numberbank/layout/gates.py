@@ -36,6 +36,17 @@ def columns(first, count):
     return [first + PITCH * index for index in range(count)]
 
 
+def fingers(name, sites, first, count):
+    """A cell with count contact columns from first and a full gate between each pair: (cell, columns, gates)."""
+    cell = start(name, sites)
+    xs = columns(first, count)
+    gates = [x + PITCH / 2 for x in xs[:-1]]
+    strips(cell, xs)
+    for x in gates:
+        gate(cell, x)
+    return cell, xs, gates
+
+
 def strips(cell, xs, n_top=N_TOP, p_bottom=P_BOTTOM):
     cell.rect(ACTIV, xs[0] - REACH, N_BOTTOM, xs[-1] + REACH, n_top)
     cell.rect(ACTIV, xs[0] - REACH, p_bottom, xs[-1] + REACH, P_TOP)
@@ -64,12 +75,7 @@ def to_vdd(cell, x, rows=P_FULL):
 
 def nb_nand2_2():
     # n: Y A n1 B VSS B n1 A Y, p: Y A VDD B Y B VDD A Y
-    cell = start("nb_nand2_2", 6)
-    xs = columns(0.42, 5)
-    gates = [x + PITCH / 2 for x in xs[:4]]
-    strips(cell, xs)
-    for x in gates:
-        gate(cell, x)
+    cell, xs, gates = fingers("nb_nand2_2", 6, 0.42, 5)
 
     # supplies
     to_vss(cell, xs[2], N_LOW)
@@ -98,12 +104,7 @@ def nb_nand2_2():
 
 def nb_nor2_2():
     # n: Y B VSS A Y A VSS B Y, p: Y B p1 A VDD A p1 B Y
-    cell = start("nb_nor2_2", 6)
-    xs = columns(0.42, 5)
-    gates = [x + PITCH / 2 for x in xs[:4]]
-    strips(cell, xs)
-    for x in gates:
-        gate(cell, x)
+    cell, xs, gates = fingers("nb_nor2_2", 6, 0.42, 5)
 
     # supplies
     for x in (xs[1], xs[3]):
@@ -133,12 +134,7 @@ def nb_nor2_2():
 
 def nb_buf_4():
     # n1 A VSS n1 X n1 VSS n1 X n1 VSS, the first stage shares its supply column
-    cell = start("nb_buf_4", 7)
-    xs = columns(0.465, 6)
-    gates = [x + PITCH / 2 for x in xs[:5]]
-    strips(cell, xs)
-    for x in gates:
-        gate(cell, x)
+    cell, xs, gates = fingers("nb_buf_4", 7, 0.465, 6)
 
     # supplies
     to_vss(cell, xs[1], N_LOW)
@@ -208,12 +204,7 @@ def nb_tie_1():
 
 def nb_inv_4():
     # n: VSS A Y A VSS A Y A VSS, p the same to VDD; four gates joined by a poly bar in the gap
-    cell = start("nb_inv_4", 6)
-    xs = columns(0.465, 5)
-    gates = [x + PITCH / 2 for x in xs[:4]]
-    strips(cell, xs)
-    for x in gates:
-        gate(cell, x)
+    cell, xs, gates = fingers("nb_inv_4", 6, 0.465, 5)
 
     # supplies: full columns at the ends, single contacts in the middle to leave the gap to the output strap
     for x in (xs[0], xs[4]):
