@@ -171,13 +171,15 @@ The ``hold`` bench makes two writes into the word of the far latch, one at the s
 Simulation budget
 -----------------
 
-The block transients are budgeted by count, in CPU time that is taken from a measured cost per simulated ns. Per landing, no single ngspice run may take more than 12 CPU-minutes, the longest chain of runs that must follow one another (through the CI stage order, the bisection steps of the ``pulse`` bench and the fault's copy and extraction) must end within 40 minutes on the 8-core machine, and all block transients on both arrays together must stay within 120 CPU-minutes. The budget test counts every run of the benches, the fault run ``short_pulse_chain`` and the register file's Liberty measurement, with fixed reservations for those not built yet, and it counts each run's fixed cost of reading the netlist (about 15 CPU-s) apart from its simulated time. A sequence longer than one run allows is split into segments that run side by side. The budget test is not built yet and stands in ``signoff/pending``.
+The block transients are budgeted by count. Each limit is computed from the counts of a landing (simulated ns under each option set, and runs) at committed rates, never from a measured time, because the same commit took 44 CPU-minutes in CI on one machine and 73.5 on another. Per landing, no single ngspice run may take more than 12 CPU-minutes, the longest chain of runs that must follow one another (through the CI stage order, the bisection steps of the ``pulse`` bench and the fault's copy and extraction) must end within 40 minutes on the 8-core machine, and all block transients on both arrays together must stay within 120 CPU-minutes. The budget test counts every run of the benches, the fault run ``short_pulse_chain`` and the register file's Liberty measurement, with fixed reservations for those not built yet, and it counts each run's fixed cost of reading the netlist apart from its simulated time. A sequence longer than one run allows is split into segments that run side by side. The budget test is not built yet and stands in ``signoff/pending``.
+
+The committed rates are the highest measured on a machine of the project's kind. For rf16x8 at ss with the block's options these are 6.95 CPU-s per simulated ns and 34 CPU-s of fixed cost a run (the plan, Benches). No higher rate than that has been measured at tt or ff, so these corners are counted at 7.8 CPU-s per ns, the ss rate times 1.12, the ratio of tt to ss in ``make cost`` of the CI run of the resized block (3.68 and 3.28 CPU-s per ns). Runs with signoff's options are counted at 3.3 times the block's rate, the ratio of the two option sets measured side by side (Register file rf16x8, Simulation cost).
 
 The table gives the simulated time of each run in write cycles T and read slots of 1.6 ns, in ns with T = 1.5 ns at tt and ff and 2.5 ns at ss. The counts of the Liberty measurement, two write cycles for the CLK slews and four read slots for two RADDR slews in both directions, are a reservation for a part that is not written yet. The fault run is counted as two cycles per corner, because the ``pulse`` bench stops after failed chain writes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 18 11 11 11 23
+   :widths: 22 18 10 10 10 14 16
 
    * - run
      - per corner
@@ -185,47 +187,57 @@ The table gives the simulated time of each run in write cycles T and read slots 
      - ss
      - ff
      - sum
+     - CPU-minutes
    * - ``array``
      - 34 T + 32 reads
      - 102.2
      - 136.2
      -
      - 238.4
+     - 29.1
    * - ``pulse``
      - 10 T
      - 15.0
      - 25.0
      - 15.0
      - 55.0
+     - 6.8
    * - ``hold``
      - 2 T
      - 3.0
      - 5.0
      - 3.0
      - 11.0
+     - 1.4
    * - Liberty measurement
      - 2 T + 4 reads
      - 9.4
      - 11.4
      - 9.4
      - 30.2
+     - 3.8
    * - fault run
      - 2 T
      - 3.0
      - 5.0
      - 3.0
      - 11.0
+     - 1.4
    * - rf16x8
      - 50 T + 36 reads (ff 16 T + 4 reads)
      - 132.6
      - 182.6
      - 30.4
      - 345.6
+     - 42.3
    * - ``rf16x8_kit``, ``array``
      - 34 T + 32 reads
      - 102.2
      -
      -
      - 102.2
+     - not measured
 
-Block transients run with ``method=trap trtol=7`` and otherwise the characteriser's options, start from ``.ic`` of a table of words and check every storage node against the table at the operating point and at the last time point (``numberbank/rf/block.py``). ``make cost`` uses them now (Register file rf16x8, Reads and energy on the extracted block). At its rates on the block with the resized read path, 3.15 CPU-s of transient per ns at tt and 2.93 at ss, with the tt rate taken for ff, the 345.6 ns of rf16x8 take about 18 CPU-minutes, and about 15 CPU-s of fixed cost come on top of each run. The first block's runs of an earlier set, whose transient share was taken from ngspice's wall-clock account, gave up to 4.69 CPU-s per ns, so the budget test will take the higher rates. The runs with signoff's options that confirm a verdict cost about 12 CPU-s per ns. The rate of the kit array is not measured, because the array is not built.
+The CPU-minutes are those of the transients with the block's options at the committed rates. The fixed cost of 34 CPU-s comes on top of each run, and the runs with signoff's options that confirm a verdict on top of both, once the benches fix their number. The kit array's rate is not measured, because the array is not built.
+
+Block transients run with ``method=trap trtol=7`` and otherwise the characteriser's options, start from ``.ic`` of a table of words and check every storage node against the table at the operating point and at the last time point (``numberbank/rf/block.py``). ``make cost`` uses them now (Register file rf16x8, Reads and energy on the extracted block). Its rates on this machine are less than half the committed ones (Register file rf16x8, Simulation cost).

@@ -1,7 +1,7 @@
 Cells
 =====
 
-The twelve cells of the plan are drawn on the row template (Row template) and signed off by ``signoff run signoff/nb_cells.toml``. Every channel is 0.13 um long except in the pulse generator's delay chain. ``nb_inv_4`` drives the register file's read lines and outputs, and it takes the place of ``nb_fill_2``, which the library gave up to stay at twelve cells, since ``nb_fill_1`` fills every gap. The locked specification still holds the row ``row_height_fill_2`` for that cell, which therefore stands open in ``signoff/pending``.
+The twelve cells of the plan are drawn on the row template (Row template) and signed off by ``signoff run signoff/nb_cells.toml``. Every channel is 0.13 um long except in the pulse generator's delay chain. ``nb_inv_4`` drives the register file's read lines and outputs, and it takes the place of ``nb_fill_2``, which the library gave up to stay at twelve cells, since ``nb_fill_1`` fills every gap. The locked row ``row_height_inv_4`` holds ``nb_inv_4`` to the template height.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,30 @@
 Design review
 =============
 
-The plan of the library and the register file had two reviews before any bench was written, the bench definitions and the row template as built (Benches, Row template) had a third, the routed register file a fourth, and the resized read path a fifth. Each table gives the failing case, its severity, the fix taken into the plan and the test or run that keeps the fix in place. A test or run marked (not built yet) does not exist in the repository yet.
+The plan of the library and the register file, and the parts built from it, had the reviews below. Each table gives the failing case, its severity, the fix taken into the plan and the test or run that keeps the fix in place. A test or run marked (not built yet) does not exist in the repository yet, and its finding stands in ``signoff/pending`` under the review's key and the finding's number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 48
+
+   * - review
+     - key in ``signoff/pending``
+   * - First review of the plan
+     - ``numberbank:review1``
+   * - Second review of the plan
+     - ``numberbank:review2``
+   * - Review of the bench definitions and row template
+     - ``numberbank:review3``
+   * - Review of the routed register file
+     - ``numberbank:review4``
+   * - Review of the bench and budget changes
+     - ``numberbank:review8``
+   * - Review of the read path and block options in the plan
+     - ``numberbank:review6``
+   * - Review of the resized read path
+     - ``numberbank:review5``
+   * - Review of the plan for wider words and a second read port
+     - ``numberbank:review7``
 
 First review of the plan
 ------------------------
@@ -119,8 +142,8 @@ Second review of the plan
      - As suggested. WADDR and WE setup are defined as the select lines SA and SB and the enable EN settled before the pulse can open any word gate. The ``array`` bench applies DIN, WADDR and WE at their Liberty setup, and its read phases check every word, the previously addressed one included.
      - ``array`` bench with the inputs at their Liberty setup, and the Liberty setup measurement (not built yet)
 
-Review of this change
----------------------
+Review of the bench definitions and row template
+-------------------------------------------------
 
 This review read the three limit files, the plan, ``benches.rst`` and ``row_template.rst``, and it simulated nothing, so its figures are estimates from those documents and from the first review's rates.
 
@@ -198,7 +221,7 @@ This review read the three limit files, the plan, ``benches.rst`` and ``row_temp
      - Every shape of a cell lies inside its boundary and the NWell ends at the VDD edge, so a block with an odd number of rows ends on a VDD edge whose NWell reaches the macro boundary. A kit row placed against rf16x8 with its VSS side toward the macro can then bring NMOS Activ within the 0.31 um of NW.d. The track offsets are counted from the die origin, so a core corner off the multiples of 0.48 um in x and 0.42 um in y moves the Metal2 tracks off the site centres.
      - Partly. ``row_template.rst`` holds between abutting rows, but it leaves the macro's edge rows and the core origin to the flow.
      - minor
-     - rf16x8 has 20 rows, so both macro edges are VSS and the NWell stays 1.60 um inside the boundary. The flow puts the core corner at (0.72, 0.84) um and the Metal2 and Metal4 tracks at offset 0 from the die origin, so they lie on the site centres and on a parent's 0.48 um tracks (fourth review, no. 5).
+     - rf16x8 has 20 rows, so both macro edges are VSS and the NWell stays 1.60 um inside the boundary. The flow puts the core corner at (0.72, 0.84) um and the Metal2 and Metal4 tracks at offset 0 from the die origin, so they lie on the site centres and on a parent's 0.48 um tracks (Review of the routed register file, no. 5).
      - ``tests/test_flow.py`` checks the row count, the edge rows and the track origin of the routed DEF; DRC of a test placement of rf16x8 between kit rows of both orientations (not built yet)
 
 Review of the routed register file
@@ -218,7 +241,7 @@ This review read the plan, the first review, the limit files, the issue that bui
    * - 1
      - The read path at ss is estimated at 1574 ps with dense wires against the 1500 ps row, with eight stages from RADDR to RDATA. The R inverter and the bitline restore inverter each cost about 70 to 120 ps.
      - serious
-     - Not changed in this block. The ``array`` bench measures ``read_ps`` on the extracted block. If it misses, the inversion moves into the write data path (DIN through an inverter and ``nb_buf_4``, the latches holding !DIN, and ``nb_buf_4`` alone after the bitline), which is a change of the plan's circuit and needs its own review. A first figure on the extracted block comes from ``make cost`` (Register file rf16x8, Simulation cost). Changed later: the first block read in 2030 ps at ss in ``make cost``, and the resized read path (Register file rf16x8, Read path) reads in 1296 ps.
+     - Not changed in this block. The ``array`` bench measures ``read_ps`` on the extracted block. If it misses, the inversion moves into the write data path (DIN through an inverter and ``nb_buf_4``, the latches holding !DIN, and ``nb_buf_4`` alone after the bitline), which is a change of the plan's circuit and needs its own review. A first figure on the extracted block comes from ``make cost`` (Register file rf16x8, Simulation cost). Changed later: the first block read in 2030 ps at ss in ``make cost``, and the resized read path (Register file rf16x8, Read path) meets the specification's ``read_delay`` there (Register file rf16x8, Reads and energy on the extracted block).
      - ``array`` bench ``read_ps`` at ss (not built yet)
    * - 2
      - Taps at alternate positions shift the bit columns of neighbouring rows, which lengthens the bitlines and data lines.
@@ -256,6 +279,101 @@ This review read the plan, the first review, the limit files, the issue that bui
      - ``flow/merge.py`` fails unless every file holds exactly one cell named as the file and no name comes from two files, and fails on a placed master with no GDS.
      - ``tests/test_flow.py``, a merge without ``nb_tie_1``'s GDS fails
 
+Review of the bench and budget changes
+--------------------------------------
+
+One reviewer saw the requirements, the plan as changed from its fixed budget of 350 ns and 50 ns to a budget measured on the extracted block with long sequences split into segments, the bench definitions and the three work items built on that change, and ran no simulation, so its figures are hand estimates from the kit's Liberty at 14 CPU-s per simulated ns of rf16x8 and 21 of the kit array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - At 12 CPU-minutes a run holds 51 ns of rf16x8, so every pass falls in a different segment from its reads. A later segment that starts from an .ic of the intended data reads back its own .ic, and an array in which no word gate opens at ss passes ``write_errors``.
+     - serious
+     - Every segment fails unless each storage node is within 10 % of VDD of its .ic level at the operating point, and at its last time point fails unless all 128 storage nodes equal the table of the data written by then.
+     - ``tests/test_rf_block.py``, ``test_the_deck_sets_every_storage_node_and_measures_it_at_both_ends``, ``test_a_storage_node_off_its_level_fails`` and ``test_a_storage_node_off_the_table_at_the_end_fails``, on the storage checks that ``make cost`` applies to each of its runs; the ``array`` bench's segments with these checks, and a test in which one storage node wrong at a segment's end fails the bench (not built yet)
+   * - 2
+     - The budget test was a single sum, which 345.6 ns passed while one run at ss took 31.8 CPU-minutes. The serial bisection, the CI stage order and the fault's copy and extraction were not counted, and benches built later had no reservation.
+     - serious
+     - The budget test checks each run against 12 CPU-minutes, the longest serial chain against 40 minutes on 8 cores and the total against 120 CPU-minutes, with reservations for the benches not built yet. The limits were later stated as counts at committed rates, never as measured times.
+     - The budget test with one run 1 ns over each limit, which fails (not built yet)
+   * - 3
+     - Energy ratios taken over different cycles of the two arrays depend on how many bits change per write. With h bits changing, the estimated write ratio runs from 0.42 (kit h = 6) to 0.69 (kit h = 2), on either side of the 0.6 of ``write_energy_stretch``.
+     - serious
+     - The kit array runs a named subset of rf16x8's cycles with the same input history, the ratios are taken over exactly that subset in both arrays, and both reports list their windows.
+     - A test that fails when the window lists of the two arrays differ (not built yet)
+   * - 4
+     - Inputs that change half a cycle before the edge at a 1.5 ns cycle change 0.75 ns after the previous edge, before P closes (about 0.95 ns in a kit-cell stand-in), so each word takes part of the next word's data.
+     - serious
+     - Until the register file's Liberty exists, the inputs change a fixed time after the CLK edge that the run shows to be at least 100 ps after the far latch has closed.
+     - The ``array`` bench, which fails when an input changes before the measured close (not built yet)
+   * - 5
+     - ``hold_covers_pulse`` compared two simulations of one definition, so its least of 12 values was noise and could be negative on a correct design. The rebuilt tolerance alone allows about 9 ps. The bench also never moved an input inside the window.
+     - serious
+     - The Liberty hold carries a guard band of the larger of 2 % and 10 ps above the measured close. The ``hold`` bench moves the pins at the Liberty hold and reports ``kept``, and a DIN edge 30 % short of the hold must change the far latch.
+     - ``hold`` bench at every corner with its short-edge write, and the Liberty hold with its guard band (not built yet)
+
+Review of the read path and block options in the plan
+-----------------------------------------------------
+
+One reviewer read the requirements, the plan as changed to size the read path for its wires and to run block transients with ``method=trap trtol=7``, the limits and the project's description of the block, and ran a copy of the row-placement loop but no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - A four-times inverter of about 6 sites for R (or a NAND of 8 sites for RB) pushes a latch of the top word row past its interior tap at site 108, and the row then ends at site 132, so the block needs 134 sites and 4529.5 um2, over the 4,500 um2 goal.
+     - serious
+     - The generator places the word rows' taps itself, at both ends and once between the third and fourth bit pair, which aligns the columns and leaves room for 8 more sites at the decoder end in 128 sites. It fails a row that does not fit.
+     - ``tests/test_rf_generator.py``, ``test_a_word_row_that_does_not_fit_fails`` with the decoder end 2, 8 and 9 sites wider; ``tests/test_flow.py``, ``test_word_rows_have_their_taps_at_both_ends_and_one_inside``
+   * - 2
+     - With 1 % allowed between the option sets, a read of 1490 ps with the block options and 1505 ps with signoff's passes both the comparison and ``read_delay``.
+     - serious
+     - The comparison fails beyond 2 ps on the read delay or 0.5 % on a window energy, on the slowest read slot and the first write at ss. ``read_ps`` is taken from a re-run of its slot with signoff's options, as ``make cost`` already takes its slowest read.
+     - ``tests/test_rf_cost.py``, ``test_block_options_agree_with_signoffs_on_the_slowest_read_and_a_write``, ``test_the_delay_bound_of_the_comparison`` and ``test_the_energy_bound_of_the_comparison``; the ``array`` bench's re-run of its ``read_ps`` slot with signoff's options (not built yet)
+   * - 3
+     - A runt pulse from the short-chain fault, the last bisection step of the ``pulse`` bench, the ``kept`` runs of the ``hold`` bench and its edge 30 % short of the hold are decided at a threshold that the comparison's full-swing read does not test.
+     - serious
+     - Every such deciding run is confirmed by a re-run with signoff's options (the last bracket of the bisection at ss and ff, the fault's writes at ss, the ``kept`` runs and the short edge), and the budget counts the re-runs.
+     - ``pulse`` and ``hold`` benches and the ``short_pulse_chain`` fault run, each with its confirming runs (not built yet)
+   * - 4
+     - A four-times inverter makes a thirteenth cell, while the first release asks for 8 to 12.
+     - serious
+     - A new drive takes the place of a cell that the block can do without. ``nb_inv_4`` took the place of ``nb_fill_2``, because ``nb_fill_1`` fills every gap. The locked row that still named ``nb_fill_2`` was settled later (Review of the resized read path, no. 1).
+     - ``signoff run signoff/nb_cells.toml`` with twelve cells
+   * - 5
+     - One strong inverter after an inverting bitline leaves the kit array, whose ``sg13g2_ebufn_2`` does not invert, a two-stage buffer, and the kit has no NAND2 or NOR2 above drive 2, so the read ratio would measure the periphery and not the cells.
+     - serious
+     - Every stage uses a function and drive that the kit has. One fixed map in the generator sends each library cell to its kit cell and fails an instance without one. The kit array stores its data inverted, so both arrays end in the same output stage.
+     - ``tests/test_rf_generator.py``, ``test_every_instance_has_a_kit_cell``, ``test_an_instance_without_a_kit_cell_fails`` and ``test_every_kit_cell_of_the_map_is_in_the_kit``; the kit array's netlist test (not built yet)
+   * - 6
+     - The comparison runs were not counted, and the rates per simulated ns include about 15 CPU-s of netlist reading per run, so short runs such as bisection steps are under-counted.
+     - minor
+     - The budget counts the comparison and confirming runs, and each run's fixed cost apart from its simulated time. ``make cost`` prints each run's fixed time apart from its rate per ns.
+     - The budget test (not built yet)
+   * - 7
+     - A stronger address input stage draws its charge from the ideal sources of the bench, which ``read_fj`` did not count.
+     - minor
+     - Write and read energy include the energy that the input sources deliver into the pins, as the window energies of ``make cost`` do.
+     - ``tests/test_rf_block.py``, ``test_the_input_sources_deliver_energy_into_the_pins``; the ``array`` bench's hand calculation of the read energy (not built yet)
+   * - 8
+     - The plan said that a bitline never floats, but the first block deselects the word being left at 210 ps and selects the new one at 916 ps, so the bitlines float for about 700 ps at ss.
+     - minor
+     - The plan's text was corrected. The floating and the fighting time are both part of the measured read, and the sizing keeps them short. ``make cost`` gives every read's time without a driver.
+     - ``make cost`` at ss, and ``tests/test_rf_block.py``, ``test_every_read_gives_its_delay_split_and_time_without_a_driver``; the ``array`` bench's read delay and energy (not built yet)
+
 Review of the resized read path
 -------------------------------
 
@@ -273,8 +391,8 @@ One reviewer saw the specification, the work item and the plan, with a descripti
    * - 1
      - The locked row ``row_height_fill_2`` judges ``nb_fill_2``, which left the library, and every locked row names one of the first twelve cells, so no cell can leave without failing a locked row.
      - serious
-     - Kept, as the plan's Cells section asks. The row stands open in ``signoff/pending`` as a disagreement between the plan and the lock, which only the lock's owner can settle. The candidates of the what-if runs that need no four-times inverter (a wider driver NMOS, a wider NAND) each gave 1840 ps or more at ss.
-     - ``signoff run signoff/nb_cells.toml``, in which ``row_height_fill_2`` fails and stands open
+     - Settled by the lock's owner, who replaced the row with ``row_height_inv_4``, the same bar on ``nb_inv_4``, the cell that took ``nb_fill_2``'s place. The library keeps its twelve cells.
+     - ``signoff run signoff/nb_cells.toml``, in which ``row_height_inv_4`` passes
    * - 2
      - The map sends ``nb_readdrv_1`` to ``sg13g2_ebufn_2``, a buffer, while ``sg13g2_einvn_2`` has the driver's function. The buffer's input and enable inverters and the inverted storage's extra stage on the data lines are paid by the kit array alone, which favours the library in both energy ratios.
      - serious
@@ -288,8 +406,8 @@ One reviewer saw the specification, the work item and the plan, with a descripti
    * - 4
      - A rising bitline is enabled by RB through the PMOS stack, not by R, so the stage split misstates the slowest reads, which all end on rising bitlines. The wider NMOS and the four-times output gate load the bitline, and the R inverter loads RB.
      - moderate
-     - Changed. The driver now has 0.97 um PMOS (the whole strip) and 0.68 um NMOS, and the slowest read at ss fell from 1360 ps to 1296 ps. The results state that RB to R and R to the bitline together are the RB-to-bitline time of a rising bitline. The split is still taken from R for every bit.
-     - ``make cost`` at ss (Register file rf16x8, Reads and energy on the extracted block)
+     - Changed. The driver now has 0.97 um PMOS (the whole strip) and 0.68 um NMOS, and the slowest read at ss became faster than the 1360 ps of the reviewed driver (Register file rf16x8, Reads and energy on the extracted block). The stage split now follows the measured direction of each bitline. A rising bitline is split into RADDR to RB, RB to the bitline and the bitline to RDATA, and a falling one into RADDR to RB, RB to R, R to the bitline and the bitline to RDATA. The time without a driver is taken for each bit from the edges that act on that bit's direction.
+     - ``make cost`` at ss (Register file rf16x8, Reads and energy on the extracted block), and the split tests of ``tests/test_rf_block.py``
    * - 5
      - Each RADDR pin now loads an ``nb_inv_4`` and two NAND2 inputs, about 80 % more than before, which the 80 ps ideal input ramps of ``make cost`` hide.
      - moderate
@@ -312,3 +430,43 @@ One reviewer saw the specification, the work item and the plan, with a descripti
      - ``test_block_options_agree_with_signoffs_on_the_slowest_read_and_a_write``
 
 The reviewer also worked through these cases and found them sound: address changes in which bits fall are the slowest, because the complement adds a stage, and both 15 to 0 and 5 to 10 are in ``make cost``; a NAND whose two inputs switch together is 9 to 18 ps slower than one with a single input switching; with rising address bits the old word lets go 11 to 37 ps before the new one drives, so no two words fight; the bitlines droop by less than 1 mV while they float; the row's cells end at site 121 with taps 30.72 um and 29.76 um apart and every P+ Activ in NWell within about 14.9 um of an NWell tie; the output polarity holds in both arrays; and the map covers every cell that the generator uses.
+
+Review of the plan for wider words and a second read port
+---------------------------------------------------------
+
+One reviewer saw the requirements, the plan for the second release with its changed CI section, the locked specification and the report of the held-out 16 by 32 probe, ran small ngspice stand-ins with kit cells in place of the library's and guessed wire loads, and recomputed the areas and budgets by hand, but read none of the project's files and did not run the extracted block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - The characterisation cut to half (31 to 52 CPU-minutes), 120 CPU-minutes of block transients and about 7 CPU-minutes of the wide block's flow and sign-off come to 158 to 179 CPU-minutes, or 79 to 90 minutes on 2 cores. The committed rates were the lowest measured, while the same run cost 2.93, 5.57 and 6.95 CPU-s per ns on three machines, so a run counted at 12 CPU-minutes can exceed signoff's 30-minute run limit.
+     - serious
+     - The committed rates are the highest measured on a machine of the project's kind, and each bench's ``minutes`` is twice its count at those rates. The wide block has its own count of 60 CPU-minutes. The CI target is 30 minutes on 8 cores. The time on 2 cores is measured under ``taskset -c 0,1`` and stands in ``signoff/pending`` while it exceeds 60 minutes.
+     - The budget test at the committed rates, and a CI run under ``taskset -c 0,1`` (both not built yet)
+   * - 2
+     - Without tt, the wide block's extracted netlist is never checked against its model at a typical corner, its tt Liberty hold is not checked, and its energy is reported only at ss, at 0.81 of the nominal figure by VDD squared.
+     - serious
+     - The wide block keeps ``write_errors`` and ``read_delay`` at tt and ss and the pulse and hold rows at every corner, and its energy is reported at tt. The tt sequence may be shorter than the ss one if it writes and reads every bit at both values.
+     - The wide block's ``array`` and ``hold`` benches at tt (not built yet)
+   * - 3
+     - Four times the load on the read predecode lines adds 125 to 300 ps from RADDR to RB at ss in a kit-cell stand-in, against the 204 ps by which rf16x8 meets ``read_delay``, and the probe's bitline-to-RDATA stage gained 94 ps that segmenting does not remove.
+     - serious
+     - The wide read path is budgeted stage by stage at ss in a schematic estimate with the probe's wire loads before layout, and the 94 ps are explained. The floorplan may place one decoder column in the middle of the row. ``read_delay`` stays at 1500 ps.
+     - The schematic estimate of the wide read path, then the ``array`` bench at ss on the wide block (not built yet)
+   * - 4
+     - One ``nb_buf_4`` that drives 64 word gates over a 233 um trunk narrows a 506 ps pulse at ss to 71 ps at the far gate's output (14 ps at ff), and any buffer closes the pulse about 170 ps later at ss.
+     - serious
+     - PCLK gets one ``nb_buf_4`` for each segment column, each loaded like the PCLK of rf16x8. The ``pulse`` and ``hold`` benches take the worst column, and the buffers' delay counts in the Liberty hold of DIN, WADDR and WE.
+     - The ``pulse`` bench at every corner on the worst column, and the ``hold`` bench (not built yet)
+   * - 5
+     - A two-port segment holds 161 sites of cells, more than two tap gaps of 73 sites can hold, so it needs three taps, and rf16x32r2 then takes 22,251 um2, over the 22,000 um2 goal.
+     - moderate
+     - A two-port segment has three taps and 167 sites, and the area goal of rf16x32r2 is 22,300 um2 until the merged bit cell.
+     - The generator's row-fit test at two read ports, and signoff's area goal of rf16x32r2 (not built yet)

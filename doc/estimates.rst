@@ -3,7 +3,7 @@ Schematic estimates
 
 Three circuits of the register file were sized before its layout exists, by ngspice testbenches on the cells' schematics with wires modelled as RC ladders. The scripts are in ``numberbank/estimates/`` and write their decks under ``build/estimates/``. The deck of each ss run is kept in ``doc/estimates/``, written by the script with ``--deck`` (its second line names the command). These are estimates only. The register file's own benches on the extracted block (Benches) judge the specification's rows.
 
-Each script reads its limits from the specification's rows in ``signoff/rf16x8.limits.toml``. A figure exactly at its row's max or min passes, as in signoff. A row without ``corners`` holds at every corner. At a corner that a row does not name, the script prints its figures without judging them against that row.
+Each script reads its limits from the specification's rows in ``signoff/rf16x8.limits.toml``. A figure exactly at its row's max or min passes, as in signoff. A row without ``corners`` holds at every corner. A row's ``corners`` must be a list of the corner names. At a corner that no row of a script names, the script prints its figures and fails, because nothing was judged.
 
 Wires are minimum-width Metal1 or Metal2 with the resistance and capacitance per um that the coefficients of the kit's Magic extraction file ``ihp-sg13g2-extract.tech`` (typical style) give, in ``numberbank/estimates/wires.py``. Two cases bracket the neighbours that routing will give a line.
 

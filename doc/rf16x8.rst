@@ -118,36 +118,7 @@ The read path was sized on the extracted block of the first routed block, which 
      - ``nb_inv_1``, then ``nb_buf_4`` onto RDATA
      - one ``nb_inv_4`` onto RDATA
 
-The candidates were weighed first on copies of the first block's extracted netlist in which the devices of one stage were scaled in width (the output stage was replaced by one inverter onto RDATA), at ss with the block's options, on the reads 5 to 10 and 0 to 15 of ``make cost``. These were one-off runs of 2026-12-20 whose scripts were not kept. A stronger stage is also a larger load on the stage before it, and the scaled copies carry that load.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 60 20 20
-
-   * - candidate, alone
-     - 5 to 10 (ps)
-     - 0 to 15 (ps)
-   * - none (the first block)
-     - 2029
-     - 1980
-   * - one inverter of four times the drive as the output stage
-     - 1684
-     - 1632
-   * - address complements four times, predecode NORs twice as wide
-     - 1790
-     - 1747
-   * - read driver NMOS 0.74 um
-     - 1895
-     - 1840
-   * - R inverter four times
-     - 1913
-     - 1871
-   * - RB NAND twice as wide
-     - 2020
-     - 1990
-   * - all but the wider NAND
-     - 1278
-     - 1336
+The candidates were weighed first on copies of the first block's extracted netlist in which the devices of one stage were scaled in width, at ss with the block's options. Those runs were made once and their scripts were not kept, so neither their figures nor their ranking of the candidates is given here. The chosen path is measured as a whole by ``make cost`` (Reads and energy on the extracted block).
 
 A NOR2 twice as wide has no kit counterpart, so the predecode lines take a NAND2 and a four-times inverter instead. The schematic estimate of the new path (Schematic estimates, Read path) gives 1195 ps at ss with dense wires. After these changes every slowest read ended on a rising bitline, which the driver's PMOS stack pulls up, so the driver's PMOS was widened to fill its strip and its NMOS narrowed to 0.68 um (Cells, Read driver).
 
@@ -206,7 +177,7 @@ Floorplan and flow
    * - periphery
      - global and detailed placement of the other cells, then fill with ``nb_fill_1``
    * - routing
-     - Metal2 to Metal5; the script fails when the detailed router's report (``5_route_drc.rpt``) is missing, holds a line that ``flow/route_drc.tcl`` cannot read, or lists a violation
+     - Metal2 to Metal5; before anything is written, the script fails when the detailed router's report (``5_route_drc.rpt``) is missing, holds a line that ``flow/route_drc.tcl`` cannot read, or lists a violation, and ``flow/Makefile`` removes the outputs of an earlier or a failed route
    * - outputs
      - ``build/rf16x8/6_final.{odb,def,gds}`` and the abstract ``rf/rf16x8.lef``
 
@@ -276,7 +247,25 @@ The run starts from an operating point in which every storage node (Q of each la
      - 17.0
      - from 5 to 10 (all four), to the end at 20.0
 
-Each read changes every RDATA bit and reads the nearest (0) or the farthest (15) word row or a middle one. A read fails unless RDATA holds the stored word 0.1 ns before the next edge (no bit between 10 % and 90 % of VDD). Its delay is the latest over the bits of the last 50 % crossing of RDATA after the RADDR edge, taken from the waveforms that ngspice writes (``wrdata``), so a bit that glitches through 50 % and settles later counts at its settling crossing. The same waveforms give the stage split of each read by the last 50 % crossings of the new word's RB and R, the bitline and RDATA of its slowest bit. The time without a driver runs from the old word's deselection (the earlier of its RB rising and R falling) to the new word's selection (the later of its RB falling and R rising); a negative time would mean that both drive.
+Each read changes every RDATA bit and reads the nearest (0) or the farthest (15) word row or a middle one. A read fails unless RDATA holds the stored word 0.1 ns before the next edge (no bit between 10 % and 90 % of VDD). Its delay is the latest over the bits of the last 50 % crossing of RDATA after the RADDR edge, taken from the waveforms that ngspice writes (``wrdata``), so a bit that glitches through 50 % and settles later counts at its settling crossing.
+
+Every crossing is taken in the sense of the line's move, and every line must have settled within 10 % of VDD of its new level at the sampling time: the new word's RB low and R high, the old word's RB high and R low, each bitline at the inverse of the stored bit. A bitline whose last crossing goes against the stored bit fails the read. The driver's pull-up is enabled by RB and its pull-down by R, so the stage split and the time without a driver follow each bitline's direction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - bitline
+     - stages
+     - time without a driver
+   * - rising
+     - RADDR to RB, RB to the bitline, the bitline to RDATA
+     - from the old word's R falling to the new word's RB falling
+   * - falling
+     - RADDR to RB, RB to R, R to the bitline, the bitline to RDATA
+     - from the old word's RB rising to the new word's R rising
+
+The split is that of the slowest bit. The time without a driver is given as the least and the greatest over the bits, and a negative time means that both words drive the bitline.
 
 The energy of a window is the power that the supply and every input source deliver into the block, integrated over 3 ns from 77 ps before the window's edge (the start of the input ramp, less 10 ps), less the leakage power measured over the idle window times 3 ns. The slowest read is then run again alone with signoff's transient options, from ``.ic`` with the storage and the inputs that the sequence holds just before it and its RADDR edge 0.2 ns after the start. Its delay is the one compared with the specification's ``read_delay``.
 
@@ -285,19 +274,18 @@ Block transients run with ``method=trap trtol=7`` and otherwise the characterise
 Results
 ~~~~~~~
 
-``make cost`` in the run of 2026-12-20 on the block with the resized read path (the layout of the commit that adds these figures). Delays are in ps; the split is that of the slowest RDATA bit, whose bitline rises in every read. A rising bitline is enabled by RB through the driver's PMOS stack, so for it RB to R and R to the bitline together are the time from RB to the bitline.
+``make cost`` in a run of 2026-12-20 on the block with the resized read path, with the split and the time without a driver taken by bitline direction. Delays are in ps. In every read the slowest bit's bitline rises, so its split runs through RB.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 12 10 10 10 12 12 12 12
+   :widths: 10 12 10 8 12 12 14 22
 
    * - corner
      - read
      - delay
      - bit
      - RADDR to RB
-     - RB to R
-     - R to bitline
+     - RB to bitline
      - bitline to RDATA
      - no driver
    * - ss
@@ -305,156 +293,121 @@ Results
      - 1296
      - 1
      - 482
-     - 131
-     - 504
+     - 635
      - 178
-     - 411
+     - 212 to 411
    * -
      - 0 to 15
      - 1197
      - 5
      - 391
-     - 121
-     - 502
+     - 622
      - 184
-     - 265
+     - 67 to 265
    * -
      - 15 to 5
      - 1260
      - 1
      - 438
-     - 125
-     - 519
+     - 644
      - 178
-     - 321
+     - 126 to 321
    * -
      - 5 to 10
      - 1235
      - 2
      - 457
-     - 120
-     - 480
+     - 600
      - 178
-     - 355
+     - 160 to 355
    * - tt
      - 15 to 0
      - 806
      - 1
      - 310
-     - 78
-     - 316
+     - 394
      - 103
-     - 251
+     - 130 to 251
    * -
      - 0 to 15
      - 748
      - 5
      - 256
-     - 73
-     - 314
+     - 387
      - 106
-     - 164
+     - 43 to 164
    * -
      - 15 to 5
      - 786
      - 1
      - 283
-     - 76
-     - 325
+     - 401
      - 102
-     - 195
+     - 76 to 195
    * -
      - 5 to 10
      - 771
      - 2
      - 295
-     - 72
-     - 300
+     - 373
      - 103
-     - 217
+     - 99 to 217
 
-The slowest read, 15 to 0, run again alone from ``.ic`` with signoff's options gave 1296 ps at ss and 806 ps at tt, against the specification's 1500 ps. Every read at ss settles within 1400 ps, which leaves 100 ps for the address changes of the ``array`` bench that ``make cost`` does not make. The comparison test in the same session gave 1295.6 ps with the block's options against 1295.8 ps with signoff's, 626.8 fJ against 626.1 fJ for that read window and 263.6 fJ against 263.3 fJ for the first write alone.
+The slowest read, 15 to 0, run again alone from ``.ic`` with signoff's options gave its delay of the table within 0.5 ps at both corners, against the specification's 1500 ps. Every read at ss settles within 1400 ps, which leaves 100 ps for the address changes of the ``array`` bench that ``make cost`` does not make. The bitlines float between 43 and 411 ps, and in no read do two words drive one bitline together. The comparison test of 2026-12-20 on the same layout gave 1295.6 ps with the block's options against 1295.8 ps with signoff's, 626.8 fJ against 626.1 fJ for that read window and 263.6 fJ against 263.3 fJ for the first write alone.
 
-The first routed block, with the read path of the plan's first release, gave the figures below in ``make cost`` of 2026-12-20 on the block routed from commit f589565. Its slowest read, 5 to 10, took 2030 ps at ss and 1244 ps at tt when run again alone with signoff's options.
+The first routed block, with the read path of the plan's first release, gave the figures below in ``make cost`` of 2026-12-20 on the block routed from commit f589565. Its slowest read, 5 to 10, took 2030 ps at ss and 1244 ps at tt when run again alone with signoff's options. Its other stages and its time without a driver were taken by an earlier measure, which split every bit through R, and are not given here.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 12 12 12 12 12 12
+   :widths: 16 16 16 26 26
 
    * - first block
      - read
      - delay
      - RADDR to RB
-     - RB to R
-     - R to bitline
      - bitline to RDATA
-     - no driver
    * - ss
      - 15 to 0
      - 1862
      - 518
-     - 244
-     - 617
      - 482
-     - 471
    * -
      - 0 to 15
      - 1973
      - 633
-     - 220
-     - 554
      - 566
-     - 713
    * -
      - 15 to 5
      - 1910
      - 563
-     - 252
-     - 615
      - 482
-     - 453
    * -
      - 5 to 10
      - 2026
      - 669
-     - 232
-     - 562
      - 563
-     - 696
    * - tt
      - 15 to 0
      - 1140
      - 337
-     - 152
-     - 368
      - 284
-     - 294
    * -
      - 0 to 15
      - 1212
      - 407
-     - 137
-     - 332
      - 337
-     - 445
    * -
      - 15 to 5
      - 1169
      - 360
-     - 157
-     - 368
      - 284
-     - 279
    * -
      - 5 to 10
      - 1242
      - 429
-     - 144
-     - 336
      - 333
-     - 434
 
-The output stage gained most, 300 to 390 ps at ss, and the time without a driver fell from 450 to 710 ps to 265 to 411 ps. R to the bitline is still the longest stage. Its slowest bit rises through the driver's PMOS stack, which now fills its strip, and the output stage's four-times gate adds about 7 fF to each bitline. A driver of 0.92 um PMOS and 0.72 um NMOS, tried first, read in 1360 ps at ss (15 to 0).
+The output stage gained most, 300 to 390 ps at ss. RB to the bitline is now the longest stage. The slowest bit rises through the driver's PMOS stack, which now fills its strip, and the output stage's four-times gate adds about 7 fF to each bitline. A driver of 0.92 um PMOS and 0.72 um NMOS, tried first, read in 1360 ps at ss (15 to 0).
 
 .. list-table::
    :header-rows: 1
@@ -503,7 +456,7 @@ The output stage gained most, 300 to 390 ps at ss, and the time without a driver
 
 The stronger stages left the read energy within 4.8 % below and 1.0 % above the first block's, read by read: the read from 15 to 0 takes 4.6 to 4.8 % less and the others between 0.7 % less and 1.0 % more. The output stage lost two of its three inverters and the bitlines float for a shorter time, while the address complements, line drivers and R inverters are four times wider. The leakage rose by 3.8 to 7.8 %. Write 0, which holds the change of WADDR and DIN to the next write's values, fell by 5.6 to 5.8 % and write 1, which holds the fall of WE, rose by 3.3 to 3.4 %. The write port's circuit is unchanged, while its pins and periphery cells were placed anew. Write 0 and write 1 are not two samples of one write. The ``array`` bench will give the energy per access over its cycles.
 
-The R-to-bitline stage at ss was compared once with a hand calculation (``test_the_r_to_bitline_stage_at_ss_is_within_a_factor_of_two_of_the_hand_calculation``). It takes the falling bitline that crosses last in the slowest read, bl5 at 434 ps after R. Its capacitance is 44.3 fF: 25.1 fF of extracted wiring (every capacitor on the net, to the rails and to other nets), 10.3 fF of drain junctions of the 16 read drivers from their extracted areas and perimeters at the kit's zero-bias values, and 8.9 fF of the output inverter's gate at 10 fF/um2. The read driver of ``build/extracted/nb_readdrv_1.spice`` sinks 75.7 uA with Z at VDD and 68.9 uA with Z at VDD/2 (A and R at VDD, ss), 72.3 uA on average. C times VDD/2 over that current gives 331 ps, and the simulated stage is 1.31 times longer, because R is only at 50 % when the stage starts. In the first block the same calculation gave 438 ps for bl1 (47.1 fF, 58.1 uA) against 610 ps simulated.
+The R-to-bitline stage at ss was compared once with a hand calculation (``test_the_r_to_bitline_stage_at_ss_agrees_with_the_hand_calculation``). It takes the falling bitline that crosses last in the slowest read, bl5 at 434 ps after R. Its capacitance is 44.3 fF: 25.1 fF of extracted wiring (every capacitor on the net, to the rails and to other nets), 10.3 fF of drain junctions of the 16 read drivers from their extracted areas and perimeters at the kit's zero-bias values, and 8.9 fF of the output inverter's gate at 10 fF/um2. The read driver of ``build/extracted/nb_readdrv_1.spice`` sinks 75.7 uA with Z at VDD and 68.9 uA with Z at VDD/2 (A and R at VDD, ss), 72.3 uA on average. C times VDD/2 over that current gives 331 ps, and the simulated stage is 1.31 times longer, because R is only at 50 % when the stage starts. The test accepts a ratio from 0.75 to 1.75, so the simulated figure halved (0.66) or doubled (2.62) fails it. In the first block the same calculation gave 438 ps for bl1 (47.1 fF, 58.1 uA) against 610 ps simulated.
 
 Simulation cost
 ---------------

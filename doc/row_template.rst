@@ -112,7 +112,7 @@ Signal pins are on Metal1. Every signal pin contains at least one access point, 
 Taps
 ----
 
-The row cells contain no ties. ``nb_tap_1`` is 2 sites (0.96 um) wide, of LEF class CORE WELLTAP, and holds a substrate tie above VSS and an NWell tie below VDD. Each tie is an Activ strip 0.48 um wide and 0.30 um high, inset 0.24 um from the cell's sides, with one contact and a Metal1 strap 0.16 um wide to its rail. ``nb_fill_1`` and ``nb_fill_2`` hold only the rails, the NWell and the pSD band.
+The row cells contain no ties. ``nb_tap_1`` is 2 sites (0.96 um) wide, of LEF class CORE WELLTAP, and holds a substrate tie above VSS and an NWell tie below VDD. Each tie is an Activ strip 0.48 um wide and 0.30 um high, inset 0.24 um from the cell's sides, with one contact and a Metal1 strap 0.16 um wide to its rail. ``nb_fill_1`` holds only the rails, the NWell and the pSD band.
 
 .. list-table::
    :header-rows: 1

@@ -19,16 +19,21 @@ export TECH_LEF LIB_LEFS TOP OUT PERIPHERY_ROWS CORE_SITES THREADS
 export ABSTRACT := $(ROOT)/build/rf/$(TOP).lef
 export NETLIST := $(ROOT)/rf/$(TOP).v
 export ARRAY := $(ROOT)/rf/$(TOP)_array.tcl
+ROUTED := $(OUT)/6_final.odb $(OUT)/6_final.def $(OUT)/6_final.v $(ABSTRACT)
 
 .PHONY: all route gds picture clean
+.DELETE_ON_ERROR:
 
 all: gds
 
 route: $(OUT)/6_final.odb
 
+# make knows only the database as a target, so the recipe removes the other outputs itself, those of an earlier
+# route before it starts and its own when it fails
 $(OUT)/6_final.odb: rf.tcl route_drc.tcl $(NETLIST) $(ARRAY) $(LIB_LEFS)
 	mkdir -p $(OUT) $(dir $(ABSTRACT))
-	openroad -exit -no_init -log $(OUT)/route.log rf.tcl > $(OUT)/route.out 2>&1 || { tail -20 $(OUT)/route.out; exit 1; }
+	rm -f $(ROUTED)
+	openroad -exit -no_init -log $(OUT)/route.log rf.tcl > $(OUT)/route.out 2>&1 || { rm -f $(ROUTED); tail -20 $(OUT)/route.out; exit 1; }
 
 gds: $(OUT)/6_final.gds
 

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import limits_file
 from numberbank.characterise import ngspice
 from numberbank.characterise.ngspice import CORNERS, CharacteriseError, Worker
 from numberbank.estimates import pulse
@@ -51,14 +52,42 @@ def test_clkdb_falls_while_clk_is_high(name, offset, passed):
 
 
 @pytest.mark.parametrize("corner", sorted(CORNERS))
-def test_limits_are_the_specification_rows(corner):
-    assert pulse.limits(CORNERS[corner], ROOT) == {"pulse_writes": 1, "pulse_margin": pytest.approx(1.25)}
+def test_limits_are_read_from_the_rows(tmp_path, corner):
+    limits_file(tmp_path, '[[spec]]\nname = "pulse_writes"\nmin = 2\n\n'
+                          '[[spec]]\nname = "pulse_margin"\nmin = 1.5\ncorners = ["ss"]\n')
+    margin = 1.5 if corner == "ss" else None
+    assert pulse.limits(CORNERS[corner], tmp_path) == {"pulse_writes": 2, "pulse_margin": margin}
 
 
-@pytest.mark.parametrize("writes, offset, result", [(1, 0.0, "PASS"), (1, -1e-4, "FAIL"), (1, 1e-4, "PASS"), (0, 0.75, "FAIL")])
-def test_a_margin_just_under_the_limit_fails(writes, offset, result):
+@pytest.mark.parametrize("writes, margin, result", [(0, 0.0, "PASS"), (0, -1e-4, "FAIL"), (0, 1e-4, "PASS"), (-1, 0.75, "FAIL")])
+def test_a_figure_just_under_its_min_fails(writes, margin, result):
     least = pulse.limits(SS, ROOT)
-    assert pulse.verdict({"writes": writes, "margin": least["pulse_margin"] + offset}, least) == result
+    found = {"writes": least["pulse_writes"] + writes, "margin": least["pulse_margin"] + margin}
+    assert pulse.verdict(found, least) == result
+
+
+@pytest.mark.parametrize("writes, result", [(1, "PASS"), (0, "FAIL")])
+def test_a_row_for_other_corners_is_not_judged(tmp_path, writes, result):
+    limits_file(tmp_path, '[[spec]]\nname = "pulse_writes"\nmin = 1\ncorners = ["ss"]\n\n'
+                          '[[spec]]\nname = "pulse_margin"\nmin = 1.25\ncorners = ["tt"]\n')
+    least = pulse.limits(SS, tmp_path)
+    assert least == {"pulse_writes": 1, "pulse_margin": None}
+    assert pulse.verdict({"writes": writes, "margin": 0.0}, least) == result
+
+
+def test_nothing_judged_fails(tmp_path, monkeypatch, capsys):
+    limits_file(tmp_path, '[[spec]]\nname = "pulse_writes"\nmin = 1\ncorners = ["tt"]\n\n'
+                          '[[spec]]\nname = "pulse_margin"\nmin = 1.25\ncorners = ["tt", "ff"]\n')
+    found = {"writes": 1, "chain_ps": 300.0, "pclk_slew_ps": 80.0, "width_ps": 300.0, "least_ps": 150.0, "margin": 2.0}
+    assert pulse.verdict(found, pulse.limits(SS, tmp_path)) == "FAIL"
+
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(pulse, "estimate", lambda *args, **options: found)
+    monkeypatch.setattr("sys.argv", ["pulse", "--corner", "ss"])
+    with pytest.raises(SystemExit) as stop:
+        pulse.main()
+    assert stop.value.code == 1
+    assert "FAIL: pulse_writes and pulse_margin have no row at ss, so nothing was judged" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("least", [0.3e-9, 0.7e-9])

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import limits_file
 from numberbank.characterise import ngspice
 from numberbank.characterise.ngspice import CORNERS, CharacteriseError
 from numberbank.estimates import readpath, spec
@@ -54,19 +55,33 @@ def plausible(vdd):
     return values
 
 
-def limits_file(root, text):
-    path = root / spec.LIMITS
-    path.parent.mkdir(parents=True)
-    path.write_text(text)
-    return path
-
-
-def test_a_delay_just_past_the_limit_fails():
+@pytest.mark.parametrize("offset, result", [(-0.5e-12, "PASS"), (0.0, "PASS"), (0.5e-12, "FAIL")])
+def test_a_delay_just_past_the_limit_fails(offset, result):
     most = readpath.limit(SS, ROOT)
-    assert most == pytest.approx(1500e-12)
-    assert readpath.verdict(most, most) == "PASS"
-    assert readpath.verdict(most + 0.5e-12, most) == "FAIL"
-    assert readpath.limit(CORNERS["ff"], ROOT) is None
+    assert readpath.verdict(most + offset, most) == result
+
+
+@pytest.mark.parametrize("corner, most", [("tt", None), ("ss", 1200), ("ff", 1200)])
+def test_the_limit_is_read_from_the_row(tmp_path, corner, most):
+    limits_file(tmp_path, '[[spec]]\nname = "read_delay"\nmax = 1200\nunit = "ps"\ncorners = ["ss", "ff"]\n')
+    assert readpath.limit(CORNERS[corner], tmp_path) == (None if most is None else pytest.approx(most * 1e-12))
+
+
+@pytest.mark.parametrize("corners", ['"tss"', '"ss"', '"tt"', '["ss", "sf"]', '["SS"]', "[]", '[["ss"]]', "[1]"])
+def test_corners_that_are_not_a_list_of_corner_names_fail(tmp_path, corners):
+    path = limits_file(tmp_path, f'[[spec]]\nname = "read_delay"\nmax = 1500\nunit = "ps"\ncorners = {corners}\n')
+    message = f"{re.escape(str(path))}, row read_delay: corners .* is not a list of the corners tt, ss, ff"
+    with pytest.raises(CharacteriseError, match=message):
+        readpath.limit(SS, tmp_path)
+
+
+def test_nothing_judged_fails(tmp_path, monkeypatch):
+    limits_file(tmp_path, '[[spec]]\nname = "read_delay"\nmax = 1500\nunit = "ps"\ncorners = ["tt"]\n')
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(readpath, "estimate", lambda *args, **options: readpath.results(plausible(SS.vdd), SS.vdd))
+    monkeypatch.setattr("sys.argv", ["readpath", "--corner", "ss"])
+    with pytest.raises(SystemExit, match="FAIL: read_delay has no row at ss, so nothing was judged"):
+        readpath.main()
 
 
 def test_a_limits_file_without_the_row_fails(tmp_path):
@@ -78,6 +93,12 @@ def test_a_limits_file_without_the_row_fails(tmp_path):
 def test_a_row_without_its_max_fails(tmp_path):
     path = limits_file(tmp_path, '[[spec]]\nname = "read_delay"\nmin = 1500\nunit = "ps"\ncorners = ["ss"]\n')
     with pytest.raises(CharacteriseError, match=f"{re.escape(str(path))}, row read_delay: no max"):
+        readpath.limit(SS, tmp_path)
+
+
+def test_a_garbled_limits_file_fails(tmp_path):
+    path = limits_file(tmp_path, '[[spec]]\nname = "read_delay"\nmax = 1500 ps\n')
+    with pytest.raises(CharacteriseError, match=f"cannot read the limits file {re.escape(str(path))}"):
         readpath.limit(SS, tmp_path)
 
 

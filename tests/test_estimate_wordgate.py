@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import limits_file
 from numberbank.characterise import ngspice
 from numberbank.characterise.ngspice import CORNERS, CharacteriseError
 from numberbank.estimates import wordgate
@@ -37,15 +38,31 @@ def test_figures_of_clean_measures():
     assert found["closing_skew"] == pytest.approx(50e-12)
 
 
+@pytest.mark.parametrize("corner, most", [("tt", None), ("ss", 120), ("ff", 120)])
+def test_the_limit_is_read_from_the_row(tmp_path, corner, most):
+    limits_file(tmp_path, '[[spec]]\nname = "pulse_slew"\nmax = 120\nunit = "ps"\ncorners = ["ss", "ff"]\n')
+    assert wordgate.limit(CORNERS[corner], tmp_path) == (None if most is None else pytest.approx(most * 1e-12))
+
+
 @pytest.mark.parametrize("offset, passed", [(-0.5e-12, True), (0.0, True), (0.5e-12, False)])
 def test_a_slew_just_past_the_limit_fails(offset, passed):
     most = wordgate.limit(SS, ROOT)
-    assert most == pytest.approx(150e-12)
-    assert wordgate.limit(CORNERS["ff"], ROOT) == most
     found = wordgate.figures(clean(SS.vdd), SS.vdd) | {"pb_fall_slew": most + offset}
     judged = wordgate.verdict(found, most)
     assert judged.startswith("PASS") == passed
     assert ("pb_fall_slew" in judged) != passed
+
+
+def test_nothing_judged_fails(tmp_path, monkeypatch):
+    found = {name: value for name, value in wordgate.figures(clean(SS.vdd), SS.vdd).items() if not name.endswith("_slew")}
+    assert wordgate.verdict(found, wordgate.limit(SS, ROOT)).startswith("FAIL")
+
+    limits_file(tmp_path, '[[spec]]\nname = "pulse_slew"\nmax = 150\nunit = "ps"\ncorners = ["tt"]\n')
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(wordgate, "estimate", lambda *args, **options: wordgate.figures(clean(SS.vdd), SS.vdd))
+    monkeypatch.setattr("sys.argv", ["wordgate", "--corner", "ss"])
+    with pytest.raises(SystemExit, match="FAIL: pulse_slew has no row at ss, so no slew was judged"):
+        wordgate.main()
 
 
 @pytest.mark.parametrize("share, passed", [(-0.099, True), (-0.101, False), (0.099, True), (0.101, False)])
@@ -94,10 +111,11 @@ def test_missing_ngspice_stops_with_a_message(tmp_path, monkeypatch):
 
 def test_ss_run(ngspice, tmp_path):
     found = wordgate.estimate(SS, ROOT, runs=tmp_path)
-    assert wordgate.verdict(found, wordgate.limit(SS, ROOT)).startswith("PASS")
+    most = wordgate.limit(SS, ROOT)
+    assert wordgate.verdict(found, most).startswith("PASS")
     for name, value in found.items():
         if name.endswith("_slew"):
-            assert 30e-12 < value < 150e-12, name
+            assert 30e-12 < value <= most, name
         elif name.endswith("_delay"):
             assert 100e-12 < value < 600e-12, name
         else:

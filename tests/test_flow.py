@@ -128,3 +128,42 @@ def test_an_empty_report_is_a_clean_route(tmp_path):
     (tmp_path / "clean.rpt").write_text("")
     done = route_check(tmp_path / "clean.rpt", tmp_path)
     assert done.returncode == 0 and done.stdout == "flow: 0 routing violations\n"
+
+
+ROUTED = ("6_final.odb", "6_final.def", "6_final.v", "rf16x8.lef")
+
+
+@pytest.mark.parametrize("report, clean", [("route_drc_one.rpt", False), ("route_drc_clean.rpt", True)])
+def test_the_routed_outputs_are_written_only_after_a_clean_check(report, clean, tmp_path):
+    tclsh, = needed("tclsh")
+    script = tmp_path / "write.tcl"
+    script.write_text(f"source {ROOT / 'flow/route_drc.tcl'}\n"
+                      "foreach command {write_db write_def write_verilog} { proc $command {path} { close [open $path w] } }\n"
+                      "proc write_abstract_lef {option path} { close [open $path w] }\n"
+                      f"write_routed {ROOT / 'tests/cases/flow' / report} {tmp_path} {tmp_path / 'rf16x8.lef'}\n")
+    done = subprocess.run([tclsh, str(script)], capture_output=True, text=True, timeout=60)
+    assert (done.returncode == 0) == clean
+    assert clean or "left 1 violations" in done.stderr
+    assert [(tmp_path / name).exists() for name in ROUTED] == [clean] * len(ROUTED)
+
+
+@pytest.mark.parametrize("status", [0, 1])
+def test_the_route_recipe_leaves_no_outputs_of_an_earlier_route_nor_of_a_failed_one(status, tmp_path):
+    make, = needed("make")
+    outputs = [tmp_path / name for name in ROUTED]
+    for path in outputs:
+        path.touch()
+        os.utime(path, (0, 0))
+    # a stand-in for openroad that refuses to start over an earlier route's outputs, then writes all of them
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "openroad").write_text("#!/bin/sh\n"
+                                    f"for path in {' '.join(map(str, outputs))}; do test ! -e $path || exit 3; done\n"
+                                    f"touch {' '.join(map(str, outputs))}\n"
+                                    f"exit {status}\n")
+    (tools / "openroad").chmod(0o755)
+    done = subprocess.run([make, "-C", str(ROOT / "flow"), "route", f"OUT={tmp_path}", f"ABSTRACT={outputs[-1]}"],
+                          capture_output=True, text=True, timeout=60,
+                          env=os.environ | {"MAKEFLAGS": "", "PATH": f"{tools}:{os.environ['PATH']}"})
+    assert (done.returncode == 0) == (status == 0), done.stdout + done.stderr
+    assert [path.exists() for path in outputs] == [not status] * len(outputs)

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from numberbank.characterise.ngspice import CORNERS, TRANSIENT_OPTIONS, CharacteriseError
-from numberbank.rf import block
+from numberbank.rf import block, cost
 from numberbank.rf.block import Sequence
 
 CASES = Path(__file__).parent / "cases" / "rf_block"
@@ -150,24 +150,34 @@ def test_a_storage_node_without_a_measure_fails():
 def test_every_read_gives_its_delay_split_and_time_without_a_driver():
     first, second = reads("base.txt")
     assert first.delay == pytest.approx(1100e-12) and first.slowest == 1 and second.delay == pytest.approx(800e-12)
-    split = {stage: time * 1e12 for stage, time in first.split().items()}
-    assert split == pytest.approx({"raddr_rb": 300, "rb_r": 150, "r_bitline": 350, "bitline_rdata": 300})
-    assert sum(split.values()) == pytest.approx(first.delay * 1e12)
-    # word 2 is left at 200 ps (RB rising) and word 1 is selected at 450 ps (R rising)
-    assert first.floating == pytest.approx(250e-12) and second.floating == pytest.approx(200e-12)
     assert first.rising == [True, False] and second.rising == [False, True]
+
+    # word 1 is selected by RB at 300 ps and R at 450 ps, word 2 left by RB at 200 ps and R at 350 ps
+    picoseconds = lambda stages: {stage: time * 1e12 for stage, time in stages.items()}
+    assert picoseconds(first.split(1)) == pytest.approx({"raddr_rb": 300, "rb_r": 150, "r_bitline": 350, "bitline_rdata": 300})
+    assert picoseconds(first.split(0)) == pytest.approx({"raddr_rb": 300, "rb_bitline": 400, "bitline_rdata": 200})
+    assert first.split() == first.split(1)
+    assert picoseconds(second.split()) == pytest.approx({"raddr_rb": 200, "rb_bitline": 350, "bitline_rdata": 250})
+
+    # bitline 0 rises: the new pull-up is on at 300 ps and the old pull-down off at 350 ps, so both drive for
+    # 50 ps; bitline 1 falls: the old pull-up is off at 200 ps and the new pull-down on at 450 ps
+    assert [time * 1e12 for time in first.floating] == pytest.approx([-50, 250])
+    assert [time * 1e12 for time in second.floating] == pytest.approx([200, -50])
 
 
 def test_the_slowest_bit_is_split_in_both_orders():
     first = reads("slow_bit_first.txt")[0]
     assert first.slowest == 0 and first.delay == pytest.approx(1200e-12)
-    assert first.split()["r_bitline"] == pytest.approx(400e-12) and first.split()["bitline_rdata"] == pytest.approx(350e-12)
+    assert first.split() == pytest.approx({"raddr_rb": 300e-12, "rb_bitline": 550e-12, "bitline_rdata": 350e-12})
     assert reads("base.txt")[0].slowest == 1
 
 
-def test_the_slowest_read_is_found_in_both_orders():
-    assert [read.delay * 1e12 for read in reads("slow_read_last.txt")] == pytest.approx([1100, 1300])
-    assert [read.delay * 1e12 for read in reads("base.txt")] == pytest.approx([1100, 800])
+@pytest.mark.parametrize("case, slowest", [("slow_read_last.txt", 1), ("base.txt", 0)])
+def test_the_slowest_read_is_picked_in_both_orders(case, slowest):
+    found = reads(case)
+    outcome = cost.Outcome("ss", False, 8.0, 1.0, 0.5, found, {}, {}, None)
+    assert outcome.slowest == slowest
+    assert [read.delay * 1e12 for read in found] == pytest.approx([1100, 1300] if slowest else [1100, 800])
 
 
 def test_a_glitch_through_the_middle_counts_at_its_settling_crossing():
@@ -176,15 +186,60 @@ def test_a_glitch_through_the_middle_counts_at_its_settling_crossing():
 
 def test_a_select_line_that_does_not_move_within_its_read_fails():
     found = table("no_select.txt")
-    with pytest.raises(CharacteriseError, match=r"R of word 1 \(v\(x1.r1\)\) does not cross"):
+    with pytest.raises(CharacteriseError, match=r"R of word 1 \(v\(x1.r1\)\) does not rise through 50 %"):
         block.measure_read(found, SMALL, 0, VDD, 2)
 
 
-def test_a_read_of_the_wrong_word_fails():
+def test_an_old_select_line_that_turns_back_on_before_the_sample_fails():
+    found = table("relapse.txt")
+    with pytest.raises(CharacteriseError, match=r"R of word 2 \(v\(x1.r2\)\) is at 1.080 V at 6.4 ns, not low"):
+        block.measure_read(found, SMALL, 0, VDD, 2)
+
+
+def test_a_bitline_that_moves_against_the_stored_bit_fails():
+    found = table("wrong_way.txt")
+    with pytest.raises(CharacteriseError, match="bitline 0 of read 0 falls, while the stored bit makes it rise"):
+        block.measure_read(found, SMALL, 0, VDD, 2)
+
+
+def held(found, column, volts, start=6.2, end=6.45):
+    """A copy of the table with column held at volts from start to end ns."""
+    changed = dict(found)
+    changed[column] = [volts if start <= time * 1e9 <= end else value for time, value in zip(found["time"], found[column])]
+    return changed
+
+
+# read 0 samples at 6.4 ns, when word 1 is selected, word 2 left, bitline 0 high, bitline 1 low and RDATA 10
+@pytest.mark.parametrize("column, inside, outside, says", [
+    ("v(x1.rb1)", 0.099, 0.101, "RB of word 1"),
+    ("v(x1.r1)", 0.901, 0.899, "R of word 1"),
+    ("v(x1.rb2)", 0.901, 0.899, "RB of word 2"),
+    ("v(x1.r2)", 0.099, 0.101, "R of word 2"),
+    ("v(x1.bl0)", 0.901, 0.899, "bitline 0"),
+    ("v(x1.bl1)", 0.099, 0.101, "bitline 1"),
+    ("v(rdata0)", 0.099, 0.101, r"RDATA\[0\] of read 0 is at 0.109 V, neither level"),
+    ("v(rdata1)", 0.901, 0.899, r"RDATA\[1\] of read 0 is at 0.971 V, neither level"),
+])
+def test_every_line_must_end_at_its_level_by_the_sampling_time(column, inside, outside, says):
     found = table("base.txt")
-    wrong = Sequence((0b01, 0b01, 0b10, 0b10), 2, 8.0, reads=[(5.0, 1), (6.5, 2)], slot=1.5)
-    with pytest.raises(CharacteriseError, match="read 0 of word 1 gave 0x02, not 0x01"):
-        block.measure_read(found, wrong, 0, VDD, 2)
+    assert block.measure_read(held(found, column, inside * VDD), SMALL, 0, VDD, 2).delay == pytest.approx(1100e-12)
+    with pytest.raises(CharacteriseError, match=says):
+        block.measure_read(held(found, column, outside * VDD), SMALL, 0, VDD, 2)
+
+
+def test_a_read_that_does_not_move_raddr_fails():
+    found = table("base.txt")
+    still = Sequence(SMALL.table, 1, 8.0, writes=SMALL.writes, reads=[(5.0, 1), (6.5, 2)], slot=1.5)
+    with pytest.raises(CharacteriseError, match="read 0 does not move RADDR"):
+        block.measure_read(found, still, 0, VDD, 2)
+
+
+def test_a_read_that_does_not_switch_every_bit_fails():
+    found = table("base.txt")
+    # word 2 holds 11, so the move from word 2 to word 1 (10) leaves RDATA[1] where it was
+    same = Sequence((0b01, 0b10, 0b11, 0b10), 2, 8.0, reads=[(5.0, 1), (6.5, 2)], slot=1.5)
+    with pytest.raises(CharacteriseError, match="read 0 does not switch every RDATA bit"):
+        block.measure_read(found, same, 0, VDD, 2)
 
 
 @pytest.mark.parametrize("crossing, found", [(4.999, None), (5.001, 5.001), (6.399, 6.399), (6.401, None)])
@@ -192,6 +247,14 @@ def test_a_crossing_counts_only_between_the_raddr_edge_and_the_sampling_time(cro
     times = [0.0, (crossing - 0.0005) * 1e-9, (crossing + 0.0005) * 1e-9, 8e-9]
     at = block.last_crossing(times, [0.0, 0.0, 1.0, 1.0], 0.5, 5e-9, SMALL.sampled(0) * 1e-9)
     assert at == (None if found is None else pytest.approx(found * 1e-9))
+
+
+@pytest.mark.parametrize("rising, found", [(True, 6.0), (False, 5.5), (None, 6.0)])
+def test_a_crossing_is_taken_in_its_sense(rising, found):
+    times = [k * 0.5e-9 for k in range(17)]
+    # high, falling through 50 % at 5.5 ns and rising again at 6.0 ns
+    volts = [1.0 if time < 5.4e-9 or time > 6.1e-9 else 0.0 for time in times]
+    assert block.last_crossing(times, volts, 0.5, 5e-9, 7e-9, rising) == pytest.approx(found * 1e-9, abs=0.3e-9)
 
 
 def test_the_window_energies_less_leakage():

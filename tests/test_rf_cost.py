@@ -111,12 +111,12 @@ def test_a_report_older_than_the_netlist_fails_the_comparison(tmp_path):
 
 
 def test_the_printout_gives_every_read_its_split_and_the_energies():
-    read = {"word": 0, "from": 15, "delay_ps": 1862.4, "bit": 2, "floating_ps": 471.0,
-            "split_ps": {"raddr_rb": 518, "rb_r": 244, "r_bitline": 617, "bitline_rdata": 483}}
+    read = {"word": 0, "from": 15, "delay_ps": 1862.4, "bit": 2, "floating_ps": [471.0, -20.4, 300.0],
+            "rising": [True, True, False], "split_ps": {"raddr_rb": 518, "rb_r": 244, "r_bitline": 617, "bitline_rdata": 483}}
     sequence = {"tight": False, "simulated_ns": 20.0, "cpu_s": 95.1, "per_ns": 3.91, "fixed_s": 17.0, "reads": [read],
                 "net_fj": {"write0": 741.0, "read0": 705.8}, "leakage_uw": 0.5}
     text = cost.printed("ss", {"sequence": sequence, "slot": {"read": 0, "cpu_s": 61.0, "simulated_ns": 3.2}, "read_ps": 1866.0})
-    assert "read 0 of word 0 from 15: 1862 ps (RDATA[2]; raddr_rb 518, rb_r 244, r_bitline 617, bitline_rdata 483; no driver 471)" in text
+    assert "read 0 of word 0 from 15: 1862 ps (RDATA[2], bitline falling; raddr_rb 518, rb_r 244, r_bitline 617, bitline_rdata 483; no driver -20 to 471)" in text
     assert "write0 741.0, read0 705.8; leakage 0.500 uW" in text and "signoff's options: 1866 ps" in text
 
 
@@ -188,7 +188,16 @@ def pull_down_current(corner, tmp_path):
     return -(values["full"] + values["half"]) / 2
 
 
-def test_the_r_to_bitline_stage_at_ss_is_within_a_factor_of_two_of_the_hand_calculation(tmp_path):
+# The hand figure takes R as a step at its 50 % point, so the simulated stage is longer by part of R's edge.
+# The band is narrow enough that the simulated figure halved or doubled falls outside it.
+HAND_BAND = (0.75, 1.75)
+
+
+def inside(ratio):
+    return HAND_BAND[0] <= ratio <= HAND_BAND[1]
+
+
+def test_the_r_to_bitline_stage_at_ss_agrees_with_the_hand_calculation(tmp_path):
     corner = CORNERS["ss"]
     found = json.loads((ROOT / cost.RUNS.format(corner="ss") / cost.REPORT).read_text())["sequence"]
     read = found["reads"][found["slowest"]]
@@ -197,4 +206,10 @@ def test_the_r_to_bitline_stage_at_ss_is_within_a_factor_of_two_of_the_hand_calc
     capacitance = sum(bitline_capacitance(ROOT / cost.NETLIST.format(name="rf16x8"), f"bl{bit}"))
     hand = capacitance * corner.vdd / 2 / pull_down_current(corner, tmp_path)
     print(f"bl{bit}: {capacitance * 1e15:.1f} fF, hand {hand * 1e12:.0f} ps, simulated {stage * 1e12:.0f} ps")
-    assert 0.5 <= stage / hand <= 2
+    assert inside(stage / hand)
+    assert not inside(stage / 2 / hand) and not inside(stage * 2 / hand)
+
+
+@pytest.mark.parametrize("ratio, passes", [(0.749, False), (0.75, True), (1.75, True), (1.751, False)])
+def test_the_band_of_the_hand_calculation(ratio, passes):
+    assert inside(ratio) == passes

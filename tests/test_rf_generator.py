@@ -139,6 +139,17 @@ def test_taps_just_over_36_um_apart_fail(width, fits):
             place_row(decoder_row(0), 8, width)
 
 
+@pytest.mark.parametrize("extra, fits", [(14, True), (15, False)])
+def test_a_first_tap_gap_just_over_36_um_fails(extra, fits):
+    # the row is made just wide enough, so that the last gap stays at 57 sites
+    width = 120 + extra
+    if fits:
+        place_row(decoder_row(extra), 8, width)
+    else:
+        with pytest.raises(GeneratorError, match="36.48 um apart"):
+            place_row(decoder_row(extra), 8, width)
+
+
 def test_the_changed_decoder_end_leaves_five_sites(rf):
     last = max(site + CELLS[cell].sites for _, cell, site in rf.rows[0][:-1])
     assert last == SITES - 2 - 5

@@ -160,8 +160,8 @@ def limits(corner, root):
 
 
 def verdict(found, least):
-    passed = all(spec.meets(found[ROWS[row]], "min", value) for row, value in least.items() if value is not None)
-    return "PASS" if passed else "FAIL"
+    judged = [spec.meets(found[ROWS[row]], "min", value) for row, value in least.items() if value is not None]
+    return "PASS" if judged and all(judged) else "FAIL"
 
 
 def estimate(corner, root, extracted=False, wires="dense", runs=None, deck_copy=None):
@@ -210,6 +210,8 @@ def main():
     print(f"pulse {args.corner} ({'extracted' if args.extracted else 'schematic'} {CELL}, {args.wires} wires): {shown}")
     result = verdict(found, least)
     against = ", ".join(f"{ROWS[row]} {found[ROWS[row]]:.4g} against {row} min {value:g}" for row, value in least.items() if value is not None)
+    if not against:
+        against = f"{' and '.join(ROWS)} have no row at {args.corner}, so nothing was judged"
     print(f"{result}: {against}")
     if result == "FAIL":
         sys.exit(1)

@@ -211,8 +211,7 @@ def main():
         print(describe(result))
     slowest = worst(measured)
     if most is None:
-        print(f"worst {label(slowest)}; read_delay has no row at {corner.name}")
-        return
+        sys.exit(f"worst {label(slowest)}, FAIL: read_delay has no row at {corner.name}, so nothing was judged")
     judged = verdict(slowest.delay, most)
     print(f"worst {label(slowest)}, {judged} against read_delay {most * 1e12:.0f} ps at {corner.name}")
     if judged == "FAIL":

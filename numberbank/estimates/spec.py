@@ -1,7 +1,7 @@
 import tomllib
 from pathlib import Path
 
-from numberbank.characterise.ngspice import CharacteriseError
+from numberbank.characterise.ngspice import CORNERS, CharacteriseError
 
 LIMITS = "signoff/rf16x8.limits.toml"
 # factors from a row's unit to seconds or plain numbers
@@ -22,12 +22,15 @@ def limit(root, name, bound, corner):
     row = next((row for row in rows if row.get("name") == name), None)
     if row is None:
         raise CharacteriseError(f"{path} has no row {name}")
-    value, unit = row.get(bound), row.get("unit")
+    value, unit, corners = row.get(bound), row.get("unit"), row.get("corners", [corner.name])
     if not isinstance(value, (int, float)) or isinstance(value, bool):
         raise CharacteriseError(f"{path}, row {name}: no {bound}")
     if unit not in UNITS:
         raise CharacteriseError(f"{path}, row {name}: unit {unit} is not one the estimates read")
-    return value * UNITS[unit] if corner.name in row.get("corners", [corner.name]) else None
+    # reject anything but a list of known names, because a string would give a substring match
+    if not isinstance(corners, list) or not corners or not all(isinstance(each, str) and each in CORNERS for each in corners):
+        raise CharacteriseError(f"{path}, row {name}: corners {corners!r} is not a list of the corners {', '.join(CORNERS)}")
+    return value * UNITS[unit] if corner.name in corners else None
 
 
 def meets(figure, bound, threshold):

@@ -105,7 +105,10 @@ def limit(corner, root):
 
 
 def verdict(found, most):
-    slow = [name for name, value in found.items() if name.endswith("_slew") and not spec.meets(value, "max", most)]
+    slews = {name: value for name, value in found.items() if name.endswith("_slew")}
+    if not slews:
+        return "FAIL: no slew was judged against the pulse_slew row's max"
+    slow = [name for name, value in slews.items() if not spec.meets(value, "max", most)]
     if slow:
         return f"FAIL: {', '.join(slow)} over {most * 1e12:g} ps, the pulse_slew row's max"
     return f"PASS: every slew at most {most * 1e12:g} ps, the pulse_slew row's max"
@@ -144,8 +147,7 @@ def main():
     for edge in ("opening", "closing"):
         print(f"{edge} skew, P less PB {found[f'{edge}_skew'] * 1e12:6.1f} ps")
     if most is None:
-        print(f"pulse_slew has no row at {corner.name}")
-        return
+        sys.exit(f"FAIL: pulse_slew has no row at {corner.name}, so no slew was judged")
     judged = verdict(found, most)
     if judged.startswith("FAIL"):
         sys.exit(judged)

@@ -7,7 +7,7 @@ from numberbank.characterise.deck import LONGEST_STEP, TIME_STEP, Wave, pwl, ram
 from numberbank.characterise.deck import ports as deck_ports
 from numberbank.characterise.ngspice import TRANSIENT_OPTIONS, CharacteriseError, header, transient_options
 
-# transients on the extracted block; the characteriser and signoff keep TRANSIENT_OPTIONS
+# the extracted block's transient options, looser than signoff's TRANSIENT_OPTIONS
 BLOCK_OPTIONS = "noinit klu method=trap reltol=1e-3 chgtol=1e-16 trtol=7"
 WAVES = "waves.txt"
 SLEW = 80e-12
@@ -21,10 +21,11 @@ GUARD = 10e-12
 OPENS = (ramp(SLEW) / 2 + GUARD) * 1e9
 # a storage node must lie within this fraction of VDD of its level
 STORAGE_BAND = 0.1
+# a line has settled within this fraction of VDD of a rail
+SETTLED = 0.1
 
 
 def options(corner, tight=False):
-    """The transient options line: signoff's when tight, else the block's."""
     line = transient_options(corner)
     return line if tight else line.replace(TRANSIENT_OPTIONS, BLOCK_OPTIONS)
 
@@ -39,9 +40,7 @@ def storage(word, bit):
 
 @dataclass
 class Sequence:
-    """Inputs of one block run, in ns. The storage nodes start from table by .ic. Each write raises CLK at its time,
-    with WADDR, DIN and WE already at its values; they move INPUTS_AFTER later to the next write's, and WE falls
-    after the last. RADDR starts at raddr and moves at each read."""
+    """Inputs of one block run, in ns, with its storage set from table by .ic."""
 
     table: tuple
     raddr: int
@@ -80,7 +79,6 @@ class Sequence:
         return found
 
     def stored(self, time=math.inf):
-        """The table after every write whose CLK edge comes before time."""
         table = list(self.table)
         for edge, word, data in self.writes:
             if edge < time:
@@ -88,16 +86,13 @@ class Sequence:
         return tuple(table)
 
     def previous(self, k):
-        """The word that RADDR leaves at read k."""
         return self.reads[k - 1][1] if k else self.raddr
 
     def sampled(self, k):
-        """The time of read k's levels: 0.1 ns before the next read or the end."""
         return (self.reads[k + 1][0] if k + 1 < len(self.reads) else self.end) - 0.1
 
     def windows(self):
-        """{name: (start, end)} of the energy windows, in ns: each write's CLK cycle and each read's slot, from
-        just before the ramp of its edge."""
+        """{name: (start, end)} in ns of each write's and each read's energy window."""
         found = {f"write{k}": time - OPENS for k, (time, _, _) in enumerate(self.writes)}
         found |= {f"read{k}": time - OPENS for k, (time, _) in enumerate(self.reads)}
         found = {name: (start, start + self.slot) for name, start in found.items()}
@@ -107,8 +102,7 @@ class Sequence:
         return found
 
     def read_slot(self, k, lead):
-        """Read k alone, from the storage and inputs that the sequence holds just before it, with its RADDR edge
-        lead ns after the start."""
+        """Read k alone, with its RADDR edge lead ns after the start."""
         time, word = self.reads[k]
         last = self.writes[-1] if self.writes and self.writes[-1][0] < time else None
         return Sequence(self.stored(time), self.previous(k), lead + self.slot, reads=[(lead, word)],
@@ -116,7 +110,7 @@ class Sequence:
                         we=0 if last else self.we, slot=self.slot)
 
     def write_slot(self, k, lead):
-        """Write k alone, as the last write, with its CLK edge lead ns after the start."""
+        """Write k alone, with its CLK edge lead ns after the start."""
         time, word, data = self.writes[k]
         before = [read for read in self.reads if read[0] < time]
         return Sequence(self.stored(time), before[-1][1] if before else self.raddr, lead + self.slot,
@@ -124,7 +118,6 @@ class Sequence:
 
 
 def node(port):
-    """A plain node name for a port: WADDR[3] becomes waddr3."""
     match = re.fullmatch(r"(\w+)(?:\[(\d+)\])?", port)
     if not match:
         raise CharacteriseError(f"cannot name a node for the port {port}")
@@ -132,7 +125,6 @@ def node(port):
 
 
 def probes(words, bits):
-    """Nodes written out for the read measures, besides the inputs and the supply current."""
     return ([f"v(rdata{bit})" for bit in range(bits)] + [f"v(x1.bl{bit})" for bit in range(bits)]
             + [f"v(x1.rb{word})" for word in range(words)] + [f"v(x1.r{word})" for word in range(words)])
 
@@ -173,7 +165,6 @@ def deck(corner, netlist, name, sequence, bits, address, tight=False):
 
 
 def check_storage(values, table, vdd, bits, when):
-    """Every storage node within STORAGE_BAND of VDD of its level in table, at when (start or end)."""
     wrong = []
     for word, data in enumerate(table):
         for bit in range(bits):
@@ -189,7 +180,6 @@ def check_storage(values, table, vdd, bits, when):
 
 
 def read_table(path, wanted):
-    """{column: values} of a wrdata table whose header is time and then wanted."""
     if not Path(path).is_file():
         raise CharacteriseError(f"no waveform table {path}")
     lines = Path(path).read_text().splitlines()
@@ -211,7 +201,7 @@ def read_table(path, wanted):
 
 
 def power(table, vdd, inputs):
-    """The power that the supply and the input sources deliver into the block, at each time point."""
+    """Power from the supply and the input sources into the block."""
     found = [-vdd * current for current in table["i(vvdd)"]]
     for pin in inputs:
         for k, (volts, current) in enumerate(zip(table[f"v({pin})"], table[f"i(v{pin})"])):
@@ -220,7 +210,6 @@ def power(table, vdd, inputs):
 
 
 def at(times, values, time):
-    """values at time, by linear interpolation."""
     for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
         if t0 <= time <= t1:
             return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
@@ -228,7 +217,6 @@ def at(times, values, time):
 
 
 def energy(times, watts, start, end):
-    """The integral of watts from start to end, trapezoidal, with both ends interpolated."""
     if not times[0] <= start < end <= times[-1]:
         raise CharacteriseError(f"the window {start * 1e9:g} to {end * 1e9:g} ns is not inside the run")
     inside = [(time, value) for time, value in zip(times, watts) if start < time < end]
@@ -237,17 +225,19 @@ def energy(times, watts, start, end):
 
 
 def net_energies(times, watts, windows, idle):
-    """{window: energy less leakage} in J, with the leakage power taken over the idle window."""
+    """{window: energy less leakage} in J, and the leakage power of the idle window."""
     leak = energy(times, watts, idle[0] * 1e-9, idle[1] * 1e-9) / ((idle[1] - idle[0]) * 1e-9)
     return {name: energy(times, watts, start * 1e-9, end * 1e-9) - leak * (end - start) * 1e-9
             for name, (start, end) in windows.items()}, leak
 
 
-def last_crossing(times, volts, level, start, until):
-    """The time of the last crossing of level between start and until, interpolated, or None."""
+def last_crossing(times, volts, level, start, until, rising=None):
+    """The last crossing of level between start and until in the sense rising (either when None), or None."""
     found = None
     for (t0, v0), (t1, v1) in zip(zip(times, volts), zip(times[1:], volts[1:])):
         if t1 <= start or t0 >= until or (v0 - level) * (v1 - level) > 0 or v0 == v1:
+            continue
+        if rising is not None and (v1 > v0) != rising:
             continue
         time = t0 + (level - v0) / (v1 - v0) * (t1 - t0)
         if start < time < until:
@@ -255,21 +245,31 @@ def last_crossing(times, volts, level, start, until):
     return found
 
 
-def crossing(table, column, vdd, start, until, what):
-    found = last_crossing(table["time"], table[column], vdd / 2, start, until)
+def crossing(table, column, vdd, start, until, what, rising):
+    found = last_crossing(table["time"], table[column], vdd / 2, start, until, rising)
     if found is None:
-        raise CharacteriseError(f"{what} ({column}) does not cross 50 % between {start * 1e9:g} and {until * 1e9:g} ns")
+        raise CharacteriseError(f"{what} ({column}) does not {'rise' if rising else 'fall'} through 50 % between "
+                                f"{start * 1e9:g} and {until * 1e9:g} ns")
     return found
 
 
+def level(volts, vdd):
+    return 1 if volts >= (1 - SETTLED) * vdd else 0 if volts <= SETTLED * vdd else None
+
+
+def settled(table, column, vdd, time, high, what):
+    volts = at(table["time"], table[column], time)
+    if level(volts, vdd) != high:
+        raise CharacteriseError(f"{what} ({column}) is at {volts:.3f} V at {time * 1e9:g} ns, not {'high' if high else 'low'}")
+
+
 def word_read(table, sequence, k, vdd, bits):
-    """The word on RDATA at read k's sampling time; a bit between 10 and 90 % of VDD fails."""
     found = 0
     for bit in range(bits):
         volts = at(table["time"], table[f"v(rdata{bit})"], sequence.sampled(k) * 1e-9)
-        if 0.1 * vdd < volts < 0.9 * vdd:
+        if level(volts, vdd) is None:
             raise CharacteriseError(f"RDATA[{bit}] of read {k} is at {volts:.3f} V, neither level")
-        found |= (volts >= 0.9 * vdd) << bit
+        found |= level(volts, vdd) << bit
     return found
 
 
@@ -277,14 +277,14 @@ def word_read(table, sequence, k, vdd, bits):
 class Read:
     word: int
     previous: int
-    # last 50 % crossings after the RADDR edge, in s: the new word's RB and R, each bitline and RDATA bit
+    # last 50 % crossings after the RADDR edge, in s
     rb: float
     r: float
+    rb_off: float
+    r_off: float
     bitlines: list
     outputs: list
     rising: list
-    # the time for which neither word drives the bitlines; negative while both do
-    floating: float
 
     @property
     def delay(self):
@@ -294,34 +294,52 @@ class Read:
     def slowest(self):
         return max(range(len(self.outputs)), key=lambda bit: self.outputs[bit])
 
+    @property
+    def floating(self):
+        """Each bitline's time without a driver, negative while both words drive it."""
+        # the driver's pull-up is enabled by RB and its pull-down by R
+        return [self.rb - self.r_off if rising else self.r - self.rb_off for rising in self.rising]
+
     def split(self, bit=None):
-        """RADDR to RB, RB to R, R to the bitline and the bitline to RDATA of a bit (the slowest), in s."""
+        """The stages of a bit (the slowest) in s, through RB to a rising bitline and through R to a falling one."""
         bit = self.slowest if bit is None else bit
-        return {"raddr_rb": self.rb, "rb_r": self.r - self.rb, "r_bitline": self.bitlines[bit] - self.r,
-                "bitline_rdata": self.outputs[bit] - self.bitlines[bit]}
+        line, output = self.bitlines[bit], self.outputs[bit]
+        if self.rising[bit]:
+            return {"raddr_rb": self.rb, "rb_bitline": line - self.rb, "bitline_rdata": output - line}
+        return {"raddr_rb": self.rb, "rb_r": self.r - self.rb, "r_bitline": line - self.r, "bitline_rdata": output - line}
 
 
 def measure_read(table, sequence, k, vdd, bits):
-    """Read k: the word must be the one stored, every RDATA bit must switch, and each probe must cross 50 %
-    between the RADDR edge and the sampling time."""
     time, word = sequence.reads[k]
     previous = sequence.previous(k)
     if previous == word:
         raise CharacteriseError(f"read {k} does not move RADDR")
-    wanted = sequence.stored(time)[word]
+    wanted, left = sequence.stored(time)[word], sequence.stored(time)[previous]
     found = word_read(table, sequence, k, vdd, bits)
     if found != wanted:
         raise CharacteriseError(f"read {k} of word {word} gave {found:#04x}, not {wanted:#04x}")
-    if wanted ^ sequence.stored(time)[previous] != 2 ** bits - 1:
+    if wanted ^ left != 2 ** bits - 1:
         raise CharacteriseError(f"read {k} does not switch every RDATA bit")
     start, until = time * 1e-9, sequence.sampled(k) * 1e-9
 
-    def after(column, what):
-        return crossing(table, column, vdd, start, until, what) - start
+    def edge(column, rising, what):
+        found = crossing(table, column, vdd, start, until, what, rising) - start
+        settled(table, column, vdd, until, rising, what)
+        return found
 
-    rb, r = after(f"v(x1.rb{word})", f"RB of word {word}"), after(f"v(x1.r{word})", f"R of word {word}")
-    off = min(after(f"v(x1.rb{previous})", f"RB of word {previous}"), after(f"v(x1.r{previous})", f"R of word {previous}"))
-    bitlines = [after(f"v(x1.bl{bit})", f"bitline {bit}") for bit in range(bits)]
-    outputs = [after(f"v(rdata{bit})", f"RDATA[{bit}]") for bit in range(bits)]
-    return Read(word, previous, rb, r, bitlines, outputs, [not wanted >> bit & 1 for bit in range(bits)],
-                max(rb, r) - off)
+    rb, r = edge(f"v(x1.rb{word})", False, f"RB of word {word}"), edge(f"v(x1.r{word})", True, f"R of word {word}")
+    rb_off = edge(f"v(x1.rb{previous})", True, f"RB of word {previous}")
+    r_off = edge(f"v(x1.r{previous})", False, f"R of word {previous}")
+    rising = [not wanted >> bit & 1 for bit in range(bits)]
+    bitlines = []
+    for bit in range(bits):
+        column, what = f"v(x1.bl{bit})", f"bitline {bit}"
+        up, down = (last_crossing(table["time"], table[column], vdd / 2, start, until, sense) for sense in (True, False))
+        if up is None and down is None:
+            raise CharacteriseError(f"{what} ({column}) does not cross 50 % between {start * 1e9:g} and {until * 1e9:g} ns")
+        if (down is None or up is not None and up > down) != rising[bit]:
+            raise CharacteriseError(f"{what} of read {k} {'falls' if rising[bit] else 'rises'}, while the stored bit makes it "
+                                    f"{'rise' if rising[bit] else 'fall'}")
+        bitlines.append(edge(column, rising[bit], what))
+    outputs = [edge(f"v(rdata{bit})", not rising[bit], f"RDATA[{bit}]") for bit in range(bits)]
+    return Read(word, previous, rb, r, rb_off, r_off, bitlines, outputs, rising)

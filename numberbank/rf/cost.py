@@ -20,9 +20,8 @@ LEAD = 0.2
 AGREE_PS = 2.0
 AGREE_ENERGY = 0.005
 
-# words below 8 hold 0xA5 and the others 0x5A; the writes invert words 3 and 12, and the reads alternate between
-# the halves, so every RDATA bit switches at each read; reads 0, 1 and 3 move all four address bits and read the
-# nearest (0) and the farthest (15) word
+# Words below 8 hold 0xA5 and the others 0x5A, and the writes invert words 3 and 12. The reads alternate between
+# the halves, so that every RDATA bit switches, and three of them move all four address bits.
 SEQUENCE = Sequence(table=tuple(0xA5 if word < 8 else 0x5A for word in range(16)), raddr=15, end=20.0,
                     writes=[(1.0, 3, 0x5A), (4.0, 12, 0xA5)], idle=(7.0, 7.9),
                     reads=[(8.0, 0), (11.0, 15), (14.0, 5), (17.0, 10)])
@@ -66,8 +65,8 @@ def logged_time(log, label):
 
 
 def transient_share(log):
-    """The fraction of a run's time spent in its transient. ngspice's rusage gives wall-clock times, not CPU
-    times, so the share is taken of its elapsed time and then applied to the process's CPU time."""
+    """The transient's share of a run's elapsed time, to be applied to the process's CPU time."""
+    # ngspice's rusage gives wall-clock times, not CPU times
     transient = logged_time(log, "Transient analysis time")
     elapsed = logged_time(log, r"Total elapsed time \(seconds\)")
     if not 0 < transient <= elapsed:
@@ -76,7 +75,6 @@ def transient_share(log):
 
 
 def evaluate(values, table, sequence, corner, bits, address):
-    """Storage checks, reads and window energies of one run from its measures and its waveform table."""
     block.check_storage(values, sequence.table, corner.vdd, bits, "start")
     block.check_storage(values, sequence.stored(), corner.vdd, bits, "end")
     reads = [block.measure_read(table, sequence, k, corner.vdd, bits) for k in range(len(sequence.reads))]
@@ -112,7 +110,7 @@ def described(outcome):
     found = {key: getattr(outcome, key) for key in ("corner", "tight", "simulated_ns", "cpu_s", "transient_s", "fixed_s", "per_ns")}
     found["reads"] = [{"word": read.word, "from": read.previous, "delay_ps": read.delay * 1e12, "bit": read.slowest,
                        "split_ps": {stage: time * 1e12 for stage, time in read.split().items()},
-                       "floating_ps": read.floating * 1e12, "r_ps": read.r * 1e12,
+                       "floating_ps": [time * 1e12 for time in read.floating], "r_ps": read.r * 1e12,
                        "bitline_ps": [time * 1e12 for time in read.bitlines], "rdata_ps": [time * 1e12 for time in read.outputs],
                        "rising": read.rising} for read in outcome.reads]
     found["slowest"] = outcome.slowest
@@ -123,8 +121,7 @@ def described(outcome):
 
 
 def report(corner_name, tight, root=Path(".")):
-    """make cost at one corner: the sequence with the block's options (or signoff's when tight), and, with the
-    block's, its slowest read again from .ic with signoff's options, which gives the read delay."""
+    """The sequence at one corner and, with the block's options, its slowest read again with signoff's."""
     folder = root / RUNS.format(corner=corner_name)
     outcome = simulate(corner_name, SEQUENCE, folder / ("sequence_tight" if tight else "sequence"), tight, root=root)
     found = {"sequence": described(outcome)}
@@ -138,8 +135,7 @@ def report(corner_name, tight, root=Path(".")):
 
 
 def compare(corner_name="ss", root=Path(".")):
-    """The slowest read slot of make cost's report and the first write, each from .ic with both option sets:
-    {slot: (block options, signoff's)} of the read delay and the window energy, in s and J."""
+    """{figure: (block options, signoff's)} of the slowest read slot and the first write."""
     path = root / RUNS.format(corner=corner_name) / REPORT
     netlist = root / NETLIST.format(name="rf16x8")
     if not path.is_file():
@@ -164,7 +160,6 @@ def compare(corner_name="ss", root=Path(".")):
 
 
 def disagreements(found):
-    """What of compare's figures differs beyond AGREE_PS or AGREE_ENERGY between the two option sets."""
     wrong = []
     loose, tight = found["read_delay"]
     if round(abs(loose - tight) * 1e12, 6) > AGREE_PS:
@@ -183,8 +178,9 @@ def printed(corner, found):
              f"{sequence['fixed_s']:.1f} s fixed"]
     for k, read in enumerate(sequence["reads"]):
         split = ", ".join(f"{stage} {time:.0f}" for stage, time in read["split_ps"].items())
-        lines.append(f"  read {k} of word {read['word']} from {read['from']}: {read['delay_ps']:.0f} ps (RDATA[{read['bit']}]; "
-                     f"{split}; no driver {read['floating_ps']:.0f})")
+        lines.append(f"  read {k} of word {read['word']} from {read['from']}: {read['delay_ps']:.0f} ps (RDATA[{read['bit']}], bitline "
+                     f"{'rising' if read['rising'][read['bit']] else 'falling'}; {split}; no driver "
+                     f"{min(read['floating_ps']):.0f} to {max(read['floating_ps']):.0f})")
     lines.append("  window energy less leakage (fJ): " + ", ".join(f"{window} {value:.1f}" for window, value in sequence["net_fj"].items())
                  + f"; leakage {sequence['leakage_uw']:.3f} uW")
     if "slot" in found:

@@ -3,8 +3,8 @@ from dataclasses import dataclass, field
 from numberbank import tech
 from numberbank.library import CELLS
 
-# the address splits into two predecoded groups of at most two bits each, since a word gate takes two select lines
-# and a predecoder line is one two-input gate
+# A word gate takes two select lines and a predecoder line is one two-input gate, so the address splits into two
+# predecoded groups of at most two bits each.
 MAX_GROUP_BITS = 2
 SUPPLIES = ("VDD", "VSS")
 # word rows: sites a row, and the tap after this many bit pairs besides those at both ends
@@ -12,9 +12,9 @@ SITES = 128
 TAP = "nb_tap_1"
 TAP_AFTER_PAIR = 3
 
-# the kit cells that take each library cell's place in the comparison array, stage for stage; the word gate and
-# the pulse generator are made of several, the taps have none, since the kit's cells hold their own ties, and the
-# word gate drives P alone, since sg13g2_dlhq_1 has no PB
+# kit cells in each library cell's place in the comparison array, stage for stage
+# The taps map to nothing, because the kit's cells hold their own ties. The word gate drives P alone, because
+# sg13g2_dlhq_1 has no PB.
 KIT = {
     "nb_bitlatch_1": ("sg13g2_dlhq_1",),
     "nb_readdrv_1": ("sg13g2_ebufn_2",),
@@ -136,9 +136,8 @@ def predecode_nand(rf, port, prefix, group, line):
 
 
 def place_row(cells, bits, width=SITES):
-    """[(instance, cell, site)] of one word row: a tap at each end and one after TAP_AFTER_PAIR bit pairs, the
-    decoder end and the bit pairs (latch, driver) in order between them. cells is [(instance, cell)] with the bit
-    pairs last. Fails when the row does not fit in width sites or two taps lie more than TAP_PITCH_MAX apart."""
+    """[(instance, cell, site)] of one word row from [(instance, cell)] with the bit pairs last, with a tap at each
+    end and one after TAP_AFTER_PAIR bit pairs."""
     tap = CELLS[TAP].sites
     split = len(cells) - 2 * bits + 2 * TAP_AFTER_PAIR if bits > TAP_AFTER_PAIR else None
     placed, here = [(None, TAP, 0)], tap

@@ -1,4 +1,3 @@
-"""Writes the waveform tables of tests/test_rf_block.py: python tests/cases/rf_block/tables.py"""
 from pathlib import Path
 
 VDD = 1.08
@@ -9,8 +8,8 @@ COLUMNS = (["i(vvdd)"] + [f"{kind}({prefix}{pin})" for pin in ("clk", "we", "wad
            + [f"v(x1.r{word})" for word in range(4)])
 END = 8.01
 
-# the sequence of the tests: words 0 to 3 hold 01, 10, 01, 10; word 0 is written with 10 at 1 ns, RADDR leaves
-# word 2 for word 1 at 5 ns and goes back at 6.5 ns; levels are 1 or 0 at the start, then 50 % crossings in ns
+# Words 0 to 3 hold 01, 10, 01, 10 and word 0 is written with 10 at 1 ns. RADDR leaves word 2 for word 1 at 5 ns
+# and goes back at 6.5 ns. Each signal is its level at the start and then its 50 % crossings in ns.
 BASE = {
     "v(raddr0)": (0, [5.0, 6.5]), "v(raddr1)": (1, [5.0, 6.5]),
     "v(x1.rb0)": (1, []), "v(x1.r0)": (0, []), "v(x1.rb3)": (1, []), "v(x1.r3)": (0, []),
@@ -28,6 +27,8 @@ CASES = {
     "slow_bit_first.txt": {"v(x1.bl0)": (0, [5.85, 7.0]), "v(rdata0)": (1, [6.2, 7.2])},
     "glitch.txt": {"v(rdata1)": (0, [5.6, 5.7, 6.1, 7.3])},
     "no_select.txt": {"v(x1.r1)": (0, [6.52, 6.75])},
+    "relapse.txt": {"v(x1.r2)": (1, [5.35, 6.0, 6.8])},
+    "wrong_way.txt": {"v(x1.bl0)": (0, [5.5, 5.7, 7.0])},
 }
 
 
