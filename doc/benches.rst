@@ -173,7 +173,30 @@ Simulation budget
 
 The block transients are budgeted by count. Each limit is computed from the counts of a landing (simulated ns under each option set, and runs) at committed rates, never from a measured time, because the same commit took 44 CPU-minutes in CI on one machine and 73.5 on another. Per landing, no single ngspice run may take more than 12 CPU-minutes, the longest chain of runs that must follow one another (through the CI stage order, the bisection steps of the ``pulse`` bench and the fault's copy and extraction) must end within 40 minutes on the 8-core machine, and all block transients on both arrays together must stay within 120 CPU-minutes. The budget test counts every run of the benches, the fault run ``short_pulse_chain`` and the register file's Liberty measurement, with fixed reservations for those not built yet, and it counts each run's fixed cost of reading the netlist apart from its simulated time. A sequence longer than one run allows is split into segments that run side by side. The budget test is not built yet and stands in ``signoff/pending``.
 
-The committed rates are the highest measured on a machine of the project's kind. For rf16x8 at ss with the block's options these are 6.95 CPU-s per simulated ns and 34 CPU-s of fixed cost a run (the plan, Benches). No higher rate than that has been measured at tt or ff, so these corners are counted at 7.8 CPU-s per ns, the ss rate times 1.12, the ratio of tt to ss in ``make cost`` of the CI run of the resized block (3.68 and 3.28 CPU-s per ns). Runs with signoff's options are counted at 3.3 times the block's rate, the ratio of the two option sets measured side by side (Register file rf16x8, Simulation cost).
+The committed rates are the highest measured on a machine of the project's kind. For rf16x8 they are those of ``make cost`` and its ``--tight`` runs of 2026-12-20 on a shared machine (Register file rf16x8, Simulation cost), which lie above the plan's 6.95 CPU-s per ns at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - committed rate
+     - tt and ff
+     - ss
+     - unit
+   * - block options
+     - 8.62
+     - 8.45
+     - CPU-s per simulated ns
+   * - signoff's options
+     - 26.23
+     - 23.04
+     - CPU-s per simulated ns
+   * - fixed cost
+     - 34.3
+     - 34.3
+     - CPU-s a run
+
+No run at ff has been measured, so ff takes the tt rates.
 
 The table gives the simulated time of each run in write cycles T and read slots of 1.6 ns, in ns with T = 1.5 ns at tt and ff and 2.5 ns at ss. The counts of the Liberty measurement, two write cycles for the CLK slews and four read slots for two RADDR slews in both directions, are a reservation for a part that is not written yet. The fault run is counted as two cycles per corner, because the ``pulse`` bench stops after failed chain writes.
 
@@ -194,42 +217,42 @@ The table gives the simulated time of each run in write cycles T and read slots 
      - 136.2
      -
      - 238.4
-     - 29.1
+     - 33.9
    * - ``pulse``
      - 10 T
      - 15.0
      - 25.0
      - 15.0
      - 55.0
-     - 6.8
+     - 7.8
    * - ``hold``
      - 2 T
      - 3.0
      - 5.0
      - 3.0
      - 11.0
-     - 1.4
+     - 1.6
    * - Liberty measurement
      - 2 T + 4 reads
      - 9.4
      - 11.4
      - 9.4
      - 30.2
-     - 3.8
+     - 4.3
    * - fault run
      - 2 T
      - 3.0
      - 5.0
      - 3.0
      - 11.0
-     - 1.4
+     - 1.6
    * - rf16x8
      - 50 T + 36 reads (ff 16 T + 4 reads)
      - 132.6
      - 182.6
      - 30.4
      - 345.6
-     - 42.3
+     - 49.1
    * - ``rf16x8_kit``, ``array``
      - 34 T + 32 reads
      - 102.2
@@ -238,6 +261,6 @@ The table gives the simulated time of each run in write cycles T and read slots 
      - 102.2
      - not measured
 
-The CPU-minutes are those of the transients with the block's options at the committed rates. The fixed cost of 34 CPU-s comes on top of each run, and the runs with signoff's options that confirm a verdict on top of both, once the benches fix their number. The kit array's rate is not measured, because the array is not built.
+The CPU-minutes are those of the transients with the block's options at the committed rates. The fixed cost of 34.3 CPU-s comes on top of each run, and the runs with signoff's options that confirm a verdict on top of both, once the benches fix their number. The kit array's rate is not measured, because the array is not built.
 
-Block transients run with ``method=trap trtol=7`` and otherwise the characteriser's options, start from ``.ic`` of a table of words and check every storage node against the table at the operating point and at the last time point (``numberbank/rf/block.py``). ``make cost`` uses them now (Register file rf16x8, Reads and energy on the extracted block). Its rates on this machine are less than half the committed ones (Register file rf16x8, Simulation cost).
+Block transients run with ``method=trap trtol=7`` and otherwise the characteriser's options, start from ``.ic`` of a table of words and check every storage node against the table at the operating point and at the last time point (``numberbank/rf/block.py``). ``make cost`` uses them now (Register file rf16x8, Reads and energy on the extracted block).

@@ -463,7 +463,7 @@ Simulation cost
 
 The CPU time of each run is the process's (user and system, from ``getrusage``). ngspice's own account (``rusage all``) gives wall-clock times only, so the run's CPU time is split in the proportion of its transient analysis time to its total elapsed time. The rest (reading the netlist, expanding it and the operating point) is the run's fixed cost. ``test_ngspices_analysis_time_is_wall_clock_time`` shows the wall-clock nature: a run that shares its core with a busy loop reports about twice its CPU time as transient time.
 
-.. list-table:: ``make cost`` of 2026-12-20 on the resized block
+.. list-table:: ``make cost`` and its ``--tight`` runs of 2026-12-20 on the resized block, measured by bitline direction
    :header-rows: 1
    :widths: 34 8 12 16 12 12
 
@@ -476,29 +476,43 @@ The CPU time of each run is the process's (user and system, from ``getrusage``).
    * - sequence, block options
      - ss
      - 20 ns
-     - 2.93 s
-     - 15.1 s
-     - 73.8 s
+     - 8.45 s
+     - 32.2 s
+     - 201.1 s
    * -
      - tt
      - 20 ns
-     - 3.15 s
-     - 16.1 s
-     - 79.1 s
+     - 8.62 s
+     - 34.3 s
+     - 206.7 s
+   * - sequence, signoff's options
+     - ss
+     - 20 ns
+     - 23.04 s
+     - 31.9 s
+     - 492.7 s
+   * -
+     - tt
+     - 20 ns
+     - 26.23 s
+     - 33.4 s
+     - 557.9 s
    * - slowest read slot, signoff's options
      - ss
      - 3.2 ns
      -
      -
-     - 44.5 s
+     - 105.0 s
    * -
      - tt
      - 3.2 ns
      -
      -
-     - 46.1 s
+     - 104.5 s
 
-``make cost`` took 125 s wall and 244 CPU-s for both corners. For the first block, two sets of runs were made on 2026-12-20, with the transient taken as ngspice's wall-clock account. The first ran ``python -m numberbank.rf.cost --corner <corner>`` and the same with ``--tight`` (the sequence with signoff's options) at tt and ss, four runs side by side on the otherwise idle 8-core machine, where wall-clock and CPU time agree closely.
+These runs shared the 8-core machine with other simulations and a route (a load average of about 4), and the ``--tight`` runs with the test suite. The same layout in ``make cost`` of an earlier session took 2.93 and 3.15 CPU-s per ns at ss and tt with the block's options (15.1 and 16.1 s fixed) on the otherwise idle machine, and 3.28 and 3.68 in its CI run, so the rate of one deck varies by up to 2.9 times with what shares the machine. The highest of these rates are the committed ones of the simulation budget (Benches, Simulation budget). Side by side, signoff's options took 2.7 times (ss) and 3.0 times (tt) the block's CPU time per ns, and the delays and window energies of the two option sets agree within 0.4 ps and 0.2 %.
+
+For the first block, two sets of runs were made on 2026-12-20, with the transient taken as ngspice's wall-clock account. The first ran ``python -m numberbank.rf.cost --corner <corner>`` and the same with ``--tight`` (the sequence with signoff's options) at tt and ss, four runs side by side on the otherwise idle 8-core machine, where wall-clock and CPU time agree closely.
 
 .. list-table:: first block
    :header-rows: 1
