@@ -227,6 +227,12 @@ def test_every_line_must_end_at_its_level_by_the_sampling_time(column, inside, o
         block.measure_read(held(found, column, outside * VDD), SMALL, 0, VDD, 2)
 
 
+def test_a_bitline_that_does_not_move_within_its_read_fails():
+    found = held(table("base.txt"), "v(x1.bl0)", 0.0, 5.0, 6.45)
+    with pytest.raises(CharacteriseError, match=r"bitline 0 \(v\(x1.bl0\)\) does not cross 50 % between 5 and 6.4 ns"):
+        block.measure_read(found, SMALL, 0, VDD, 2)
+
+
 def test_a_read_that_does_not_move_raddr_fails():
     found = table("base.txt")
     still = Sequence(SMALL.table, 1, 8.0, writes=SMALL.writes, reads=[(5.0, 1), (6.5, 2)], slot=1.5)
