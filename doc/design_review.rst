@@ -407,7 +407,7 @@ One reviewer saw the specification, the work item and the plan, with a descripti
      - A rising bitline is enabled by RB through the PMOS stack, not by R, so the stage split misstates the slowest reads, which all end on rising bitlines. The wider NMOS and the four-times output gate load the bitline, and the R inverter loads RB.
      - moderate
      - Changed. The driver now has 0.97 um PMOS (the whole strip) and 0.68 um NMOS, and the slowest read at ss became faster than the 1360 ps of the driver that the reviewer saw (Register file rf16x8, Reads and energy on the extracted block). The stage split now follows the measured direction of each bitline. A rising bitline is split into RADDR to RB, RB to the bitline and the bitline to RDATA, and a falling one into RADDR to RB, RB to R, R to the bitline and the bitline to RDATA. The time without a driver is taken for each bit from the edges that act on that bit's direction.
-     - ``make cost`` at ss (Register file rf16x8, Reads and energy on the extracted block), and the split tests of ``tests/test_rf_block.py``
+     - ``make cost`` at ss (Register file rf16x8, Reads and energy on the extracted block), and ``test_every_read_gives_its_delay_split_and_time_without_a_driver``, ``test_the_slowest_bit_is_split_in_both_orders`` and ``test_a_bitline_that_moves_against_the_stored_bit_fails``
    * - 5
      - Each RADDR pin now loads an ``nb_inv_4`` and two NAND2 inputs, about 80 % more than before, which the 80 ps ideal input ramps of ``make cost`` hide.
      - moderate
