@@ -249,7 +249,7 @@ The run starts from an operating point in which every storage node (Q of each la
 
 Each read changes every RDATA bit and reads the nearest (0) or the farthest (15) word row or a middle one. A read fails unless RDATA holds the stored word 0.1 ns before the next edge (no bit between 10 % and 90 % of VDD). Its delay is the latest over the bits of the last 50 % crossing of RDATA after the RADDR edge, taken from the waveforms that ngspice writes (``wrdata``), so a bit that glitches through 50 % and settles later counts at its settling crossing.
 
-Every crossing is taken in the sense of the line's move, and every line must have settled within 10 % of VDD of its new level at the sampling time: the new word's RB low and R high, the old word's RB high and R low, each bitline at the inverse of the stored bit. A bitline whose last crossing goes against the stored bit fails the read. The driver's pull-up is enabled by RB and its pull-down by R, so the stage split and the time without a driver follow each bitline's direction.
+Every crossing is taken in the sense of the line's move, and every line must have settled within 10 % of VDD of its new level at the sampling time: the new word's RB low and R high, every other word's RB high and R low, each bitline at the inverse of the stored bit. A bitline whose last crossing goes against the stored bit fails the read. The driver's pull-up is enabled by RB and its pull-down by R, so the stage split and the time without a driver follow each bitline's direction.
 
 .. list-table::
    :header-rows: 1

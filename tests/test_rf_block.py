@@ -209,12 +209,15 @@ def held(found, column, volts, start=6.2, end=6.45):
     return changed
 
 
-# read 0 samples at 6.4 ns, when word 1 is selected, word 2 left, bitline 0 high, bitline 1 low and RDATA 10
+# read 0 samples at 6.4 ns, when word 1 is selected, words 0, 2 and 3 are not, bitline 0 is high, bitline 1 low and
+# RDATA 10
 @pytest.mark.parametrize("column, inside, outside, says", [
     ("v(x1.rb1)", 0.099, 0.101, "RB of word 1"),
     ("v(x1.r1)", 0.901, 0.899, "R of word 1"),
     ("v(x1.rb2)", 0.901, 0.899, "RB of word 2"),
     ("v(x1.r2)", 0.099, 0.101, "R of word 2"),
+    ("v(x1.rb0)", 0.901, 0.899, "RB of word 0"),
+    ("v(x1.r3)", 0.099, 0.101, "R of word 3"),
     ("v(x1.bl0)", 0.901, 0.899, "bitline 0"),
     ("v(x1.bl1)", 0.099, 0.101, "bitline 1"),
     ("v(rdata0)", 0.099, 0.101, r"RDATA\[0\] of read 0 is at 0.109 V, neither level"),

@@ -330,6 +330,9 @@ def measure_read(table, sequence, k, vdd, bits):
     rb, r = edge(f"v(x1.rb{word})", False, f"RB of word {word}"), edge(f"v(x1.r{word})", True, f"R of word {word}")
     rb_off = edge(f"v(x1.rb{previous})", True, f"RB of word {previous}")
     r_off = edge(f"v(x1.r{previous})", False, f"R of word {previous}")
+    for other in set(range(len(sequence.table))) - {word, previous}:
+        settled(table, f"v(x1.rb{other})", vdd, until, True, f"RB of word {other}")
+        settled(table, f"v(x1.r{other})", vdd, until, False, f"R of word {other}")
     rising = [not wanted >> bit & 1 for bit in range(bits)]
     bitlines = []
     for bit in range(bits):
