@@ -20,6 +20,16 @@ def limits_file(root, text):
     return path
 
 
+def main_without_simulation(module, found, corner, root, monkeypatch):
+    """Runs an estimate's main at corner under root with found in place of its simulation, and returns its exit."""
+    monkeypatch.chdir(root)
+    monkeypatch.setattr(module, "estimate", lambda *args, **options: found)
+    monkeypatch.setattr("sys.argv", [module.__name__, "--corner", corner])
+    with pytest.raises(SystemExit) as stop:
+        module.main()
+    return stop.value.code
+
+
 @pytest.fixture
 def ngspice():
     return needed("ngspice")[0]

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import limits_file
+from conftest import limits_file, main_without_simulation
 from numberbank.characterise import ngspice
 from numberbank.characterise.ngspice import CORNERS, CharacteriseError, Worker
 from numberbank.estimates import pulse
@@ -81,12 +81,7 @@ def test_nothing_judged_fails(tmp_path, monkeypatch, capsys):
     found = {"writes": 1, "chain_ps": 300.0, "pclk_slew_ps": 80.0, "width_ps": 300.0, "least_ps": 150.0, "margin": 2.0}
     assert pulse.verdict(found, pulse.limits(SS, tmp_path)) == "FAIL"
 
-    monkeypatch.chdir(tmp_path)
-    monkeypatch.setattr(pulse, "estimate", lambda *args, **options: found)
-    monkeypatch.setattr("sys.argv", ["pulse", "--corner", "ss"])
-    with pytest.raises(SystemExit) as stop:
-        pulse.main()
-    assert stop.value.code == 1
+    assert main_without_simulation(pulse, found, "ss", tmp_path, monkeypatch) == 1
     assert "FAIL: pulse_writes and pulse_margin have no row at ss, so nothing was judged" in capsys.readouterr().out
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import limits_file
+from conftest import limits_file, main_without_simulation
 from numberbank.characterise import ngspice
 from numberbank.characterise.ngspice import CORNERS, CharacteriseError
 from numberbank.estimates import readpath, spec
@@ -77,11 +77,8 @@ def test_corners_that_are_not_a_list_of_corner_names_fail(tmp_path, corners):
 
 def test_nothing_judged_fails(tmp_path, monkeypatch):
     limits_file(tmp_path, '[[spec]]\nname = "read_delay"\nmax = 1500\nunit = "ps"\ncorners = ["tt"]\n')
-    monkeypatch.chdir(tmp_path)
-    monkeypatch.setattr(readpath, "estimate", lambda *args, **options: readpath.results(plausible(SS.vdd), SS.vdd))
-    monkeypatch.setattr("sys.argv", ["readpath", "--corner", "ss"])
-    with pytest.raises(SystemExit, match="FAIL: read_delay has no row at ss, so nothing was judged"):
-        readpath.main()
+    code = main_without_simulation(readpath, readpath.results(plausible(SS.vdd), SS.vdd), "ss", tmp_path, monkeypatch)
+    assert "FAIL: read_delay has no row at ss, so nothing was judged" in code
 
 
 def test_a_limits_file_without_the_row_fails(tmp_path):

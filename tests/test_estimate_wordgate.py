@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import limits_file
+from conftest import limits_file, main_without_simulation
 from numberbank.characterise import ngspice
 from numberbank.characterise.ngspice import CORNERS, CharacteriseError
 from numberbank.estimates import wordgate
@@ -58,11 +58,8 @@ def test_nothing_judged_fails(tmp_path, monkeypatch):
     assert wordgate.verdict(found, wordgate.limit(SS, ROOT)).startswith("FAIL")
 
     limits_file(tmp_path, '[[spec]]\nname = "pulse_slew"\nmax = 150\nunit = "ps"\ncorners = ["tt"]\n')
-    monkeypatch.chdir(tmp_path)
-    monkeypatch.setattr(wordgate, "estimate", lambda *args, **options: wordgate.figures(clean(SS.vdd), SS.vdd))
-    monkeypatch.setattr("sys.argv", ["wordgate", "--corner", "ss"])
-    with pytest.raises(SystemExit, match="FAIL: pulse_slew has no row at ss, so no slew was judged"):
-        wordgate.main()
+    code = main_without_simulation(wordgate, wordgate.figures(clean(SS.vdd), SS.vdd), "ss", tmp_path, monkeypatch)
+    assert "FAIL: pulse_slew has no row at ss, so no slew was judged" in code
 
 
 @pytest.mark.parametrize("share, passed", [(-0.099, True), (-0.101, False), (0.099, True), (0.101, False)])
