@@ -60,11 +60,12 @@ block: gds rf
 	@echo "== stage route"
 	time $(MAKE) -C flow gds
 
-# writes and reads on the extracted block at tt and ss, read by the options comparison test
+# writes and reads on the extracted block, read by the R-to-bitline test at ss; COST_CORNERS="tt ss" for both
+COST_CORNERS ?= ss
 cost: block
 	@echo "== stage cost"
 	signoff extract signoff/rf16x8.toml
-	time { pids=; for corner in tt ss; do $(PY) -m numberbank.rf.cost --corner $$corner & pids="$$pids $$!"; done; \
+	time { pids=; for corner in $(COST_CORNERS); do $(PY) -m numberbank.rf.cost --corner $$corner & pids="$$pids $$!"; done; \
 	  failed=0; for pid in $$pids; do wait $$pid || failed=1; done; exit $$failed; }
 
 pytest: views cost

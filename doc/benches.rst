@@ -1,7 +1,7 @@
 Benches
 =======
 
-The register file is signed off as a block of kind analog, so signoff does not simulate its Liberty. Its write port, its storage and its energy against the kit-cell array are held instead by three ngspice benches on the extracted netlists, which signoff starts as ``[[bench]]`` commands at every corner of their rows. Each bench simulates everything it reports, so no bench reads another bench's run. The one exception is the kit array's energy, which the ``array`` bench reads from the kit run's ``report.json``. None of the benches is built yet. This page is the definition that they and the register file's Liberty measurement (``numberbank/rf/timing.py``) must follow.
+The register file is signed off as a block of kind analog, so signoff does not simulate its Liberty. Its write port, its storage and its energy against the kit-cell array are held instead by three ngspice benches on the extracted netlists, which signoff starts as ``[[bench]]`` commands at every corner of their rows. Each bench simulates everything it reports, so no bench reads another bench's run. The one exception is the kit array's energy, which the ``array`` bench reads from the kit run's ``report.json``. The ``array`` bench on rf16x8 is built (``numberbank/rf/array.py``); the others are not yet. This page is the definition that the benches and the register file's Liberty measurement (``numberbank/rf/timing.py``) must follow.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ Setup and hold are measured at the smallest and the largest CLK slew of the Libe
 Array
 -----
 
-The ``array`` bench drives CLK, WE, WADDR, DIN and RADDR of the extracted block with one transient per corner. The data are a fixed-seed pattern D(a) with a different byte at every address a, and then its complement. In each write, DIN, WADDR and WE change at their Liberty setup before the CLK edge, and they are held until the next change. Each RDATA output carries the same load in both arrays. The kit array runs the same waveforms at tt, except that its CLK keeps half the cycle throughout pass 1, because the minimum phases belong to rf16x8's pulse generator.
+The ``array`` bench drives CLK, WE, WADDR, DIN and RADDR of the extracted block. The data are a fixed-seed pattern D(a) with a different byte at every address a (``random.Random(0).sample``), and then its complement. The storage starts at !D(a), so every latch changes state in both passes. Each RDATA output carries 5 fF in both arrays. Inputs are ideal ramps with an 80 ps 20 to 80 % edge. The bench runs under signoff as ``python -m numberbank.rf.array --signoff`` with signoff's models and netlist, and prints ``errors``, ``read_ps``, ``write_fj``, ``read_fj`` and ``idle_fj``.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ The ``array`` bench drives CLK, WE, WADDR, DIN and RADDR of the extracted block 
      - used for
    * - pass 1
      - 16 cycles
-     - running, one cycle at the minimum high time and one after the minimum low time
+     - running
      - 1
      - addresses 0 to 15, data D(a)
      - 15
@@ -114,7 +114,13 @@ The ``array`` bench drives CLK, WE, WADDR, DIN and RADDR of the extracted block 
      - 0 to 15
      - ``errors``, ``read_ps``, ``read_fj``
 
-WE rises at its setup before the first edge of each pass and falls at its setup before the first idle edge. Every bit is written and read at both values. Every word is read after the whole pass and before it is overwritten, so a write that disturbs any other word is seen, the previously addressed word included. The second pass runs in the reverse order of the first, so a disturbance of a word that the first pass writes later is seen in the second.
+Every bit is written and read at both values. Every word is read after the whole pass and before it is overwritten, so a write that disturbs any other word is seen, the previously addressed word included. The second pass runs in the reverse order of the first, so a disturbance of a word that the first pass writes later is seen in the second.
+
+A write cycle T is 1.5 ns at tt and 2.0 ns at ss, with CLK high for half of it, and a read slot is 1.6 ns. Until the register file's Liberty gives setup and hold, WADDR, DIN and WE change a fixed time after each rising CLK edge (their 50 % point 1.0 ns after it at tt, 1.5 ns at ss) and are held until the next change. For every write the bench measures when the written word's latches close, at the later of P below 10 % and PB above 90 % of VDD (with capacitance-only extraction every latch of a word sees the same P and PB node). It fails when the inputs start to move less than 100 ps after that close, and when WE, a select line (``wsa``, ``wsb``) or a data line (``d``) is more than 10 % of VDD from a rail as PCLK rises through 10 % of VDD in the next cycle, or at the next CLK edge before an idle cycle. In every write and idle cycle, P of every word that the cycle does not write must stay below 10 % of VDD and its PB above 90 %, so an intermediate select that opens another word fails the bench in any address order. The cycles at the CLK minimum high and low times wait for the Liberty and stand in ``signoff/pending``. So does the kit array's CLK, which keeps half the cycle throughout.
+
+The sequence is split into four segments that run side by side: pass 1, read 1, pass 2 with the idle cycles, and read 2. Each starts 0.3 ns before its first edge from an operating point with every input at its level of that moment in the whole sequence and its storage set by ``.ic`` to the data written by then. A segment fails unless every storage node is within 10 % of VDD of its ``.ic`` level at the operating point. At its last time point every storage node that differs from the written data by more than 10 % of VDD counts as one error.
+
+After the segments, the slowest read is run again alone from ``.ic`` with signoff's options, and ``read_ps`` is its delay. At ss the same slot runs beside it with the block's options, and the first write of pass 2 with both option sets. The bench fails when the two read delays differ by more than 2 ps or a window energy by more than 0.5 %.
 
 .. list-table::
    :header-rows: 1
@@ -123,19 +129,23 @@ WE rises at its setup before the first edge of each pass and falls at its setup 
    * - figure
      - definition
    * - ``errors``
-     - the number of RDATA bits that differ from the data last written to their address, at the end of each of the 32 read slots (256 bits)
+     - the RDATA bits that differ from the data last written to their address, more than 10 % of VDD from that level 1.5 ns after each of the 32 RADDR edges (256 bits), and the storage nodes off the written data at the end of each segment (512 nodes), and the same in the slots run again
    * - ``read_ps``
-     - the longest delay from RADDR to an RDATA bit that changes, over the 32 reads
+     - the longest delay from RADDR to an RDATA bit that changes, over the 32 reads, both at 50 % of VDD, from the slowest read run again with signoff's options
    * - ``write_fj``
      - the supply energy per cycle over the cycles of pass 2, each from one rising CLK edge to the next, less leakage, leaving out the write of word 0, which RADDR shows on RDATA
    * - ``read_fj``
-     - the supply energy per read slot, from one RADDR change to the next, less leakage
+     - the supply energy per read slot, from one RADDR change to the next, less leakage, over the 31 slots that move RADDR (the first of read 2 stays at word 0)
    * - ``idle_fj``
      - the supply energy per idle cycle, less leakage
    * - ``write_ratio``, ``read_ratio``
-     - at tt, ``write_fj`` and ``read_fj`` over the kit array's, read from the kit run's ``report.json``
+     - at tt, ``write_fj`` and ``read_fj`` over the kit array's, read from the kit run's ``report.json`` (not built yet)
 
-Write and read energy thus come from separate cycles in both arrays. Write energy is taken over whole CLK cycles with RADDR steady, and read energy with CLK, WE, WADDR and DIN steady. In pass 2 every latch changes state, so both arrays are measured on the same data. Leakage is the supply power at the operating point before the first edge, times the length of the cycle or slot. A read slot is 1.6 ns, just over the 1.5 ns limit of ``read_delay``, so a read that misses the limit is either measured or counted in ``errors``. The bench fails when the kit run's ``report.json`` is missing or older than the kit array's GDS.
+Write and read energy thus come from separate cycles in both arrays. Write energy is taken over whole CLK cycles with RADDR steady, and read energy with CLK, WE, WADDR and DIN steady. Both include the energy that the input sources deliver into the pins. Each window opens 77 ps before the 50 % point of its edge, so that it holds the whole input ramp. In pass 2 every latch changes state, so both arrays are measured on the same data. Leakage is the supply power at the operating point of the window's segment, times the length of the window. A read that misses the 1.5 ns sampling point is counted in ``errors``.
+
+The kit array runs the segments pass 2 (with the idle cycles) and read 2 only, with the same inputs from the same operating point, so every window of the ratios has the same input history in both arrays. The bench's ``report.json`` lists these windows with their times, the written or read word and the changes of WADDR, DIN, WE and RADDR in each. The ratios are to be taken over exactly these windows, and the bench is to fail when the kit run's ``report.json`` is missing, older than the kit array's GDS or lists other windows.
+
+``python -m numberbank.rf.array --corner tt --seed N`` runs the same bench outside CI on ``build/extracted/rf16x8.spice`` with the pattern of seed N, the writes of pass 1 in a random order, pass 2 in its reverse and the reads in another random order, and prints the same figures. Its runs go to ``build/rf_array/``. A draw with a new seed is a score, not a gate.
 
 Pulse
 -----
@@ -171,9 +181,9 @@ The ``hold`` bench makes two writes into the word of the far latch, one at the s
 Simulation budget
 -----------------
 
-The block transients are budgeted by count. Each limit is computed from the counts of a landing (simulated ns under each option set, and runs) at committed rates, never from a measured time, because the same commit took 44 CPU-minutes in CI on one machine and 73.5 on another. Per landing, no single ngspice run may take more than 12 CPU-minutes, the longest chain of runs that must follow one another (through the CI stage order, the bisection steps of the ``pulse`` bench and the fault's copy and extraction) must end within 40 minutes on the 8-core machine, and all block transients on both arrays together must stay within 120 CPU-minutes. The budget test counts every run of the benches, the fault run ``short_pulse_chain`` and the register file's Liberty measurement, with fixed reservations for those not built yet, and it counts each run's fixed cost of reading the netlist apart from its simulated time. A sequence longer than one run allows is split into segments that run side by side. The budget test is not built yet and stands in ``signoff/pending``.
+The block transients are budgeted by count. Each limit is computed from the counts of a landing (simulated ns under each option set, and runs) at committed rates, never from a measured time, because the same commit took 44 CPU-minutes in CI on one machine and 73.5 on another. Per landing, no single ngspice run may take more than 12 CPU-minutes, the longest chain of runs that must follow one another must end within 40 minutes on the 8-core machine, and all block transients on both arrays together must stay within 120 CPU-minutes. A sequence longer than one run allows is split into segments that run side by side.
 
-The committed rates are the highest measured on a machine of the project's kind. For rf16x8 they are those of ``make cost`` and its ``--tight`` runs of 2026-12-20 on a shared machine (Register file rf16x8, Simulation cost), which lie above the plan's 6.95 CPU-s per ns at ss.
+The committed rates are the highest measured on a machine of the project's kind. A run costs its simulated time under each option set at that set's rate, plus the fixed cost of reading the netlist. The block options' rate at tt and signoff's at tt and ss come from the ``array`` bench's runs of 2026-12-20 (Register file rf16x8, Array bench), the rest from ``make cost`` and its ``--tight`` runs of the same day (Register file rf16x8, Simulation cost). The tt rate of 11.21 CPU-s per ns was measured on pass 1 while twelve ngspice runs shared the 8 cores. The same segments took 6.8 to 7.8 CPU-s per ns at ss with eight runs sharing them.
 
 .. list-table::
    :header-rows: 1
@@ -184,83 +194,108 @@ The committed rates are the highest measured on a machine of the project's kind.
      - ss
      - unit
    * - block options
-     - 8.62
+     - 11.21
      - 8.45
      - CPU-s per simulated ns
    * - signoff's options
-     - 26.23
-     - 23.04
+     - 29.2
+     - 24.69
      - CPU-s per simulated ns
    * - fixed cost
      - 34.3
      - 34.3
      - CPU-s a run
 
-No run at ff has been measured, so ff takes the tt rates.
+No run at ff has been measured, so ff takes the tt rates. The kit array is not built, so it has no measured rate. Its runs are counted at 1.5 times rf16x8's rates and fixed cost, as a reservation taken from the hand estimates of 21 against 14 CPU-s per ns (Design review, Review of the bench and budget changes).
 
-The table gives the simulated time of each run in write cycles T and read slots of 1.6 ns, in ns with T = 1.5 ns at tt and ff and 2.5 ns at ss. The counts of the Liberty measurement, two write cycles for the CLK slews and four read slots for two RADDR slews in both directions, are a reservation for a part that is not written yet. The fault run is counted as two cycles per corner, because the ``pulse`` bench stops after failed chain writes.
+``python -m numberbank.rf.budget`` lists every block transient of a landing with its CPU seconds and prints the three figures against their limits. It exits non-zero when one of them fails. The counts are derived from the benches' code (the segments and slots of the ``array`` bench and the sequence and slots of ``make cost``), so the budget follows the benches. ``tests/test_budget.py`` holds the landing within the limits and the tables of this section to the module.
+
+The table gives the simulated time of each run in write cycles T and read slots of 1.6 ns, and in ns per corner with the block's options and, after the plus sign, with signoff's options. T is 1.5 ns at tt and ff and 2.0 ns at ss. Every run of the ``array`` bench and of the reserved benches starts 0.3 ns before its first edge, and each slot of ``make cost`` 0.2 ns before its edge. The CPU-minutes include the fixed cost of every run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 10 10 10 14 16
+   :widths: 16 34 10 10 10 6 14
 
    * - run
      - per corner
      - tt
      - ss
      - ff
-     - sum
+     - runs
      - CPU-minutes
-   * - ``array``
-     - 34 T + 32 reads
-     - 102.2
-     - 136.2
+   * - ``make cost``
+     - the 20 ns sequence, then its slowest read slot
      -
-     - 238.4
-     - 33.9
+     - 20.0 + 3.2
+     -
+     - 2
+     - 5.3
+   * - ``array`` on ``rf16x8_kit``
+     - pass 2 with the idle cycles and read 2 (18 T + 16 reads), then one read slot
+     - 53.2 + 1.9
+     -
+     -
+     - 3
+     - 18.9
+   * - ``array``
+     - 4 segments (34 T + 32 reads), then the slowest read slot, and at ss the options comparison
+     - 103.4 + 1.9
+     - 124.6 + 4.2
+     -
+     - 13
+     - 47.0
    * - ``pulse``
-     - 10 T
-     - 15.0
-     - 25.0
-     - 15.0
-     - 55.0
-     - 7.8
+     - 5 runs of 2 T, then the last bracket (2 T) at ss and ff
+     - 16.5
+     - 21.5 + 4.3
+     - 16.5 + 3.3
+     - 17
+     - 22.3
    * - ``hold``
-     - 2 T
-     - 3.0
-     - 5.0
-     - 3.0
-     - 11.0
-     - 1.6
+     - 2 T, then 2 T
+     - 3.3 + 3.3
+     - 4.3 + 4.3
+     - 3.3 + 3.3
+     - 6
+     - 10.3
    * - Liberty measurement
      - 2 T + 4 reads
-     - 9.4
-     - 11.4
-     - 9.4
-     - 30.2
-     - 4.3
+     - 9.7
+     - 10.7
+     - 9.7
+     - 3
+     - 6.8
    * - fault run
-     - 2 T
-     - 3.0
-     - 5.0
-     - 3.0
-     - 11.0
-     - 1.6
-   * - rf16x8
-     - 50 T + 36 reads (ff 16 T + 4 reads)
-     - 132.6
-     - 182.6
-     - 30.4
-     - 345.6
-     - 49.1
-   * - ``rf16x8_kit``, ``array``
-     - 34 T + 32 reads
-     - 102.2
+     - 2 T, then 2 T
      -
+     - 4.3 + 4.3
      -
-     - 102.2
-     - not measured
+     - 2
+     - 3.5
 
-The CPU-minutes are those of the transients with the block's options at the committed rates. The fixed cost of 34.3 CPU-s comes on top of each run, and the runs with signoff's options that confirm a verdict on top of both, once the benches fix their number. The kit array's rate is not measured, because the array is not built.
+The four segments of the ``array`` bench run side by side. After them, its slowest read slot runs again with signoff's options, and at ss the same slot with the block's options and the first write of pass 2 with both option sets run beside it. The kit array runs only the segments that the ratios are taken over, with the same lengths as rf16x8's at tt. In CI ``make cost`` runs at ss only, the corner whose report the tests read.
 
-Block transients run with ``method=trap trtol=7`` and otherwise the characteriser's options, start from ``.ic`` of a table of words and check every storage node against the table at the operating point and at the last time point (``numberbank/rf/block.py``). ``make cost`` uses them now (Register file rf16x8, Reads and energy on the extracted block).
+The ``pulse``, ``hold`` and fault rows and the Liberty measurement are reservations for parts that are not written yet. The ``pulse`` bench makes the chain writes and four bisection steps one after another. The ``hold`` bench makes its two writes in one run. Every deciding run is confirmed by a run with signoff's options that follows it: the last bracket of the bisection at ss and ff, the ``kept`` runs and the edge 30 % short of the hold at every corner, and the fault's chain writes. The Liberty measurement takes two write cycles for the CLK slews and four read slots for two RADDR slews in both directions. The fault run ``short_pulse_chain`` is counted at ss only and as the chain writes alone, because the ``pulse`` bench stops after failed chain writes. It must wait for the fault's copy and extraction, which is reserved as 5 minutes of the chain without ngspice CPU time.
+
+The CI stages run one after another: ``make cost``, signoff of ``rf16x8_kit`` and signoff of rf16x8. Inside a stage, a run starts when the runs that it follows have ended, and every run takes one core. The budget assumes that a stage lasts the longer of its longest path of such runs and its CPU time spread over 8 cores. The chain is the sum of the stages plus the fault's copy and extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - check
+     - count
+     - limit
+   * - largest run (``array`` pass 2 at tt)
+     - 8.5 CPU-minutes
+     - 12 CPU-minutes
+   * - chain
+     - 32.3 minutes
+     - 40 minutes on 8 cores
+   * - total
+     - 114.0 CPU-minutes
+     - 120 CPU-minutes
+
+The signoff time-out of a bench (``minutes``) is twice the CPU time of its runs at its slowest corner, taken in whole minutes rounded up (``budget.minutes``).
+
+Block transients run with ``method=trap trtol=7`` and otherwise the characteriser's options, start from ``.ic`` of a table of words and check every storage node against the table at the operating point and at the last time point (``numberbank/rf/block.py``). The ``array`` bench and ``make cost`` use them.

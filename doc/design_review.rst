@@ -42,7 +42,7 @@ First review of the plan
      - The planned benches of 128 accesses on both arrays at three corners need about 11 CPU-hours, at about 14 s of one ngspice thread per simulated ns of rf16x8 at ss.
      - serious
      - One array transient per corner serves correctness, read delay and energy. Benches run only at the corners where their risk lies, and the kit array only at tt. rf16x8 is signed off as kind analog, with a count budget of 350 ns (rf16x8) and 50 ns (``rf16x8_kit``) of simulated time per landing. CI aims at 40 minutes and 120 CPU-minutes on 8 cores. The sequence and the budget are revised in the benches page after item 2 of the second review.
-     - A test that sums the simulated time of every bench and fails over the budget (not built yet). ``.ci/run``, which prints the wall and CPU time of every stage. A run of ``.ci/run`` on a clean clone under ``taskset -c 0,1``, made by hand for the first cells (204 s wall, 381 s CPU); it is not part of CI.
+     - ``tests/test_budget.py``, which counts every block transient of a landing and fails over the budget. ``.ci/run``, which prints the wall and CPU time of every stage. A run of ``.ci/run`` on a clean clone under ``taskset -c 0,1``, made by hand for the first cells (204 s wall, 381 s CPU); it is not part of CI.
    * - 2
      - A drive-1 NAND3 and inverter give P a 301 ps rise and PB a 499 ps fall at ss on 8 latches and 38 um of wire, against the 150 ps limit, and PB was not measured at all.
      - serious
@@ -52,7 +52,7 @@ First review of the plan
      - With drive-1 decode gates, RADDR to RDATA takes 1569 to 1617 ps at ss before parasitics, over the 1500 ps limit.
      - serious
      - Decode gates ``nb_nand2_2`` and ``nb_nor2_2`` (about 1.3 ns in the same stand-in).
-     - ``array`` bench, ``read_ps`` at ss on the extracted block (not built yet)
+     - ``array`` bench, ``read_ps`` at ss on the extracted block (Register file rf16x8, Array bench)
    * - 4
      - signoff's logic check reads an output 0.9 of a step of at least 0.3 ns after the input changes, so a pulse of 0.1 to 0.3 ns always reads 0 and no Liberty function describes the pulse generator.
      - serious
@@ -82,7 +82,7 @@ First review of the plan
      - In a stand-in with a 352 ps pulse, a 300 ps low phase of CLK gave no pulse and a 300 ps high phase gave a runt that never reached P's midpoint.
      - moderate
      - The register file's Liberty has a minimum high and low time of CLK, taken from the chain delay, and the ``array`` sequence holds one cycle at each minimum.
-     - ``array`` bench at tt and ss (not built yet)
+     - ``array`` bench at tt and ss, whose cycles at the minimum phases wait for the register file's Liberty (not built yet)
    * - 10
      - ``sg13g2_ebufn_2`` does not invert, so the kit array with the same output stage would read the inverse of every bit.
      - moderate
@@ -128,13 +128,13 @@ Second review of the plan
      - Yes. Every read of the plan's sequence addresses the word written one cycle earlier, which no later write has touched yet, so damage to a word written two or more cycles earlier is never read.
      - serious
      - As suggested, with one change. After each pass of 16 writes all 16 words are read before any is overwritten, with different data at every address, and these reads count in the budget. The second pass writes the addresses in the reverse order of the first. Case for the change: with both passes in ascending order, a WADDR change from 3 to 4 that passes through 7 while the pulse is open writes word 4's data into word 7, and word 7's own write three cycles later hides it before the reads. In a descending pass word 7 has already been written, so the reads find it.
-     - ``array`` bench on rf16x8 at tt and ss and on ``rf16x8_kit`` at tt, and the budget test (not built yet)
+     - ``array`` bench on rf16x8 at tt and ss, and ``tests/test_budget.py``; the ``array`` bench on ``rf16x8_kit`` at tt (not built yet)
    * - 3
      - Every cycle writes and reads from one supply, so a split by half cycle counts the delay chain's falling-edge energy as read energy and can turn a failing read ratio (1.10) into a passing one (0.83).
      - Yes. Every cycle of the plan's sequence both writes and reads, and the plan gives no rule for dividing the supply energy between the two.
      - serious
      - As suggested, with one change. Write energy is measured over whole CLK cycles with RADDR steady, and read energy with CLK, WADDR and DIN steady, in both arrays, each from its own cycles. The write that RADDR shows is left out of the write energy. Case for the change: with RADDR steady on a word that the measured pass writes, that write drives the bitlines and RDATA, and a read's energy enters the write figure. The first review estimated rf16x8's read energy at about 0.55 of the kit array's, so the kit figure would gain more and flatter the write ratio.
-     - ``array`` bench at tt on both arrays (not built yet)
+     - ``array`` bench at tt on rf16x8; on ``rf16x8_kit`` (not built yet)
    * - 4
      - WADDR setup is undefined, so a setup accepted because the new word is written can leave the old word's gate open for the first part of the pulse, and a user who meets it overwrites the old word.
      - Yes. The plan defines only the hold of DIN, WADDR and WE, no bench applies an input at its Liberty setup, and the ``hold`` bench looks only after the edge, so an address that arrives during the pulse is never tried.
@@ -161,14 +161,14 @@ This review read the three limit files, the plan, ``benches.rst`` and ``row_temp
      - An intermediate write address that carries the new high bits with the old low bits is never read back. In pass 1 the change from 3 to 4 passes through 7 when SB1 rises before SA3 falls, and pass 1 rewrites word 7 three cycles later. Under the same skew the change from 4 to 3 in pass 2 passes through 0, which pass 2 rewrites last. A Liberty WADDR setup that lets the pulse open before the select lines settle therefore passes the ``array`` bench.
      - Yes. In an ascending or a descending pass the word with the new high bits and the old low bits has not been written yet, so the reverse order of pass 2 finds only the skew that pass 1 finds already. The ``array`` bench is the only check of the setup, because no figure compares the Liberty setup with simulation as ``hold_covers_pulse`` does for the hold.
      - serious
-     - proposed: the ``array`` bench also fails when the P line of any word other than the addressed one rises above 10 % of VDD in a write cycle, which finds an open intermediate word in any order. Pass 2 runs in descending bit-reversed order (15, 7, 11, 3, 13, 5, 9, 1, 14, 6, 10, 2, 12, 4, 8, 0), in which such a word has been written before, and word 0 stays last.
-     - ``array`` bench on both arrays, and a test that lists for every write of both passes the intermediate words of each bit order and fails unless each order has one that is read before it is rewritten (not built yet)
+     - proposed: the ``array`` bench also fails when the P line of any word other than the addressed one rises above 10 % of VDD in a write cycle, which finds an open intermediate word in any order. Pass 2 runs in descending bit-reversed order (15, 7, 11, 3, 13, 5, 9, 1, 14, 6, 10, 2, 12, 4, 8, 0), in which such a word has been written before, and word 0 stays last. Adopted later: the P check, widened to PB below 90 % and to the idle cycles. Pass 2 stays in descending order, because the check sees an open word in any order.
+     - ``array`` bench on rf16x8 with ``test_a_word_gate_that_opens_in_another_words_write_or_an_idle_cycle_fails``, in place of the list of intermediate words; the ``array`` bench on ``rf16x8_kit`` (not built yet)
    * - 2
      - Pass 1 writes over the DC operating point, for which the documents set no latch state. A latch that the solver leaves at its metastable point conducts through its storage inverter and feedback stage, and that current is part of the leakage subtracted from every energy figure. At the order of 10 uA in each of 128 latches this is about 2 pJ per 1.5 ns cycle at tt, of the order of the write energy itself. Because pass 1 starts from that state, every latch is flipped from a stored complement only once, by pass 2.
      - Yes. ``benches.rst`` takes leakage at the operating point before the first edge and gives the ``array`` bench no initial condition in either array, unlike the ``pulse`` bench.
      - serious
      - proposed: both arrays start from an initial condition that sets the storage node of every latch to the complement of D(a), and leakage is taken at that operating point. Pass 1 then flips every latch one way and pass 2 the other.
-     - ``array`` bench on both arrays, with a test that fails when any storage node at the operating point lies between 10 % and 90 % of VDD (not built yet)
+     - ``array`` bench on rf16x8, whose storage starts at the complement of D(a), with ``test_a_storage_node_wrong_at_the_end_is_an_error_and_at_the_start_fails``; the ``array`` bench on ``rf16x8_kit`` (not built yet)
    * - 3
      - The CLK minimum low time ends at CLKDB rising through 50 % of VDD. At that low time the next rising CLK meets DLY at mid-rail, so PCLK rises late by part of the long-channel chain's slow edge, and the pulse is narrower than the one that ``margin`` judges. The only check is the pair of minimum-phase cycles in pass 1 at tt and ss, at words that the documents do not name, so the far latch may never be written at a minimum phase, and it is never written so at ff, where the pulse is narrowest.
      - Yes. ``benches.rst`` defines both minimum times at 50 %, places them only in pass 1 of the ``array`` bench and gives the ``pulse`` bench no minimum phase.
@@ -192,25 +192,25 @@ This review read the three limit files, the plan, ``benches.rst`` and ``row_temp
      - Yes. The phase table gives RADDR 0 to 15 in read 1 and 0 in pass 2 without the time of the change, and ``read_fj`` ends the last slot of read 1 at that change.
      - minor
      - proposed: read 1 runs from 15 down to 0, so RADDR already rests at 0 when pass 2 begins. Read 2 keeps its ascending order.
-     - ``array`` bench at tt on both arrays, with a test of the stimulus that RADDR is steady from the end of read 1 to the end of pass 2 (not built yet)
+     - ``test_raddr_is_steady_through_pass_2``, on the segment of pass 2 that both arrays run, which starts with RADDR at 0 from its operating point; the ``array`` bench on ``rf16x8_kit`` (not built yet)
    * - 7
      - The rf16x8 sum of 345.6 ns leaves 4.4 ns, but every transient also runs from time zero to its first edge, at least one setup. The plan runs at least 26 transients on rf16x8 (two ``array``, fifteen ``pulse`` from one chain run and four bisection steps at three corners, three ``hold``, three Liberty and three fault runs), and at 0.2 ns each the lead-in takes 5.2 ns. The slack of 0.55 ns at tt rests on the stand-in's close of P alone, which the new close at PB above 90 % lengthens, and the 2.5 ns cycle at ss rests on no estimate at ss.
      - Yes. The budget test sums whole cycles and read slots only, and the fault run is counted at three corners although ``short_pulse_chain`` must fail only at ss.
      - moderate
      - proposed: the fault run runs at ss only, which saves 6 ns and removes the risk of 24 ns from a one-inverter chain that still writes at tt or ff. The budget test counts each transient's lead-in.
-     - The budget test (not built yet)
+     - ``tests/test_budget.py``, which counts the lead-in of every run and the fault run at ss only
    * - 8
      - The kit array's budget of 50 ns is not met, because its sequence takes 102.2 ns, and the documents propose raising the budget to 105 ns instead. The 1.6 ns read slot that makes 32 reads exceed 50 ns comes from ``read_delay``, which has no row for ``rf16x8_kit``, whose only specification is ``write_errors`` at tt.
      - Yes. ``benches.rst`` states that the sequence cannot fit and proposes 105 ns, which changes a limit of the plan.
      - serious
      - proposed: the kit run starts from an initial condition with word a at D(a) and runs only pass 2 and read 2, 16 cycles of 1.5 ns and 16 slots of 1.6 ns, 49.6 ns in all, leaving 0.4 ns for the lead-in. ``write_fj`` comes from pass 2 and ``read_fj`` from read 2 in both arrays, so both are still measured on the same cycles. The kit's ``idle_fj``, which no specification uses, is dropped.
-     - The budget test and the ``array`` bench on ``rf16x8_kit`` at tt (not built yet)
+     - ``tests/test_budget.py``, which counts the kit array's run of pass 2 with the idle cycles and read 2 (``KIT_SEGMENTS`` in ``numberbank/rf/array.py``); the ``array`` bench on ``rf16x8_kit`` at tt (not built yet)
    * - 9
      - Each array transient is one ngspice run on one thread. At the first review's rates (about 14 s per simulated ns of rf16x8 at ss and 21 s of the kit array), the kit transient of 102.2 ns takes about 36 minutes and rf16x8's transient at ss (136.2 ns) about 32 minutes. CI runs them one after the other, because rf16x8's configuration reads the kit run's report, so these two alone take about 68 minutes against the 60-minute limit. At the ss rate all block transients (345.6 ns and 105 ns) take about 117 of the 120 CPU-minutes before any cell is characterised.
      - Yes. ``benches.rst`` counts only simulated time and prices only the kit's further 55 ns in CPU time, and the plan orders the kit configuration before rf16x8's.
      - serious
      - proposed: the array transients of both blocks start together once both extractions exist, and only the ratios wait for the kit run's ``report.json``. Each rf16x8 array transient is split into two runs, pass 1 with read 1, and pass 2 with the idle cycles and read 2 from an initial condition at D(a), which halves the longest run. The budget test also prices each transient at the measured seconds per ns and fails when the longest chain of runs exceeds the CI limit.
-     - ``.ci/run`` with its stage times, the budget test, and the CI run under ``taskset -c 0,1`` (not built yet)
+     - ``.ci/run`` with its stage times and ``tests/test_budget.py``; the CI run under ``taskset -c 0,1`` (not built yet)
    * - 10
      - The generator places the word rows before OpenROAD runs ``tapcell -distance 18``. Eight bit pairs of up to 10 sites (the 17.2 um² goal over 3.36 um) make 38.4 um, so a word row with its decoder end is about 45 um, and the interior taps that ``tapcell`` wants 18 um or 36 um from the row start fall on fixed cells. Without them a PMOS near the middle of the row lies about 22 um from the end taps, beyond the 20 um of LU.a, and the end taps need room that the generator must leave.
      - Yes. ``row_template.rst`` gives ``tapcell`` as the only way taps are placed, and the plan has the generator place the array cells first.
@@ -242,12 +242,12 @@ This review read the plan, the first review, the limit files, the issue that bui
      - The read path at ss is estimated at 1574 ps with dense wires against the 1500 ps row, with eight stages from RADDR to RDATA. The R inverter and the bitline restore inverter each cost about 70 to 120 ps.
      - serious
      - Not changed in this block. The ``array`` bench measures ``read_ps`` on the extracted block. If it misses, the inversion moves into the write data path (DIN through an inverter and ``nb_buf_4``, the latches holding !DIN, and ``nb_buf_4`` alone after the bitline), which is a change of the plan's circuit and needs its own review. A first figure on the extracted block comes from ``make cost`` (Register file rf16x8, Simulation cost). Changed later: the first block read in 2030 ps at ss in ``make cost``, and the resized read path (Register file rf16x8, Read path) meets the specification's ``read_delay`` there (Register file rf16x8, Reads and energy on the extracted block).
-     - ``array`` bench ``read_ps`` at ss (not built yet)
+     - ``array`` bench ``read_ps`` at ss (Register file rf16x8, Array bench)
    * - 2
      - Taps at alternate positions shift the bit columns of neighbouring rows, which lengthens the bitlines and data lines.
      - moderate
      - Kept for now. The built offsets are 0.96 um to 2.88 um between the rows of one column. Reserving the union of all rows' tap positions in every word row aligns the columns, and the word row then needs 132 sites. The flow's die is CORE_SITES × 0.48 um + 2 × 0.72 um wide and 20 × 3.36 um + 2 × 0.84 um high (``flow/rf.tcl``), so 132 sites give 64.80 um by 68.88 um (4463.4 um2), which is under the 4,500 um2 goal. Only 134 sites or more exceed it (4529.5 um2). Whether the columns are aligned is decided with the read path. Changed later with the resized read path: the generator places the word rows' taps, at both ends and once between the third and fourth bit pair, and the columns align.
-     - ``tests/test_flow.py``, ``test_bit_columns_align_from_row_to_row``; ``array`` bench ``read_ps`` at ss on the extracted block (not built yet)
+     - ``tests/test_flow.py``, ``test_bit_columns_align_from_row_to_row``; ``array`` bench ``read_ps`` at ss on the extracted block (Register file rf16x8, Array bench)
    * - 3
      - The supply pins were vertical Metal5 stripes 9.6 um apart. A parent grid on the kit's pattern lands vertical TopMetal1 straps on Metal5 and runs parallel to them, so no placement of the macro joins both nets.
      - moderate
@@ -297,12 +297,12 @@ One reviewer saw the requirements, the plan as changed from its fixed budget of 
      - At 12 CPU-minutes a run holds 51 ns of rf16x8, so every pass falls in a different segment from its reads. A later segment that starts from an .ic of the intended data reads back its own .ic, and an array in which no word gate opens at ss passes ``write_errors``.
      - serious
      - Every segment fails unless each storage node is within 10 % of VDD of its .ic level at the operating point, and at its last time point fails unless all 128 storage nodes equal the table of the data written by then.
-     - ``tests/test_rf_block.py``, ``test_the_deck_sets_every_storage_node_and_measures_it_at_both_ends``, ``test_a_storage_node_off_its_level_fails`` and ``test_a_storage_node_off_the_table_at_the_end_fails``, on the storage checks that ``make cost`` applies to each of its runs; the ``array`` bench's segments with these checks, and a test in which one storage node wrong at a segment's end fails the bench (not built yet)
+     - ``tests/test_rf_block.py``, ``test_the_deck_sets_every_storage_node_and_measures_it_at_both_ends``, ``test_a_storage_node_off_its_level_fails`` and ``test_a_storage_node_off_the_table_at_the_end_fails``, on the storage checks that ``make cost`` and the ``array`` bench apply to each of their runs; ``tests/test_rf_array.py``, ``test_a_storage_node_wrong_at_the_end_is_an_error_and_at_the_start_fails``, in which one storage node wrong at a segment's end is an error that fails ``write_errors``
    * - 2
      - The budget test was a single sum, which 345.6 ns passed while one run at ss took 31.8 CPU-minutes. The serial bisection, the CI stage order and the fault's copy and extraction were not counted, and benches built later had no reservation.
      - serious
      - The budget test checks each run against 12 CPU-minutes, the longest serial chain against 40 minutes on 8 cores and the total against 120 CPU-minutes, with reservations for the benches not built yet. The limits were later stated as counts at committed rates, never as measured times.
-     - The budget test with one run 1 ns over each limit, which fails (not built yet)
+     - ``tests/test_budget.py``, ``test_a_run_at_its_limit_passes_and_one_ns_more_fails``, ``test_a_chain_at_its_limit_passes_and_one_ns_more_fails`` and ``test_a_total_at_its_limit_passes_and_one_ns_more_fails``
    * - 3
      - Energy ratios taken over different cycles of the two arrays depend on how many bits change per write. With h bits changing, the estimated write ratio runs from 0.42 (kit h = 6) to 0.69 (kit h = 2), on either side of the 0.6 of ``write_energy_stretch``.
      - serious
@@ -312,7 +312,7 @@ One reviewer saw the requirements, the plan as changed from its fixed budget of 
      - Inputs that change half a cycle before the edge at a 1.5 ns cycle change 0.75 ns after the previous edge, before P closes (about 0.95 ns in a kit-cell stand-in), so each word takes part of the next word's data.
      - serious
      - Until the register file's Liberty exists, the inputs change a fixed time after the CLK edge that the run shows to be at least 100 ps after the far latch has closed.
-     - The ``array`` bench, which fails when an input changes before the measured close (not built yet)
+     - The ``array`` bench, which fails when an input moves less than 100 ps after the measured close (``test_inputs_that_move_less_than_100_ps_after_the_close_fail``)
    * - 5
      - ``hold_covers_pulse`` compared two simulations of one definition, so its least of 12 values was noise and could be negative on a correct design. The rebuilt tolerance alone allows about 9 ps. The bench also never moved an input inside the window.
      - serious
@@ -342,7 +342,7 @@ One reviewer read the requirements, the plan as changed to size the read path fo
      - With 1 % allowed between the option sets, a read of 1490 ps with the block options and 1505 ps with signoff's passes both the comparison and ``read_delay``.
      - serious
      - The comparison fails beyond 2 ps on the read delay or 0.5 % on a window energy, on the slowest read slot and the first write at ss. ``read_ps`` is taken from a re-run of its slot with signoff's options, as ``make cost`` already takes its slowest read.
-     - ``tests/test_rf_cost.py``, ``test_block_options_agree_with_signoffs_on_the_slowest_read_and_a_write``, ``test_the_delay_bound_of_the_comparison`` and ``test_the_energy_bound_of_the_comparison``; the ``array`` bench's re-run of its ``read_ps`` slot with signoff's options (not built yet)
+     - The ``array`` bench at ss, which runs its ``read_ps`` slot and the first write of pass 2 with both option sets and fails beyond the bounds (``test_the_slot_that_sets_read_ps_is_compared_across_the_option_sets`` and ``test_a_slot_energy_half_a_percent_off_fails_the_comparison``); ``tests/test_rf_cost.py``, ``test_the_delay_bound_of_the_comparison`` and ``test_the_energy_bound_of_the_comparison``. The test suite's comparison on ``make cost``'s slowest read was dropped, because the bench now compares the slot that sets ``read_ps``.
    * - 3
      - A runt pulse from the short-chain fault, the last bisection step of the ``pulse`` bench, the ``kept`` runs of the ``hold`` bench and its edge 30 % short of the hold are decided at a threshold that the comparison's full-swing read does not test.
      - serious
@@ -362,17 +362,17 @@ One reviewer read the requirements, the plan as changed to size the read path fo
      - The comparison runs were not counted, and the rates per simulated ns include about 15 CPU-s of netlist reading per run, so short runs such as bisection steps are under-counted.
      - minor
      - The budget counts the comparison and confirming runs, and each run's fixed cost apart from its simulated time. ``make cost`` prints each run's fixed time apart from its rate per ns.
-     - The budget test (not built yet)
+     - ``tests/test_budget.py``
    * - 7
      - A stronger address input stage draws its charge from the ideal sources of the bench, which ``read_fj`` did not count.
      - minor
      - Write and read energy include the energy that the input sources deliver into the pins, as the window energies of ``make cost`` do.
-     - ``tests/test_rf_block.py``, ``test_the_input_sources_deliver_energy_into_the_pins``; the ``array`` bench's hand calculation of the read energy (not built yet)
+     - ``tests/test_rf_block.py``, ``test_the_input_sources_deliver_energy_into_the_pins``; the hand calculation of the ``array`` bench's write and read energy (Energy per access), ``test_hand_calculation_against_the_bench``
    * - 8
      - The plan said that a bitline never floats, but the first block deselects the word being left at 210 ps and selects the new one at 916 ps, so the bitlines float for about 700 ps at ss.
      - minor
      - The plan's text was corrected. The floating and the fighting time are both part of the measured read, and the sizing keeps them short. ``make cost`` gives every read's time without a driver.
-     - ``make cost`` at ss, and ``tests/test_rf_block.py``, ``test_every_read_gives_its_delay_split_and_time_without_a_driver``; the ``array`` bench's read delay and energy (not built yet)
+     - ``make cost`` at ss, and ``tests/test_rf_block.py``, ``test_every_read_gives_its_delay_split_and_time_without_a_driver``; the ``array`` bench's read delay and energy (Register file rf16x8, Array bench)
 
 Review of the resized read path
 -------------------------------
@@ -449,7 +449,7 @@ One reviewer saw the requirements, the plan for the second release with its chan
      - The characterisation cut to half (31 to 52 CPU-minutes), 120 CPU-minutes of block transients and about 7 CPU-minutes of the wide block's flow and sign-off come to 158 to 179 CPU-minutes, or 79 to 90 minutes on 2 cores. The committed rates were the lowest measured, while the same run cost 2.93, 5.57 and 6.95 CPU-s per ns on three machines, so a run counted at 12 CPU-minutes can exceed signoff's 30-minute run limit.
      - serious
      - The committed rates are the highest measured on a machine of the project's kind, and each bench's ``minutes`` is twice its count at those rates. The wide block has its own count of 60 CPU-minutes. The CI target is 30 minutes on 8 cores. The time on 2 cores is measured under ``taskset -c 0,1`` and stands in ``signoff/pending`` while it exceeds 60 minutes.
-     - The budget test at the committed rates, and a CI run under ``taskset -c 0,1`` (both not built yet)
+     - ``tests/test_budget.py`` at the committed rates; a CI run under ``taskset -c 0,1`` (not built yet)
    * - 2
      - Without tt, the wide block's extracted netlist is never checked against its model at a typical corner, its tt Liberty hold is not checked, and its energy is reported only at ss, at 0.81 of the nominal figure by VDD squared.
      - serious

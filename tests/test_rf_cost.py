@@ -80,36 +80,6 @@ def test_a_missing_netlist_fails(tmp_path):
         cost.simulate("ss", cost.SEQUENCE, tmp_path / "run", root=tmp_path)
 
 
-def report_at(tmp_path, text):
-    path = tmp_path / cost.RUNS.format(corner="ss") / cost.REPORT
-    path.parent.mkdir(parents=True)
-    path.write_text(text)
-    return path
-
-
-@pytest.mark.parametrize("text, says", [
-    (None, "no report"),
-    ("{", "names no read slot"),
-    ('{"sequence": {}}', "names no read slot"),
-    ('{"slot": {"read": 4}}', "names no read slot"),
-])
-def test_a_missing_or_garbled_report_fails_the_comparison(tmp_path, text, says):
-    if text is not None:
-        report_at(tmp_path, text)
-    with pytest.raises(CharacteriseError, match=says):
-        cost.compare("ss", root=tmp_path)
-
-
-def test_a_report_older_than_the_netlist_fails_the_comparison(tmp_path):
-    path = report_at(tmp_path, '{"slot": {"read": 3}}')
-    netlist = tmp_path / cost.NETLIST.format(name="rf16x8")
-    netlist.parent.mkdir(parents=True)
-    netlist.write_text("* extracted\n")
-    os.utime(path, (1, 1))
-    with pytest.raises(CharacteriseError, match="older than"):
-        cost.compare("ss", root=tmp_path)
-
-
 def test_the_printout_gives_every_read_its_split_and_the_energies():
     read = {"word": 0, "from": 15, "delay_ps": 1862.4, "bit": 2, "floating_ps": [471.0, -20.4, 300.0],
             "rising": [True, True, False], "split_ps": {"raddr_rb": 518, "rb_r": 244, "r_bitline": 617, "bitline_rdata": 483}}
@@ -118,12 +88,6 @@ def test_the_printout_gives_every_read_its_split_and_the_energies():
     text = cost.printed("ss", {"sequence": sequence, "slot": {"read": 0, "cpu_s": 61.0, "simulated_ns": 3.2}, "read_ps": 1866.0})
     assert "read 0 of word 0 from 15: 1862 ps (RDATA[2], bitline falling; raddr_rb 518, rb_r 244, r_bitline 617, bitline_rdata 483; no driver -20 to 471)" in text
     assert "write0 741.0, read0 705.8; leakage 0.500 uW" in text and "signoff's options: 1866 ps" in text
-
-
-def test_block_options_agree_with_signoffs_on_the_slowest_read_and_a_write():
-    found = cost.compare("ss", root=ROOT)
-    print(json.dumps(found))
-    assert cost.disagreements(found) == []
 
 
 def agreeing(**changes):

@@ -112,15 +112,24 @@ class Worker:
         self.folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(kit_folder(kit) / ".spiceinit", self.folder / ".spiceinit")
         self.environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"} | {"PDK": kit}
+        self.cpu_s = None
 
     def run(self, name, deck, optional=()):
         """{measure or printed name: value} of a deck; every meas and let in it must give exactly one number."""
         names = re.findall(r"(?m)^(?:meas tran|let) (\w+)", deck)
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, env=self.environment, capture_output=True, text=True)
-        text = done.stdout + "\n" + done.stderr
+        out, err = self.folder / f"{name}.out", self.folder / f"{name}.err"
+        with open(out, "w") as stdout, open(err, "w") as stderr:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder, env=self.environment, stdout=stdout, stderr=stderr)
+            # wait4 gives this run's own CPU time, also while other threads run ngspice
+            _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu_s = usage.ru_utime + usage.ru_stime
+        text = out.read_text() + "\n" + err.read_text()
+        out.unlink()
+        err.unlink()
         (self.folder / f"{name}.log").write_text(text)
-        if done.returncode != 0:
-            raise CharacteriseError(f"{path}: ngspice exited with code {done.returncode}")
+        if process.returncode != 0:
+            raise CharacteriseError(f"{path}: ngspice exited with code {process.returncode}")
         return parse(text, [name.lower() for name in names], [name.lower() for name in optional], str(path))

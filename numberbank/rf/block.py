@@ -129,12 +129,12 @@ def probes(words, bits):
             + [f"v(x1.rb{word})" for word in range(words)] + [f"v(x1.r{word})" for word in range(words)])
 
 
-def columns(inputs, words, bits):
+def columns(inputs, words, bits, extra=()):
     found = ["i(vvdd)"] + [f"{kind}({prefix}{pin})" for pin in inputs for kind, prefix in (("v", ""), ("i", "v"))]
-    return found + probes(words, bits)
+    return found + probes(words, bits) + list(extra)
 
 
-def deck(corner, netlist, name, sequence, bits, address, tight=False):
+def deck(corner, netlist, name, sequence, bits, address, tight=False, extra=(), models=None):
     words = 2 ** address
     order = deck_ports(netlist, name)
     nodes = [node(port) for port in order]
@@ -148,23 +148,23 @@ def deck(corner, netlist, name, sequence, bits, address, tight=False):
     end = sequence.end * 1e-9
     cells = [(word, bit) for word in range(words) for bit in range(bits)]
     lines = [f"* {name} at {corner.name} on the extracted netlist, storage from .ic",
-             header(corner), f".include {netlist.resolve()}",
+             models or header(corner), f".include {Path(netlist).resolve()}",
              f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0", f"x1 {' '.join(nodes)} {name}"]
     lines += [f"v{pin} {pin} 0 pwl({pwl(wave.points(corner.vdd))})" for pin, wave in inputs.items()]
     lines += [f"c{pin} {pin} 0 {LOAD:g}" for pin in outputs]
     lines += [".ic " + " ".join(f"v({storage(word, bit)})={corner.vdd * (sequence.table[word] >> bit & 1):g}"
                                 for word, bit in cells[start:start + bits]) for start in range(0, len(cells), bits)]
     lines += [options(corner, tight), ".control", "set num_threads=1",
-              "save " + " ".join(columns(inputs, words, bits) + [f"v({storage(word, bit)})" for word, bit in cells]),
+              "save " + " ".join(columns(inputs, words, bits, extra) + [f"v({storage(word, bit)})" for word, bit in cells]),
               f"tran {TIME_STEP:.3g} {end + GUARD:.12g} 0 {LONGEST_STEP:.3g}"]
     lines += [f"meas tran start_{word}_{bit} find v({storage(word, bit)}) at=0" for word, bit in cells]
     lines += [f"meas tran end_{word}_{bit} find v({storage(word, bit)}) at={end:.12g}" for word, bit in cells]
     lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              f"wrdata {WAVES} {' '.join(columns(inputs, words, bits))}", "rusage all"]
+              f"wrdata {WAVES} {' '.join(columns(inputs, words, bits, extra))}", "rusage all"]
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
-def check_storage(values, table, vdd, bits, when):
+def storage_errors(values, table, vdd, bits, when):
     wrong = []
     for word, data in enumerate(table):
         for bit in range(bits):
@@ -174,6 +174,11 @@ def check_storage(values, table, vdd, bits, when):
                 raise CharacteriseError(f"no value for {when}_{word}_{bit}")
             if abs(volts - level) > STORAGE_BAND * vdd:
                 wrong.append(f"q{word}_{bit} at {volts:.3f} V")
+    return wrong
+
+
+def check_storage(values, table, vdd, bits, when):
+    wrong = storage_errors(values, table, vdd, bits, when)
     if wrong:
         place = "at the operating point" if when == "start" else "at the end"
         raise CharacteriseError(f"{len(wrong)} storage nodes off the table {place}: {', '.join(wrong[:4])}")

@@ -3,7 +3,6 @@ import json
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -132,31 +131,6 @@ def report(corner_name, tight, root=Path(".")):
         found["read_ps"] = found["slot"]["reads"][0]["delay_ps"]
     (folder / ("report_tight.json" if tight else REPORT)).write_text(json.dumps(found, indent=1) + "\n")
     return found
-
-
-def compare(corner_name="ss", root=Path(".")):
-    """{figure: (block options, signoff's)} of the slowest read slot and the first write."""
-    path = root / RUNS.format(corner=corner_name) / REPORT
-    netlist = root / NETLIST.format(name="rf16x8")
-    if not path.is_file():
-        raise CharacteriseError(f"no report {path}; run make cost first")
-    if netlist.exists() and path.stat().st_mtime < netlist.stat().st_mtime:
-        raise CharacteriseError(f"{path} is older than {netlist}; run make cost again")
-    try:
-        k = json.loads(path.read_text())["slot"]["read"]
-        SEQUENCE.reads[k]
-    except (ValueError, KeyError, TypeError, IndexError):
-        raise CharacteriseError(f"{path} names no read slot of the sequence") from None
-    slots = {"read": SEQUENCE.read_slot(k, LEAD), "write": SEQUENCE.write_slot(0, LEAD)}
-    folder = root / RUNS.format(corner=corner_name) / "compare"
-    jobs = [(slot, tight) for slot in slots for tight in (False, True)]
-    with ThreadPoolExecutor(len(jobs)) as pool:
-        done = dict(zip(jobs, pool.map(lambda job: simulate(corner_name, slots[job[0]], folder / f"{job[0]}_{'tight' if job[1] else 'block'}",
-                                                            job[1], root=root), jobs)))
-    return {"read_delay": (done["read", False].reads[0].delay, done["read", True].reads[0].delay),
-            "read_energy": (done["read", False].energies["read0"], done["read", True].energies["read0"]),
-            "write_energy": (done["write", False].energies["write0"], done["write", True].energies["write0"]),
-            "read": k}
 
 
 def disagreements(found):
