@@ -60,16 +60,17 @@ block: gds rf
 	@echo "== stage route"
 	time $(MAKE) -C flow gds
 
-# writes and reads on the extracted block, read by the R-to-bitline test at ss; COST_CORNERS="tt ss" for both
-COST_CORNERS ?= ss
+# writes and reads on the extracted block, and their CPU time
+COST_CORNERS ?= tt ss
 cost: block
 	@echo "== stage cost"
 	signoff extract signoff/rf16x8.toml
 	time { pids=; for corner in $(COST_CORNERS); do $(PY) -m numberbank.rf.cost --corner $$corner & pids="$$pids $$!"; done; \
 	  failed=0; for pid in $$pids; do wait $$pid || failed=1; done; exit $$failed; }
 
-pytest: views cost
+pytest: views
 	@echo "== stage pytest"
+	signoff extract signoff/rf16x8.toml
 	time $(PY) -m pytest -q tests
 
 signoff: $(addprefix signoff-,$(CONFIGS))

@@ -26,7 +26,7 @@ The register file is signed off as a block of kind analog, so signoff does not s
    * - ``hold``
      - rf16x8
      - tt, ss, ff
-     - ``margin_ps``
+     - ``margin_ps``, ``kept``
 
 Times are taken at 50 % of VDD unless another level is given. The far latch is the last bit of the word whose word gate PCLK reaches last.
 
@@ -116,9 +116,9 @@ The ``array`` bench drives CLK, WE, WADDR, DIN and RADDR of the extracted block.
 
 Every bit is written and read at both values. Every word is read after the whole pass and before it is overwritten, so a write that disturbs any other word is seen, the previously addressed word included. The second pass runs in the reverse order of the first, so a disturbance of a word that the first pass writes later is seen in the second.
 
-A write cycle T is 1.5 ns at tt and 2.0 ns at ss, with CLK high for half of it, and a read slot is 1.6 ns. Until the register file's Liberty gives setup and hold, WADDR, DIN and WE change a fixed time after each rising CLK edge (their 50 % point 1.0 ns after it at tt, 1.5 ns at ss) and are held until the next change. For every write the bench measures when the written word's latches close, at the later of P below 10 % and PB above 90 % of VDD (with capacitance-only extraction every latch of a word sees the same P and PB node). It fails when the inputs start to move less than 100 ps after that close, and when WE, a select line (``wsa``, ``wsb``) or a data line (``d``) is more than 10 % of VDD from a rail as PCLK rises through 10 % of VDD in the next cycle, or at the next CLK edge before an idle cycle. In every write and idle cycle, P of every word that the cycle does not write must stay below 10 % of VDD and its PB above 90 %, so an intermediate select that opens another word fails the bench in any address order. The cycles at the CLK minimum high and low times wait for the Liberty and stand in ``signoff/pending``. So does the kit array's CLK, which keeps half the cycle throughout.
+A write cycle T is 1.5 ns at tt and 2.0 ns at ss, with CLK high for half of it, and a read slot is 1.6 ns. Until the register file's Liberty gives setup and hold, WADDR, DIN and WE change a fixed time after each rising CLK edge (their 50 % point 1.0 ns after it at tt, 1.5 ns at ss) and are held until the next change. For every write the bench measures when the written word's latches close, at the later of P below 10 % and PB above 90 % of VDD (with capacitance-only extraction every latch of a word sees the same P and PB node). It fails when the inputs start to move less than 100 ps after that close, and when WE, a select line (``wsa``, ``wsb``) or a data line (``d``) is more than 10 % of VDD from the level that the next cycle needs as PCLK rises through 10 % of VDD in that cycle, or at the next CLK edge before an idle cycle. WE drives the pulse generator's enable directly, so its pin is the enable line. In every write and idle cycle, P of every word that the cycle does not write must stay below 10 % of VDD and its PB above 90 %, so an intermediate select that opens another word fails the bench in any address order. The cycles at the CLK minimum high and low times wait for the Liberty and stand in ``signoff/pending``. So does the kit array's CLK, which keeps half the cycle throughout.
 
-The sequence is split into four segments that run side by side: pass 1, read 1, pass 2 with the idle cycles, and read 2. Each starts 0.3 ns before its first edge from an operating point with every input at its level of that moment in the whole sequence and its storage set by ``.ic`` to the data written by then. A segment fails unless every storage node is within 10 % of VDD of its ``.ic`` level at the operating point. At its last time point every storage node that differs from the written data by more than 10 % of VDD counts as one error.
+The sequence is split into four segments that run side by side: pass 1, read 1, pass 2 with the idle cycles, and read 2. Each starts 0.3 ns before its first edge with every input at its level of that moment in the whole sequence, from an operating point with its storage set by ``.ic`` to the data written by then. The segment fails unless every storage node is within 10 % of VDD of that data 10 ps before the first input moves. A latch that holds its data only dynamically would pass this, so the extracted bit latch is checked apart to hold both values statically (``test_the_extracted_bit_latch_holds_both_values_statically_against_d``). At its last time point every storage node that differs from the written data by more than 10 % of VDD counts as one error. An ``.ic`` on a node that the netlist lacks fails the run.
 
 After the segments, the slowest read is run again alone from ``.ic`` with signoff's options, and ``read_ps`` is its delay. At ss the same slot runs beside it with the block's options, and the first write of pass 2 with both option sets. The bench fails when the two read delays differ by more than 2 ps or a window energy by more than 0.5 %.
 
@@ -129,7 +129,7 @@ After the segments, the slowest read is run again alone from ``.ic`` with signof
    * - figure
      - definition
    * - ``errors``
-     - the RDATA bits that differ from the data last written to their address, more than 10 % of VDD from that level 1.5 ns after each of the 32 RADDR edges (256 bits), and the storage nodes off the written data at the end of each segment (512 nodes), and the same in the slots run again
+     - the RDATA bits on the wrong side of 50 % of VDD 1.5 ns after each of the 32 RADDR edges (256 bits), against the data last written to their address, and the storage nodes off the written data at the end of each segment (512 nodes), and the same in the slots run again
    * - ``read_ps``
      - the longest delay from RADDR to an RDATA bit that changes, over the 32 reads, both at 50 % of VDD, from the slowest read run again with signoff's options
    * - ``write_fj``
@@ -139,9 +139,9 @@ After the segments, the slowest read is run again alone from ``.ic`` with signof
    * - ``idle_fj``
      - the supply energy per idle cycle, less leakage
    * - ``write_ratio``, ``read_ratio``
-     - at tt, ``write_fj`` and ``read_fj`` over the kit array's, read from the kit run's ``report.json`` (not built yet)
+     - at tt, the write and the read energy over the kit array's, each summed over exactly the windows of pass 2 and read 2 that both arrays run, read from the kit run's ``report.json`` (not built yet)
 
-Write and read energy thus come from separate cycles in both arrays. Write energy is taken over whole CLK cycles with RADDR steady, and read energy with CLK, WE, WADDR and DIN steady. Both include the energy that the input sources deliver into the pins. Each window opens 77 ps before the 50 % point of its edge, so that it holds the whole input ramp. In pass 2 every latch changes state, so both arrays are measured on the same data. Leakage is the supply power at the operating point of the window's segment, times the length of the window. A read that misses the 1.5 ns sampling point is counted in ``errors``.
+Write and read energy thus come from separate cycles in both arrays. Write energy is taken over whole CLK cycles with RADDR steady, and read energy with CLK, WE, WADDR and DIN steady. Both include the energy that the input pins take, counted as a CMOS driver on the block's supply would deliver it: VDD times the net charge that flows into a pin from the start of each rising ramp to the start of the next falling one. An ideal source would take back on a falling edge what it gave on the rising one. The net charge of each high phase is used, not only the current flowing in, because the trapezoidal method's ringing of the source current would otherwise count (0.52 % of a read slot's energy at ss). Each window opens 77 ps before the 50 % point of its edge, so that it holds the whole input ramp. In pass 2 every latch changes state, so both arrays are measured on the same data. Leakage is the supply power at the operating point of the window's segment, times the length of the window. A read whose RDATA has not crossed 50 % of VDD by the 1.5 ns sampling point is counted in ``errors``, so ``errors`` and ``read_delay`` judge the read at the same level. Both reads run upward, so every RADDR move is timed with the data in both polarities. Of the 256 cases of a word, a bit and a value, the reads time those in which the bit differs from the word read before (119 with seed 0), every bit at both values among them. The report gives the count.
 
 The kit array runs the segments pass 2 (with the idle cycles) and read 2 only, with the same inputs from the same operating point, so every window of the ratios has the same input history in both arrays. The bench's ``report.json`` lists these windows with their times, the written or read word and the changes of WADDR, DIN, WE and RADDR in each. The ratios are to be taken over exactly these windows, and the bench is to fail when the kit run's ``report.json`` is missing, older than the kit array's GDS or lists other windows.
 
@@ -150,7 +150,7 @@ The kit array runs the segments pass 2 (with the idle cycles) and read 2 only, w
 Pulse
 -----
 
-The ``pulse`` bench writes the far latch, which starts at 0 from an initial condition. It first writes 1 and then 0 through the pulse generator's delay chain, with CLKDB joined to DLY (the chain writes). DLY is then driven from CLK, inverted and delayed by an ideal source. Four bisection steps between half and the whole of ``chain_ps``, each of two writes (1 and then 0), find the least delay that still writes both values. The bench stops after the chain writes when they fail.
+The ``pulse`` bench writes the far latch, which starts at 0 from an initial condition. It first writes 1 and then 0 through the pulse generator's delay chain, with CLKDB joined to DLY (the chain writes). DLY is then driven from CLK, inverted and delayed by an ideal source. Four bisection steps between half and the whole of ``chain_ps``, each of two writes (1 and then 0), find the least delay that still writes both values. The bench stops after the chain writes when they fail. The chain writes and the steps run in one ngspice run, with DLY's delay changed by ``alterparam`` and the run reset between steps, so that they share one reading of the netlist.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,7 @@ The ``pulse`` bench writes the far latch, which starts at 0 from an initial cond
 Hold
 ----
 
-The ``hold`` bench makes two writes into the word of the far latch, one at the smallest and one at the largest CLK slew of the register file's Liberty table at that corner. The pulse is closed when the last latch of that word has closed, at the later of P below 10 % and PB above 90 % of VDD. After each pulse has closed and before the next rising CLK edge, DIN, WADDR and WE make both edges, which gives the shortest delay from each pin to the first line it drives. No pulse is made in that time, so nothing is written.
+The ``hold`` bench makes two writes into the word of the far latch, one at the smallest and one at the largest CLK slew of the register file's Liberty table at that corner. The pulse is closed when the last latch of that word has closed, at the later of P below 10 % and PB above 90 % of VDD. After each pulse has closed and before the next rising CLK edge, DIN, WADDR and WE make both edges, which gives the shortest delay from each pin to the first line it drives. No pulse is made in that time, so nothing is written. At each CLK slew two more writes move DIN, WADDR and WE exactly at their Liberty hold, one with each edge, and ``kept`` is 1 only when the written word and every other word keep their data. One write at each slew moves DIN 30 % short of the hold, which must change the far latch. The six writes of a corner run in one run with the block's options and again in one with signoff's options.
 
 ``margin_ps`` is the Liberty hold less the time from the CLK edge to the pulse closed, plus the shortest delay from the pin, taken as the least value over DIN, WADDR and WE, both edges of each and both CLK slews.
 
@@ -183,34 +183,38 @@ Simulation budget
 
 The block transients are budgeted by count. Each limit is computed from the counts of a landing (simulated ns under each option set, and runs) at committed rates, never from a measured time, because the same commit took 44 CPU-minutes in CI on one machine and 73.5 on another. Per landing, no single ngspice run may take more than 12 CPU-minutes, the longest chain of runs that must follow one another must end within 40 minutes on the 8-core machine, and all block transients on both arrays together must stay within 120 CPU-minutes. A sequence longer than one run allows is split into segments that run side by side.
 
-The committed rates are the highest measured on a machine of the project's kind. A run costs its simulated time under each option set at that set's rate, plus the fixed cost of reading the netlist. The block options' rate at tt and signoff's at tt and ss come from the ``array`` bench's runs of 2026-12-20 (Register file rf16x8, Array bench), the rest from ``make cost`` and its ``--tight`` runs of the same day (Register file rf16x8, Simulation cost). The tt rate of 11.21 CPU-s per ns was measured on pass 1 while twelve ngspice runs shared the 8 cores. The same segments took 6.8 to 7.8 CPU-s per ns at ss with eight runs sharing them.
+The committed rates are the highest measured on a machine of the project's kind. A run costs its simulated time under each option set at that set's rate, plus the fixed cost of reading the netlist. The tt and ss rates and the fixed cost come from the ``array`` bench in the last ``signoff run signoff/rf16x8.toml`` of 2026-12-20 (Register file rf16x8, Array bench), the ff rates from ``python -m numberbank.rf.array --corner ff`` of the same day with four runs sharing the machine. The same segments took up to 9.63 CPU-s per ns at tt in an earlier signoff run that day, so the rate of one deck varies by a third with what shares the machine. The plan's earlier 8.6 to 9.9 and 27 to 31 CPU-s per ns were measured on the first block with a deck that saved every node, and they do not apply to this deck.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 34 16 16 16 18
 
    * - committed rate
-     - tt and ff
+     - tt
      - ss
+     - ff
      - unit
    * - block options
-     - 11.21
-     - 8.45
+     - 13.05
+     - 9.38
+     - 12.44
      - CPU-s per simulated ns
    * - signoff's options
-     - 29.2
-     - 24.69
+     - 32.07
+     - 32.02
+     - 24.13
      - CPU-s per simulated ns
    * - fixed cost
-     - 34.3
-     - 34.3
+     - 38.4
+     - 38.4
+     - 38.4
      - CPU-s a run
 
-No run at ff has been measured, so ff takes the tt rates. The kit array is not built, so it has no measured rate. Its runs are counted at 1.5 times rf16x8's rates and fixed cost, as a reservation taken from the hand estimates of 21 against 14 CPU-s per ns (Design review, Review of the bench and budget changes).
+The kit array is not built, so it has no measured rate. Its runs are counted at 1.8 times rf16x8's rates and fixed cost, a reservation close to its ratio of devices (26 against 14 a bit).
 
-``python -m numberbank.rf.budget`` lists every block transient of a landing with its CPU seconds and prints the three figures against their limits. It exits non-zero when one of them fails. The counts are derived from the benches' code (the segments and slots of the ``array`` bench and the sequence and slots of ``make cost``), so the budget follows the benches. ``tests/test_budget.py`` holds the landing within the limits and the tables of this section to the module.
+``python -m numberbank.rf.budget`` lists every block transient of a landing with its CPU seconds and prints the three figures against their limits. It exits non-zero when one of them fails. The counts are derived from the benches' code (the segments and slots of the ``array`` bench and the read slot of the R-to-bitline test), so the budget follows the benches. ``tests/test_budget.py`` holds the landing within the limits and the tables of this section to the module. ``make cost`` is not part of a landing.
 
-The table gives the simulated time of each run in write cycles T and read slots of 1.6 ns, and in ns per corner with the block's options and, after the plus sign, with signoff's options. T is 1.5 ns at tt and ff and 2.0 ns at ss. Every run of the ``array`` bench and of the reserved benches starts 0.3 ns before its first edge, and each slot of ``make cost`` 0.2 ns before its edge. The CPU-minutes include the fixed cost of every run.
+The table gives the simulated time of each run in write cycles T and read slots of 1.6 ns, and in ns per corner with the block's options and, after the plus sign, with signoff's options. T is 1.5 ns at tt and ff and 2.0 ns at ss. Every run of the ``array`` bench and of the reserved benches starts 0.3 ns before its first edge, and the read slot of the R-to-bitline test 0.2 ns before its edge. The CPU-minutes include the fixed cost of every run.
 
 .. list-table::
    :header-rows: 1
@@ -223,61 +227,61 @@ The table gives the simulated time of each run in write cycles T and read slots 
      - ff
      - runs
      - CPU-minutes
-   * - ``make cost``
-     - the 20 ns sequence, then its slowest read slot
+   * - R-to-bitline test
+     - the read from 15 to 0 of ``make cost``'s sequence alone
      -
-     - 20.0 + 3.2
+     - 3.2
      -
-     - 2
-     - 5.3
+     - 1
+     - 1.1
    * - ``array`` on ``rf16x8_kit``
      - pass 2 with the idle cycles and read 2 (18 T + 16 reads), then one read slot
      - 53.2 + 1.9
      -
      -
      - 3
-     - 18.9
+     - 26.1
    * - ``array``
      - 4 segments (34 T + 32 reads), then the slowest read slot, and at ss the options comparison
      - 103.4 + 1.9
      - 124.6 + 4.2
      -
      - 13
-     - 47.0
+     - 53.5
    * - ``pulse``
-     - 5 runs of 2 T, then the last bracket (2 T) at ss and ff
+     - the chain writes and 4 bisection steps in one run (10 T), then the last bracket (2 T) at ss and ff
+     - 15.3
+     - 20.3 + 4.3
+     - 15.3 + 3.3
+     - 5
      - 16.5
-     - 21.5 + 4.3
-     - 16.5 + 3.3
-     - 17
-     - 22.3
    * - ``hold``
-     - 2 T, then 2 T
-     - 3.3 + 3.3
-     - 4.3 + 4.3
-     - 3.3 + 3.3
+     - 6 writes, then the same 6
+     - 9.3 + 9.3
+     - 12.3 + 12.3
+     - 9.3 + 9.3
      - 6
-     - 10.3
+     - 25.0
    * - Liberty measurement
      - 2 T + 4 reads
      - 9.7
      - 10.7
      - 9.7
      - 3
-     - 6.8
+     - 7.7
    * - fault run
      - 2 T, then 2 T
      -
      - 4.3 + 4.3
      -
      - 2
-     - 3.5
+     - 4.2
 
-The four segments of the ``array`` bench run side by side. After them, its slowest read slot runs again with signoff's options, and at ss the same slot with the block's options and the first write of pass 2 with both option sets run beside it. The kit array runs only the segments that the ratios are taken over, with the same lengths as rf16x8's at tt. In CI ``make cost`` runs at ss only, the corner whose report the tests read.
+The four segments of the ``array`` bench run side by side. After them, its slowest read slot runs again with signoff's options, and at ss the same slot with the block's options and the first write of pass 2 with both option sets run beside it. The kit array runs only the segments that the ratios are taken over, with the same lengths as rf16x8's at tt.
 
-The ``pulse``, ``hold`` and fault rows and the Liberty measurement are reservations for parts that are not written yet. The ``pulse`` bench makes the chain writes and four bisection steps one after another. The ``hold`` bench makes its two writes in one run. Every deciding run is confirmed by a run with signoff's options that follows it: the last bracket of the bisection at ss and ff, the ``kept`` runs and the edge 30 % short of the hold at every corner, and the fault's chain writes. The Liberty measurement takes two write cycles for the CLK slews and four read slots for two RADDR slews in both directions. The fault run ``short_pulse_chain`` is counted at ss only and as the chain writes alone, because the ``pulse`` bench stops after failed chain writes. It must wait for the fault's copy and extraction, which is reserved as 5 minutes of the chain without ngspice CPU time.
+The ``pulse``, ``hold`` and fault rows and the Liberty measurement are reservations for parts that are not written yet, counted as the sections above define them. Every deciding run is confirmed by a run with signoff's options that follows it: the last bracket of the bisection at ss and ff, the ``kept`` runs and the edges 30 % short of the hold at every corner, and the fault's chain writes. The Liberty measurement takes two write cycles for the CLK slews and four read slots for two RADDR slews in both directions. The fault run ``short_pulse_chain`` is counted at ss only and as the chain writes alone, because the ``pulse`` bench stops after failed chain writes. It must wait for the fault's copy and extraction, which is reserved as 5 minutes of the chain without ngspice CPU time.
 
-The CI stages run one after another: ``make cost``, signoff of ``rf16x8_kit`` and signoff of rf16x8. Inside a stage, a run starts when the runs that it follows have ended, and every run takes one core. The budget assumes that a stage lasts the longer of its longest path of such runs and its CPU time spread over 8 cores. The chain is the sum of the stages plus the fault's copy and extraction.
+The CI stages run one after another: the test suite, signoff of ``rf16x8_kit`` and signoff of rf16x8. Inside a stage a run starts on a free core when the runs that it follows have ended, the run with the longest path of CPU time still ahead of it first, and the stage lasts until its last run ends. This is the budget's model of signoff, which ran the ``array`` bench's two corners side by side. The chain is the sum of the stages plus the fault's copy and extraction.
 
 .. list-table::
    :header-rows: 1
@@ -286,16 +290,18 @@ The CI stages run one after another: ``make cost``, signoff of ``rf16x8_kit`` an
    * - check
      - count
      - limit
-   * - largest run (``array`` pass 2 at tt)
-     - 8.5 CPU-minutes
+   * - largest run (``array`` pass 2 on ``rf16x8_kit`` at tt)
+     - 11.8 CPU-minutes
      - 12 CPU-minutes
    * - chain
-     - 32.3 minutes
+     - 34.7 minutes
      - 40 minutes on 8 cores
    * - total
-     - 114.0 CPU-minutes
-     - 120 CPU-minutes
+     - 134.2 CPU-minutes
+     - 120 CPU-minutes, not met
+
+The total is over its limit and stands in ``signoff/pending``. The parts built so far, the ``array`` bench and the R-to-bitline test, count 54.6 CPU-minutes, and the reservations of the kit array, the ``pulse`` and ``hold`` benches, the Liberty measurement and the fault run 79.5.
 
 The signoff time-out of a bench (``minutes``) is twice the CPU time of its runs at its slowest corner, taken in whole minutes rounded up (``budget.minutes``).
 
-Block transients run with ``method=trap trtol=7`` and otherwise the characteriser's options, start from ``.ic`` of a table of words and check every storage node against the table at the operating point and at the last time point (``numberbank/rf/block.py``). The ``array`` bench and ``make cost`` use them.
+Block transients run with ``method=trap trtol=7`` and otherwise the characteriser's options, start from ``.ic`` of a table of words and check every storage node against the table 10 ps before the first input moves and at the last time point (``numberbank/rf/block.py``). The ``array`` bench and ``make cost`` use them.

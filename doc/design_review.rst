@@ -25,6 +25,8 @@ The plan of the library and the register file, and the parts built from it, had 
      - ``numberbank:review5``
    * - Review of the plan for wider words and a second read port
      - ``numberbank:review7``
+   * - Review of the array bench and budget
+     - ``numberbank:review9``
 
 First review of the plan
 ------------------------
@@ -470,3 +472,95 @@ One reviewer saw the requirements, the plan for the second release with its chan
      - moderate
      - A two-port segment has three taps and 167 sites, and the area goal of rf16x32r2 is 22,300 um2 until the merged bit cell.
      - The generator's row-fit test at two read ports, and signoff's area goal of rf16x32r2 (not built yet)
+
+Review of the array bench and budget
+------------------------------------
+
+The first ``array`` bench and the budget that counts it changed the bench definitions: segments from ``.ic``, inputs a fixed time after the CLK edge, T of 2.0 ns at ss, the comparison of option sets moved into the bench, the kit array's windows named and the reservations counted. One reviewer read the specification, the work item, the plan and the bench definitions, and none of the project's code. It ran small ngspice stand-ins of its own with the kit's devices and recomputed the budget with a script. Its figures for the block are estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+   * - 1
+     - The ``hold`` reservation of 2 T and 2 T a corner leaves out the ``kept`` writes with the pins at the Liberty hold (one for each edge at each CLK slew) and the write with DIN 30 % short of the hold, all confirmed with signoff's options. Counted in full the budget came to 121.4 to 127.6 CPU-minutes.
+     - serious
+     - The Hold section defines the six writes of a corner, in one run with the block's options and one with signoff's, and the budget counts them (22.2 CPU-minutes).
+     - ``test_the_documented_budget_is_the_modules``, ``test_the_landing_is_within_every_limit``
+   * - 2
+     - The budget had 1.7 CPU-minutes to spare, and each of these took it over 120: ff counted at tt rates (ff took 1.31 times tt's Newton iterations in a stand-in), the kit array at 1.5 times rf16x8 (26 devices a bit against 14), rates below the plan's earlier 8.6 to 9.9 and 27 to 31 CPU-s per ns, and the cycles at the minimum CLK phases.
+     - moderate
+     - The ff rates are measured (12.44 and 24.13 CPU-s per ns) and committed, and the kit array is counted at 1.8 times. The plan's earlier rates were of the first block with a deck that saved every node. The cycles at the minimum phases replace cycles of pass 1 and add no simulated time. ``make cost`` left the landing, the R-to-bitline test runs its one read slot instead, and the ``pulse`` bench's chain writes and bisection steps share one run. The landing then counted 118.2 CPU-minutes. A later signoff run measured rates up to a third higher on the same machine, which take the count to 134.2 CPU-minutes, so the total stands in ``signoff/pending`` as ``numberbank:budget:total``.
+     - ``tests/test_budget.py``; the ff run of the ``array`` bench (Register file rf16x8, Array bench)
+   * - 3
+     - A stage taken as the longer of its longest path and its CPU over 8 cores is a lower bound. A list schedule of the rf16x8 stage took 13.4 to 13.7 minutes against 11.0, and benches run one after another by signoff would take the chain to 46 minutes.
+     - moderate
+     - The budget schedules each stage on 8 cores, the run with the longest path ahead first. signoff ran the ``array`` bench's two corners side by side. How it runs several benches is not known, and the model says so.
+     - ``test_a_stage_takes_its_schedule_on_the_cores_when_that_is_longer``, ``test_a_stage_starts_the_longest_path_first``
+   * - 4
+     - A chain of 33 minutes is above the plan's CI target of 30 minutes on 8 cores and shares the 60-minute limit with characterisation, routing and the checks.
+     - moderate
+     - Not changed. The 40-minute chain is the plan's limit and 30 minutes a target. ``.ci/run`` prints every stage's wall time, and the test stage of a clean-clone run stands in the closing note of each landing.
+     - ``.ci/run``
+   * - 5
+     - The settle check passed a select line that had not started to move, because it sat at a rail, the wrong one.
+     - moderate
+     - Each line must lie within 10 % of VDD of the level that the next cycle needs. WE drives the pulse generator's enable directly, so its pin is the enable line.
+     - ``test_a_select_line_that_stays_at_its_old_level_fails``, ``test_the_next_cycle_sets_the_expected_lines``
+   * - 6
+     - RDATA sampled within 10 % of VDD at 1.5 ns counts a read that crosses 50 % after about 1.40 ns as an error (101 ps from 50 % to 10 % in a stand-in at ss), so a block that meets ``read_delay`` fails ``write_errors``.
+     - moderate
+     - RDATA is judged at 50 % of VDD at 1.5 ns, the level of ``read_delay``.
+     - ``test_a_read_past_50_percent_before_the_sample_is_no_error_on_a_slow_edge``, ``test_a_read_just_past_the_slot_is_an_error_and_one_just_inside_is_measured``
+   * - 7
+     - ``read_ratio`` divided ``read_fj`` over read 1 and read 2 by the kit array's over read 2 only.
+     - moderate
+     - The ratios are sums over exactly the windows of pass 2 and read 2 in both arrays.
+     - A test that fails when the two arrays' window lists differ (not built yet)
+   * - 8
+     - An ideal source takes back on a falling edge what it gave on the rising one, so a CLK cycle counted about 9 fJ of pin energy in a stand-in where a CMOS driver spends 40.5 fJ.
+     - moderate
+     - Each pin is counted as VDD times the net charge that flows into it from the start of each rising ramp to the start of the next falling one, as a CMOS driver on the block's supply would deliver it. Counting only the current flowing in was tried first, and the trapezoidal method's ringing then put a read slot's energy 0.52 % above signoff's options at ss. The hand calculation counts pins the same way.
+     - ``test_a_pin_is_charged_from_vdd_in_its_high_phase_only``; ``test_hand_calculation_against_the_bench``
+   * - 9
+     - The storage check at the operating point could never fail, because ngspice holds ``.ic`` nodes there, and an ``.ic`` on a missing node is ignored with a warning.
+     - minor
+     - The check is made 10 ps before the first input moves, after the 0.3 ns lead. An ``.ic`` on a missing node fails the run.
+     - ``test_the_deck_sets_every_storage_node_and_measures_it_at_both_ends``, ``test_an_initial_condition_on_a_missing_node_fails``
+   * - 10
+     - A latch whose feedback is never enabled holds its data dynamically and passes every transient (8 mV of droop in 400 ns at ss in a stand-in).
+     - moderate
+     - The extracted bit latch, closed with D at the other value, must hold Q within 10 % of VDD at a plain operating point from a ``.nodeset`` guess, for both values at tt and ss. The same check on the whole block was tried and ngspice settled every latch at Q = 1 from the guess, so it is made on the cell.
+     - ``test_the_extracted_bit_latch_holds_both_values_statically_against_d``, and ``test_a_bit_latch_whose_feedback_is_never_enabled_does_not_hold`` on a planted copy, whose Q falls from 1.08 V to 0 at ss
+   * - 11
+     - The option sets are compared at ss on rf16x8 only, while the energy rows are judged at tt and the kit array is never compared.
+     - moderate
+     - Not changed for rf16x8 at tt, because the plan places the comparison at ss and the budget is already over its total. The kit array's comparison of one write and one read window is part of its work item.
+     - The kit array's comparison (not built yet)
+   * - 12
+     - With both reads ascending, 119 of the 256 cases of a word, a bit and a value are timed, and word 0 never in read 2.
+     - minor
+     - Not changed. Read 2 from 15 to 0 would time 124 cases, but it was tried and its slowest read at ss took 1285 ps, because it no longer reads word 12 after word 11 with the complemented data, which takes 1364 ps. Both reads stay upward, so every address change is timed with both data polarities. The 119 timed cases hold every bit at both values, and the report gives the count.
+     - ``test_the_reads_time_every_bit_at_both_values``
+   * - 13
+     - The first write of a pass starts with its inputs settled at the operating point, so WE rising is never simulated.
+     - minor
+     - Not changed. WE's setup belongs to the register file's Liberty measurement, after which the bench applies its inputs at their setup.
+     - The Liberty measurement and the ``array`` bench with the inputs at their setup (not built yet)
+   * - 14
+     - Four bisection steps put the least delay on a grid of 1/32 of ``chain_ps``, so a true margin of 1.25 to 1.28 can be reported as 1.231 and fail ``pulse_margin``.
+     - minor
+     - To be settled with the ``pulse`` bench: one more run at ``chain_ps`` over 1.25 decides the row.
+     - ``pulse`` bench (not built yet)
+   * - 15
+     - The budget's largest run was labelled as rf16x8's, but it is the kit array's pass 2.
+     - minor
+     - The label names the block.
+     - ``python -m numberbank.rf.budget``
+
+The reviewer also found sound: the budget arithmetic as then written, the input timing margins of the fixed change time at tt and ss, the disturbance coverage of the reverse pass with the end checks, the energy windows (word 0's write left out, no input change in the idle windows), the drift of leakage over pass 2, the kit windows' input history, and the wire skew along a word row (about 1 ps).

@@ -150,14 +150,14 @@ The figures below are printed by ``python -m numberbank.rf.energy``. Capacitance
 
 Extracted wiring makes up 49 % of the switched capacitance of a write and 48 % of a read. Gates make up 40 % and 28 %.
 
-The calculation leaves out short-circuit current, leakage and glitches, such as the RB of a word that shares a predecode line with the old or the new word while the address pairs change. It also leaves out the nodes between series devices (the latches' ``pd``, ``nd``, ``pf`` and ``nf``, the read drivers' ``pz`` and ``nz``, and the inner nodes of the word gates, the pulse generator, the NAND2 and the NOR2), which swing only part of the way and not in every access. The pins are charged as a CMOS driver would charge them. The bench's ideal sources take back on a falling edge the energy that they delivered into a pin's capacitance on the rising one, so the bench holds less of the pins' energy, which is 58 fJ of the hand write figure and 32 fJ of the read figure.
+The calculation leaves out short-circuit current, leakage and glitches, such as the RB of a word that shares a predecode line with the old or the new word while the address pairs change. It also leaves out the nodes between series devices (the latches' ``pd``, ``nd``, ``pf`` and ``nf``, the read drivers' ``pz`` and ``nz``, and the inner nodes of the word gates, the pulse generator, the NAND2 and the NOR2), which swing only part of the way and not in every access. The pins are charged as a CMOS driver would charge them, which is how the bench counts them.
 
 ``test_hand_calculation_against_the_bench`` in ``tests/test_rf_energy.py`` accepts a ratio of the bench's tt figure to the hand figure from 0.8 to 1.5, for the write and the read, so the bench figure halved or doubled fails it.
 
 Results
 -------
 
-The figures come from the ``array`` bench in ``signoff run signoff/rf16x8.toml`` of 2026-12-20, whose short reports are committed as ``reports/array_tt.json`` and ``reports/array_ss.json``. Energies are per access, less leakage, and include the energy that the input sources deliver into the pins. Leakage is the supply power at the operating point of the segments, which varies by less than 5 % between them.
+The figures come from the ``array`` bench in the last ``signoff run signoff/rf16x8.toml`` of 2026-12-20, whose short reports are committed as ``reports/array_tt.json`` and ``reports/array_ss.json``. Energies are per access, less leakage, and include the energy that the input pins take from a CMOS driver on the block's supply. Leakage is the supply power at the operating point of the segments, which varies by less than 6 % between them.
 
 .. list-table::
    :header-rows: 1
@@ -168,28 +168,28 @@ The figures come from the ``array`` bench in ``signoff run signoff/rf16x8.toml``
      - ss
      - windows
    * - ``write_fj``
-     - 582.2 fJ
-     - 467.0 fJ
+     - 639.2 fJ
+     - 511.6 fJ
      - 15 write cycles of pass 2
    * - ``read_fj``
-     - 461.2 fJ
-     - 367.5 fJ
+     - 491.6 fJ
+     - 390.7 fJ
      - 31 read slots that move RADDR
    * - ``idle_fj``
-     - 30.0 fJ
-     - 30.3 fJ
+     - 42.8 fJ
+     - 40.4 fJ
      - 2 idle cycles
    * - leakage
      - 0.036 uW
      - 0.18 uW
      - operating point
    * - bench over hand calculation, write
-     - 1.045
+     - 1.147
      -
      - hand 557.1 fJ
    * - bench over hand calculation, read
-     - 1.069
+     - 1.140
      -
      - hand 431.3 fJ
 
-The ss figures are 0.80 of the tt ones for writes and reads, close to the square of the supply ratio (0.81). With WE low PCLK stays low, so an idle cycle charges only the CLK pin and the pulse generator's delay chain. The kit array's figures and the ratios of the specification's ``write_energy_vs_kit`` and ``read_energy_vs_kit`` are not measured yet, because the kit array is not built.
+The ss figures are 0.80 of the tt ones for writes and reads, close to the square of the supply ratio (0.81). With WE low PCLK stays low, so an idle cycle charges only the CLK pin and the pulse generator's delay chain. The bench lies 14 to 15 % above the hand calculation, which leaves out short-circuit current and the nodes between series devices. The kit array's figures and the ratios of the specification's ``write_energy_vs_kit`` and ``read_energy_vs_kit`` are not measured yet, because the kit array is not built.

@@ -214,7 +214,7 @@ From ``make block``, ``signoff run signoff/rf16x8.toml`` and the ``routed`` item
 Reads and energy on the extracted block
 ---------------------------------------
 
-``make cost`` extracts the block with ``signoff extract signoff/rf16x8.toml`` and runs ``python -m numberbank.rf.cost`` on the netlist with wiring capacitance, one ngspice thread a corner. ``make test`` runs it at ss before the tests, which read its report (``build/rf_cost/ss/report.json``), and ``make cost COST_CORNERS="tt ss"`` runs tt beside it. The figures of this section come from runs at both corners.
+``make cost`` extracts the block with ``signoff extract signoff/rf16x8.toml`` and runs ``python -m numberbank.rf.cost`` on the netlist with wiring capacitance, one ngspice thread a corner. It runs at tt and ss side by side (``COST_CORNERS`` chooses) and is not part of ``make test``, since the ``array`` bench measures the block at every landing.
 
 The run starts from an operating point in which every storage node (Q of each latch) is set by ``.ic`` from a table of words, 0xA5 in words 0 to 7 and 0x5A in words 8 to 15. It fails unless each of the 128 nodes lies within 10 % of VDD of its table level at the operating point, and unless each equals the table with the run's writes applied at its last time point. The sequence is given below, in ns. CLK is high for 1.5 ns from each write edge, and WADDR, DIN and WE move 2 ns after it (to the next write's values, or WE to 0 after the last). Input edges have an 80 ps 20-80 % slew, and each RDATA pin carries 5 fF.
 
@@ -456,42 +456,49 @@ The output stage gained most, 300 to 390 ps at ss. RB to the bitline is now the 
 
 The stronger stages left the read energy within 4.8 % below and 1.0 % above the first block's, read by read: the read from 15 to 0 takes 4.6 to 4.8 % less and the others between 0.7 % less and 1.0 % more. The output stage lost two of its three inverters and the bitlines float for a shorter time, while the address complements, line drivers and R inverters are four times wider. The leakage rose by 3.8 to 7.8 %. Write 0, which holds the change of WADDR and DIN to the next write's values, fell by 5.6 to 5.8 % and write 1, which holds the fall of WE, rose by 3.3 to 3.4 %. The write port's circuit is unchanged, while its pins and periphery cells were placed anew. Write 0 and write 1 are not two samples of one write. The ``array`` bench will give the energy per access over its cycles.
 
-The R-to-bitline stage at ss was compared once with a hand calculation (``test_the_r_to_bitline_stage_at_ss_agrees_with_the_hand_calculation``). It takes the falling bitline that crosses last in the slowest read, bl5 at 434 ps after R. Its capacitance is 44.3 fF: 25.1 fF of extracted wiring (every capacitor on the net, to the rails and to other nets), 10.3 fF of drain junctions of the 16 read drivers from their extracted areas and perimeters at the kit's zero-bias values, and 8.9 fF of the output inverter's gate at 10 fF/um2. The read driver of ``build/extracted/nb_readdrv_1.spice`` sinks 75.7 uA with Z at VDD and 68.9 uA with Z at VDD/2 (A and R at VDD, ss), 72.3 uA on average. C times VDD/2 over that current gives 331 ps, and the simulated stage is 1.31 times longer, because R is only at 50 % when the stage starts. The test accepts a ratio from 0.75 to 1.75, so the simulated figure halved (0.66) or doubled (2.62) fails it. In the first block the same calculation gave 438 ps for bl1 (47.1 fF, 58.1 uA) against 610 ps simulated.
+The R-to-bitline stage at ss was compared once with a hand calculation (``test_the_r_to_bitline_stage_at_ss_agrees_with_the_hand_calculation``). The test runs the slowest read of the sequence, 15 to 0, alone from ``.ic`` and takes its falling bitline that crosses last, bl5 at 434 ps after R. Its capacitance is 44.3 fF: 25.1 fF of extracted wiring (every capacitor on the net, to the rails and to other nets), 10.3 fF of drain junctions of the 16 read drivers from their extracted areas and perimeters at the kit's zero-bias values, and 8.9 fF of the output inverter's gate at 10 fF/um2. The read driver of ``build/extracted/nb_readdrv_1.spice`` sinks 75.7 uA with Z at VDD and 68.9 uA with Z at VDD/2 (A and R at VDD, ss), 72.3 uA on average. C times VDD/2 over that current gives 331 ps, and the simulated stage is 1.31 times longer, because R is only at 50 % when the stage starts. The test accepts a ratio from 0.75 to 1.75, so the simulated figure halved (0.66) or doubled (2.62) fails it. In the first block the same calculation gave 438 ps for bl1 (47.1 fF, 58.1 uA) against 610 ps simulated.
 
 Array bench
 -----------
 
-The ``array`` bench (Benches, Array) ran in ``signoff run signoff/rf16x8.toml`` of 2026-12-20 on this layout, at tt and ss side by side, and met ``write_errors`` and ``read_delay`` at both corners. Its energies are given under Energy per access, Results.
+The ``array`` bench (Benches, Array) ran in the last ``signoff run signoff/rf16x8.toml`` of 2026-12-20 on this layout, at tt and ss side by side, and met ``write_errors`` and ``read_delay`` at both corners. ``python -m numberbank.rf.array --corner ff`` ran the sequence at ff outside signoff on the same day, with read 2 from 15 down to 0. The energies are given under Energy per access, Results.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 24 24
+   :widths: 46 18 18 18
 
    * - figure
      - tt
      - ss
+     - ff
    * - ``errors`` (RDATA bits and storage nodes)
+     - 0
      - 0
      - 0
    * - ``read_ps``, slowest read again with signoff's options
      - 848.8 ps
      - 1364.5 ps
+     - 518.1 ps
    * - the same read in its segment, block options
      - 848.6 ps
      - 1362.4 ps
+     -
    * - slowest read
      - read 2, word 12 from 11, RDATA[5]
      - read 2, word 12 from 11, RDATA[5]
+     - read 1, word 0 from 15
    * - latest close of a written word after its CLK edge
      - 701 ps
      - 1115 ps
+     -
    * - least time from that close to the first input movement
      - 232 ps
      - 318 ps
+     -
 
-At ss the slowest read slot took 1364.46 ps with the block's options and 1364.51 ps with signoff's, both from ``.ic``, and the window energies of that slot (362.8 and 362.2 fJ) and of the first write of pass 2 (259.4 and 259.2 fJ) agree within 0.15 %. The segment gives the read 2.1 ps faster than the slot, which starts from an operating point instead of the read before it.
+At ss the slowest read slot took 1364.46 ps with the block's options and 1364.51 ps with signoff's, both from ``.ic``, and the window energies of that slot (402.4 and 402.3 fJ) and of the first write of pass 2 (269.7 and 269.5 fJ) agree within 0.06 %. The segment gives the read 2.1 ps faster than the slot, which starts from an operating point instead of the read before it. Read 2 from 15 down to 0 was tried once, and its slowest read at ss took 1285 ps, because it leaves out word 12 after word 11 with the complemented data.
 
-.. list-table:: CPU time of the ``array`` bench's runs in the same signoff run, eight ngspice runs sharing the 8 cores
+.. list-table:: CPU time of the ``array`` bench's runs, eight ngspice runs sharing the 8 cores at tt and ss and four at ff
    :header-rows: 1
    :widths: 24 8 14 18 18 18
 
@@ -504,83 +511,113 @@ At ss the slowest read slot took 1364.46 ps with the block's options and 1364.51
    * - pass 1
      - tt
      - 24.3 ns
-     - 257.5 s
-     - 9.63 s
-     - 23.3 s
+     - 349.8 s
+     - 13.05 s
+     - 32.7 s
    * - read 1
      - tt
      - 25.9 ns
-     - 205.7 s
-     - 7.03 s
-     - 23.7 s
+     - 298.7 s
+     - 10.05 s
+     - 38.4 s
    * - pass 2
      - tt
      - 27.3 ns
-     - 277.0 s
-     - 9.26 s
-     - 24.3 s
+     - 370.1 s
+     - 12.35 s
+     - 32.9 s
    * - read 2
      - tt
      - 25.9 ns
-     - 197.4 s
-     - 6.71 s
-     - 23.7 s
+     - 254.7 s
+     - 8.66 s
+     - 30.3 s
    * - read slot, signoff's options
      - tt
      - 1.9 ns
-     - 75.1 s
-     - 27.96 s
-     - 22.0 s
+     - 90.4 s
+     - 32.07 s
+     - 29.5 s
    * - pass 1
      - ss
      - 32.3 ns
-     - 248.5 s
-     - 6.97 s
-     - 23.3 s
+     - 339.5 s
+     - 9.38 s
+     - 36.4 s
    * - read 1
      - ss
      - 25.9 ns
-     - 192.7 s
-     - 6.57 s
-     - 22.4 s
+     - 242.4 s
+     - 8.13 s
+     - 32.0 s
    * - pass 2
      - ss
      - 36.3 ns
-     - 271.2 s
-     - 6.83 s
-     - 23.4 s
+     - 357.1 s
+     - 8.99 s
+     - 30.6 s
    * - read 2
      - ss
      - 25.9 ns
-     - 182.1 s
-     - 6.10 s
-     - 24.1 s
+     - 242.1 s
+     - 8.06 s
+     - 33.4 s
    * - read slot, signoff's options
      - ss
      - 1.9 ns
-     - 69.8 s
-     - 24.69 s
-     - 22.9 s
+     - 90.0 s
+     - 32.02 s
+     - 29.2 s
    * - read slot, block options
      - ss
      - 1.9 ns
-     - 34.5 s
-     - 6.12 s
-     - 22.8 s
+     - 45.8 s
+     - 8.98 s
+     - 28.8 s
    * - first write, block options
      - ss
      - 2.3 ns
-     - 35.5 s
-     - 5.73 s
-     - 22.3 s
+     - 48.5 s
+     - 7.34 s
+     - 31.6 s
    * - first write, signoff's options
      - ss
      - 2.3 ns
-     - 79.1 s
-     - 24.54 s
-     - 22.7 s
+     - 101.2 s
+     - 29.80 s
+     - 32.6 s
+   * - pass 1
+     - ff
+     - 24.3 ns
+     - 335.0 s
+     - 12.44 s
+     - 32.6 s
+   * - read 1
+     - ff
+     - 25.9 ns
+     - 252.2 s
+     - 8.73 s
+     - 26.2 s
+   * - pass 2
+     - ff
+     - 27.3 ns
+     - 341.7 s
+     - 11.49 s
+     - 28.1 s
+   * - read 2
+     - ff
+     - 25.9 ns
+     - 255.4 s
+     - 8.76 s
+     - 28.6 s
+   * - read slot, signoff's options
+     - ff
+     - 1.9 ns
+     - 71.0 s
+     - 24.13 s
+     - 25.2 s
 
-Write segments cost more per ns than read segments. An earlier run of the same bench at tt (``python -m numberbank.rf.array --corner tt``), with twelve ngspice runs sharing the 8 cores, took 11.21 CPU-s per ns in pass 1, the highest rate measured, which the simulation budget commits (Benches, Simulation budget).
+Write segments cost more per ns than read segments, and ff more than tt. An earlier signoff run of the same day took 9.63 CPU-s per ns in pass 1 at tt and 6.97 at ss, so the rate of one deck moves by a third with what shares the machine. The simulation budget commits the highest rates (Benches, Simulation budget).
 
 Simulation cost
 ---------------

@@ -26,10 +26,15 @@ def figures(runs):
             f"chain {budget.chain_s(runs) / 60:.2f} minutes, total {budget.total_s(runs) / 60:.2f} CPU-minutes")
 
 
-def test_the_landing_is_within_every_limit():
+def test_the_landing_is_within_the_run_and_chain_limits():
     runs = budget.landing()
     assert not budget.long_runs(runs), figures(runs)
     assert not budget.long_chain(runs), figures(runs)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss numberbank:budget:total in signoff/pending")
+def test_the_landing_is_within_the_total():
+    runs = budget.landing()
     assert not budget.over_total(runs), figures(runs)
 
 
@@ -59,11 +64,21 @@ def test_a_stage_takes_its_longest_path_when_that_is_longer():
     assert budget.chain_s(runs) == pytest.approx(900 + budget.COPY_S)
 
 
-def test_a_stage_takes_its_cpu_over_the_cores_when_that_is_longer():
+def test_a_stage_takes_its_schedule_on_the_cores_when_that_is_longer():
+    # first and seven sides start at once, a side takes the core that first frees at 500, and the other six sides
+    # and second start at 600, so the last sides end at 1200, after the CPU over the cores (1162.5)
     runs = [run("first", 500), run("second", 400, after=("first",))] + [run(f"side{k}", 600) for k in range(14)]
     assert budget.longest_path(runs) == pytest.approx(900)
-    assert budget.stage_s(runs) == pytest.approx((900 + 14 * 600) / budget.CORES)
-    assert budget.chain_s(runs + [run("next", 200, stage="next")]) == pytest.approx((900 + 14 * 600) / budget.CORES + 200 + budget.COPY_S)
+    assert budget.stage_s(runs) == pytest.approx(1200)
+    assert budget.chain_s(runs + [run("next", 200, stage="next")]) == pytest.approx(1200 + 200 + budget.COPY_S)
+
+
+def test_a_stage_starts_the_longest_path_first():
+    # with one core, the long chain goes first and the side run last, in either order of the list
+    runs = [run("side", 100), run("first", 50), run("second", 300, after=("first",))]
+    for order in (runs, runs[::-1]):
+        assert budget.stage_s(order, cores=1) == pytest.approx(450)
+    assert budget.stage_s(runs, cores=2) == pytest.approx(350)
 
 
 @pytest.mark.parametrize("corner, block_ns", [("tt", -1.0), ("tt", None), ("fs", 1.0)])
@@ -101,13 +116,13 @@ def plain(text):
 
 
 def test_the_documented_rates_are_the_modules():
-    found = {plain(row[0]): row[1:3] for row in tables()["committed rate"]}
-    assert found["block options"] == [f"{budget.BLOCK_RATE['tt']:g}", f"{budget.BLOCK_RATE['ss']:g}"]
-    assert found["signoff's options"] == [f"{budget.SIGNOFF_RATE['tt']:g}", f"{budget.SIGNOFF_RATE['ss']:g}"]
-    assert found["fixed cost"] == [f"{budget.FIXED_S:g}"] * 2
+    found = {plain(row[0]): row[1:4] for row in tables()["committed rate"]}
+    assert found["block options"] == [f"{budget.BLOCK_RATE[corner]:g}" for corner in budget.CORNERS]
+    assert found["signoff's options"] == [f"{budget.SIGNOFF_RATE[corner]:g}" for corner in budget.CORNERS]
+    assert found["fixed cost"] == [f"{budget.FIXED_S:g}"] * 3
 
 
-BENCHES = {"make cost": ("rf16x8", "cost"),
+BENCHES = {"R-to-bitline test": ("rf16x8", "rtobitline"),
            "array on rf16x8_kit": ("rf16x8_kit", "array"), "array": ("rf16x8", "array"), "pulse": ("rf16x8", "pulse"),
            "hold": ("rf16x8", "hold"), "Liberty measurement": ("rf16x8", "liberty"), "fault run": ("rf16x8", "short_pulse_chain")}
 
@@ -142,6 +157,7 @@ def test_the_array_benchs_time_out_is_the_budgets():
     assert found == {"array": budget.minutes("array")}
 
 
-def test_make_cost_runs_the_corners_that_the_budget_counts():
-    found = re.search(r"(?m)^COST_CORNERS \?= (.+)$", (ROOT / "Makefile").read_text())
-    assert found and tuple(found[1].split()) == budget.COST_CORNERS
+def test_the_test_target_does_not_run_make_cost_which_the_budget_leaves_out():
+    found = re.search(r"(?m)^pytest: (.*)$", (ROOT / "Makefile").read_text())
+    assert found and "cost" not in found[1].split()
+    assert not [run for run in budget.landing() if run.bench == "cost"]

@@ -4,11 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from numberbank.characterise.ngspice import CORNERS, CharacteriseError
+from conftest import needed
+from numberbank.characterise.ngspice import CORNERS, CharacteriseError, Worker, header, parse
 from numberbank.rf import array, block
 from numberbank.rf.array import Outcome, Segment, Step
 
-CASES = Path(__file__).parent / "cases" / "rf_array"
+ROOT = Path(__file__).parent.parent
+CASES = ROOT / "tests" / "cases" / "rf_array"
 sys.path.insert(0, str(CASES))
 import tables  # noqa: E402
 
@@ -77,6 +79,7 @@ def test_energy_windows_leave_out_pass_1_the_word_on_rdata_and_a_read_that_does_
     assert [window.step.word for window in writes] == list(range(15, 0, -1))
     assert [window.kind for window in pass2.windows()].count("idle") == 2
     assert len(read1.windows()) == 16 and len(read2.windows()) == 15
+    assert [step.word for step in read2.steps] == list(range(16))
     first = writes[0]
     assert first.end - first.start == pytest.approx(1.5)
     assert array.listed(first)["changes"] == {"waddr": [15, 14], "din": [first.step.data, pass2.steps[1].data]}
@@ -107,8 +110,21 @@ def test_inputs_that_move_less_than_100_ps_after_the_close_fail():
 
 
 def test_a_data_line_not_settled_when_pclk_rises_fails():
-    with pytest.raises(CharacteriseError, match=r"v\(x1.d5\) is at 0.702 V when PCLK rises at 1.892 ns"):
+    with pytest.raises(CharacteriseError, match=r"v\(x1.d5\) is at 0.702 V when PCLK rises at 1.892 ns, not settled low"):
         evaluate("unsettled.txt", tables.WRITES)
+
+
+def test_a_select_line_that_stays_at_its_old_level_fails():
+    with pytest.raises(CharacteriseError, match=r"v\(x1.wsa1\) is at 1.080 V when PCLK rises at 1.892 ns, not settled low after write 0"):
+        evaluate("stale_select.txt", tables.WRITES)
+
+
+def test_the_next_cycle_sets_the_expected_lines():
+    found = array.expected(Step("write", 6, 0x81))
+    assert found["v(we)"] == 1 and found["v(x1.wsa2)"] == 1 and found["v(x1.wsb1)"] == 1
+    assert sum(found[f"v(x1.wsa{k})"] for k in range(4)) == 1 and sum(found[f"v(x1.wsb{k})"] for k in range(4)) == 1
+    assert [found[f"v(x1.d{bit})"] for bit in range(8)] == [1, 0, 0, 0, 0, 0, 0, 1]
+    assert array.expected(Step("idle", 0, 0))["v(we)"] == 0
 
 
 def test_a_write_without_a_pulse_fails():
@@ -144,10 +160,27 @@ def test_a_read_just_past_the_slot_is_an_error_and_one_just_inside_is_measured()
     assert reads[0][1] == pytest.approx(0.8e-9, abs=1e-13)
 
 
+def test_a_read_past_50_percent_before_the_sample_is_no_error_on_a_slow_edge():
+    errors, reads = evaluate("slow_edge.txt", tables.READS)[:2]
+    assert errors == [] and reads[0] == (0, pytest.approx(1.48e-9, abs=1e-13), 5)
+
+
+def test_a_pin_is_charged_from_vdd_in_its_high_phase_only():
+    # 10 fC into CLK while it rises from 0.1 ns, 2 fC out and back in while it is high, 10 fC out while it falls
+    # from 0.5 ns, and 1 uW from the supply throughout
+    times = [k * 0.1e-9 for k in range(9)]
+    table = {"time": times, "i(vvdd)": [-1e-6 / VDD] * 9, "i(vclk)": [0, 0, -100e-6, 0, 20e-6, -20e-6, 100e-6, 0, 0],
+             "v(clk)": [0, 0, 0.5, 1, 1, 1, 0.5, 0, 0]}
+    clk = {"clk": block.Wave(0).toggle(0.2e-9, block.SLEW).toggle(0.6e-9, block.SLEW)}
+    watts = block.driven(table, VDD, clk)
+    assert block.energy(times, watts, 0.0, 0.8e-9) == pytest.approx(1e-6 * 0.8e-9 + VDD * 10e-15)
+    assert block.energy(times, block.power(table, VDD, ["clk"]), 0.0, 0.8e-9) == pytest.approx(1e-6 * 0.8e-9)
+
+
 def test_a_storage_node_wrong_at_the_end_is_an_error_and_at_the_start_fails():
     errors = evaluate("reads.txt", tables.READS, wrong=["end_7_3"])[0]
     assert errors == [f"reads, storage at the end: q7_3 at {VDD / 2:.3f} V"]
-    with pytest.raises(CharacteriseError, match="off the table at the operating point"):
+    with pytest.raises(CharacteriseError, match="1 storage nodes off the table before the first input moves"):
         evaluate("reads.txt", tables.READS, wrong=["start_0_0"])
     found = values(tables.READS.table, tables.READS.stored())
     del found["end_15_7"]
@@ -291,3 +324,57 @@ def test_raddr_is_steady_through_pass_2():
     pass2 = array.segments("tt")[2]
     assert pass2.raddr == 0 and all(step.kind != "read" for step in pass2.steps)
     assert all(not wave.edges for name, wave in pass2.waves(8, 4).items() if name.startswith("raddr"))
+
+
+def holds(tmp_path, netlist, corner, stored, data):
+    """Q of the closed bit latch at the plain operating point from a .nodeset guess of its state, with D at data."""
+    vdd = corner.vdd
+    x = vdd * (1 - stored)
+    lines = ["* bit latch closed, operating point from a guess", header(corner), f".include {netlist}",
+             f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", f"vd d 0 {vdd * data:g}", "vp p 0 0", f"vpb pb 0 {vdd:g}",
+             "x1 d p pb q vdd vss nb_bitlatch_1", f".nodeset v(q)={vdd * stored:g} v(x1.x)={x:g}",
+             ".control", "set num_threads=1", "op", "let held = v(q)", "print held", ".endc", ".end", ""]
+    return Worker(tmp_path).run("holds", "\n".join(lines))["held"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_the_extracted_bit_latch_holds_both_values_statically_against_d(tmp_path, corner):
+    needed("ngspice")
+    netlist = (ROOT / "build/extracted/nb_bitlatch_1.spice").resolve()
+    vdd = CORNERS[corner].vdd
+    for stored in (0, 1):
+        held = holds(tmp_path / f"q{stored}", netlist, CORNERS[corner], stored, 1 - stored)
+        assert abs(held - vdd * stored) < block.STORAGE_BAND * vdd, (stored, held)
+
+
+def never_enabled(line):
+    """The feedback stage's clocked device of a latch netlist line with its gate on the rail that keeps it off."""
+    fields = line.split()
+    if not line.startswith("X") or "x" not in (fields[1], fields[3]) or not {"pf", "nf"} & {fields[1], fields[3]}:
+        return line
+    fields[2] = "VDD" if fields[5] == "sg13_lv_pmos" else "VSS"
+    return " ".join(fields)
+
+
+def test_a_bit_latch_whose_feedback_is_never_enabled_does_not_hold(tmp_path):
+    # deliberate test bug: a copy of the extracted latch whose feedback stage is never enabled, so it holds dynamically
+    needed("ngspice")
+    lines = (ROOT / "build/extracted/nb_bitlatch_1.spice").read_text().splitlines()
+    changed = [never_enabled(line) for line in lines]
+    assert sum(a != b for a, b in zip(lines, changed)) == 2
+    broken = tmp_path / "nb_bitlatch_1.spice"
+    broken.write_text("\n".join(changed) + "\n")
+    corner = CORNERS["ss"]
+    held = [holds(tmp_path / f"q{stored}", broken, corner, stored, 1 - stored) for stored in (0, 1)]
+    assert any(abs(volts - corner.vdd * stored) >= block.STORAGE_BAND * corner.vdd for stored, volts in enumerate(held)), held
+
+
+def test_the_reads_time_every_bit_at_both_values():
+    found = array.timed(array.segments("tt"))
+    assert {(bit, value) for _, bit, value in found} == {(bit, value) for bit in range(8) for value in (0, 1)}
+    assert len(found) == 119
+
+
+def test_an_initial_condition_on_a_missing_node_fails():
+    with pytest.raises(CharacteriseError, match="IC on non-existent node"):
+        parse("Warning : IC on non-existent node - x1.q16_0, ignored\n", [])

@@ -55,7 +55,8 @@ def test_the_deck_sets_every_storage_node_and_measures_it_at_both_ends(netlist, 
     assert ic.count("v(x1.q") == 128
     # word 3 holds 3, so its bits 0 and 1 start at VDD and the others at 0
     assert "v(x1.q3_0)=1.08" in ic and "v(x1.q3_1)=1.08" in ic and "v(x1.q3_2)=0" in ic
-    assert "meas tran start_15_7 find v(x1.q15_7) at=0" in text
+    # the first write's CLK edge is at 1 ns and its 80 ps ramp starts 66.7 ps before it
+    assert "meas tran start_15_7 find v(x1.q15_7) at=9.23333333333e-10" in text
     assert "meas tran end_0_0 find v(x1.q0_0) at=2e-08" in text
     assert "tran 1e-12 2.001e-08 0 2e-11" in text
     assert "method=trap" in text and "trtol=7" in text

@@ -1,4 +1,3 @@
-import json
 import os
 import re
 import resource
@@ -161,12 +160,16 @@ def inside(ratio):
     return HAND_BAND[0] <= ratio <= HAND_BAND[1]
 
 
+# the read from 15 to 0, the slowest of the sequence at ss, alone from .ic
+SLOWEST = 0
+
+
 def test_the_r_to_bitline_stage_at_ss_agrees_with_the_hand_calculation(tmp_path):
+    needed("ngspice")
     corner = CORNERS["ss"]
-    found = json.loads((ROOT / cost.RUNS.format(corner="ss") / cost.REPORT).read_text())["sequence"]
-    read = found["reads"][found["slowest"]]
-    bit = max((bit for bit, rising in enumerate(read["rising"]) if not rising), key=lambda bit: read["bitline_ps"][bit])
-    stage = (read["bitline_ps"][bit] - read["r_ps"]) * 1e-12
+    read = cost.simulate("ss", cost.SEQUENCE.read_slot(SLOWEST, cost.LEAD), tmp_path / "slot", root=ROOT).reads[0]
+    bit = max((bit for bit, rising in enumerate(read.rising) if not rising), key=lambda bit: read.bitlines[bit])
+    stage = read.bitlines[bit] - read.r
     capacitance = sum(bitline_capacitance(ROOT / cost.NETLIST.format(name="rf16x8"), f"bl{bit}"))
     hand = capacitance * corner.vdd / 2 / pull_down_current(corner, tmp_path)
     print(f"bl{bit}: {capacitance * 1e15:.1f} fF, hand {hand * 1e12:.0f} ps, simulated {stage * 1e12:.0f} ps")

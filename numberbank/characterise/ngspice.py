@@ -21,7 +21,8 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 FAILED_MEASURE = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\w+)\b.*failed!", re.I)
 ERROR = re.compile(r"^\s*(?:error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                    r"no such command|is not a valid .* line|^undefined parameter|unable to open|could not find|unknown subckt|"
-                   r"^too (?:few|many) parameters for subcircuit|singular matrix|gmin stepping failed|source stepping failed", re.I)
+                   r"^too (?:few|many) parameters for subcircuit|singular matrix|gmin stepping failed|source stepping failed|"
+                   r"on non-existent node", re.I)
 MEASURE_ERROR = re.compile(r"^\s*error: measure\b", re.I)
 
 

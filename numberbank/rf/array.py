@@ -169,6 +169,18 @@ class Segment:
         return Segment(f"{self.name}.slot{k}", self.stored(time), waddr, din, we, raddr, [step], self.period, self.after, lead)
 
 
+def timed(chosen):
+    """The (word, bit, value) cases whose RDATA bit changes, and so is timed, in some read of the segments."""
+    found = set()
+    for segment in chosen:
+        for k, step in enumerate(segment.steps):
+            if step.kind == "read":
+                stored, before = segment.stored(segment.times[k]), segment.inputs(segment.times[k] - HALF)[3]
+                found |= {(step.word, bit, stored[step.word] >> bit & 1) for bit in range(BITS)
+                          if (stored[step.word] ^ stored[before]) >> bit & 1}
+    return found
+
+
 def pattern(seed):
     """D(a), a different byte at every address."""
     return random.Random(seed).sample(range(2 ** BITS), WORDS)
@@ -237,6 +249,15 @@ def shut(table, segment, k, vdd):
                                     f"PB down to {low:.3f} V)")
 
 
+def expected(step):
+    """{column: level} of the enable, select and data lines that a write or idle cycle needs."""
+    waddr, din, we = step.inputs
+    found = {"v(we)": we}
+    found |= {f"v(x1.wsa{k})": int(waddr & 3 == k) for k in range(4)}
+    found |= {f"v(x1.wsb{k})": int(waddr >> 2 == k) for k in range(4)}
+    return found | {f"v(x1.d{bit})": din >> bit & 1 for bit in range(BITS)}
+
+
 def check_writes(table, segment, vdd):
     """Each write's close and its first input movement; the select, data and enable lines settled before the next PCLK."""
     closes = []
@@ -263,12 +284,16 @@ def check_writes(table, segment, vdd):
                 raise CharacteriseError(f"segment {segment.name}: PCLK does not rise after the CLK edge at {times[k + 1]:g} ns")
         else:
             pclk = following
-        for line in ["v(we)"] + [f"v(x1.{line})" for line in LINES]:
+        for line, level in expected(segment.steps[k + 1]).items():
             volts = block.at(table["time"], table[line], pclk)
-            if block.level(volts, vdd) is None:
+            if block.level(volts, vdd) != level:
                 raise CharacteriseError(f"segment {segment.name}: {line} is at {volts:.3f} V when PCLK rises at {pclk * 1e9:.4g} ns, "
-                                        f"not settled after write {k}")
+                                        f"not settled {'high' if level else 'low'} after write {k}")
     return closes
+
+
+def logic(volts, vdd):
+    return int(volts > vdd / 2)
 
 
 def check_reads(table, segment, vdd, bits):
@@ -284,10 +309,10 @@ def check_reads(table, segment, vdd, bits):
         for bit in range(bits):
             column, level = f"v(rdata{bit})", wanted >> bit & 1
             volts = block.at(times, table[column], sample)
-            if block.level(volts, vdd) != level:
+            if logic(volts, vdd) != level:
                 errors.append(f"{segment.name}, read {k} of word {step.word}: RDATA[{bit}] at {volts:.3f} V, not {level}")
                 continue
-            if block.level(block.at(times, table[column], start - HALF * 1e-9), vdd) == level:
+            if logic(block.at(times, table[column], start - HALF * 1e-9), vdd) == level:
                 continue
             found = block.last_crossing(times, table[column], vdd / 2, start, sample, bool(level))
             if found is None:
@@ -303,7 +328,7 @@ def evaluate(values, table, segment, vdd, bits=BITS, address=ADDRESS):
     errors = [f"{segment.name}, storage at the end: {wrong}" for wrong in block.storage_errors(values, segment.stored(), vdd, bits, "end")]
     closes = check_writes(table, segment, vdd)
     missed, reads = check_reads(table, segment, vdd, bits)
-    watts = block.power(table, vdd, list(segment.waves(bits, address)))
+    watts = block.driven(table, vdd, segment.waves(bits, address))
     leakage = watts[0]
     energies = {window.name: block.energy(table["time"], watts, window.start * 1e-9, window.end * 1e-9)
                 - leakage * (window.end - window.start) * 1e-9 for window in segment.windows()}
@@ -387,7 +412,7 @@ def run(corner_name, chosen, folder, netlist, models=None):
     found["errors"] += sum(len(runs[name].errors) for name in jobs if name != "read_tight")
     report = {"corner": corner_name, "figures": found, "segments": [described(outcome) for outcome in outcomes],
               "slots": {name: described(outcome) for name, outcome in runs.items()},
-              "slowest": {"segment": outcomes[index].segment.name, "step": k},
+              "slowest": {"segment": outcomes[index].segment.name, "step": k}, "timed_cases": len(timed(chosen)),
               "kit_windows": [listed(window) for outcome in outcomes if outcome.segment.name in KIT_SEGMENTS
                               for window in outcome.segment.windows()]}
     if corner_name == COMPARED:

@@ -134,6 +134,12 @@ def columns(inputs, words, bits, extra=()):
     return found + probes(words, bits) + list(extra)
 
 
+def settled_by(inputs, end):
+    """A little before the first input moves, in s: the storage has had the run's lead to settle from .ic."""
+    moves = [time - ramp(slew) / 2 for wave in inputs.values() for time, slew in wave.edges]
+    return min(moves, default=end) - GUARD
+
+
 def deck(corner, netlist, name, sequence, bits, address, tight=False, extra=(), models=None):
     words = 2 ** address
     order = deck_ports(netlist, name)
@@ -157,7 +163,7 @@ def deck(corner, netlist, name, sequence, bits, address, tight=False, extra=(), 
     lines += [options(corner, tight), ".control", "set num_threads=1",
               "save " + " ".join(columns(inputs, words, bits, extra) + [f"v({storage(word, bit)})" for word, bit in cells]),
               f"tran {TIME_STEP:.3g} {end + GUARD:.12g} 0 {LONGEST_STEP:.3g}"]
-    lines += [f"meas tran start_{word}_{bit} find v({storage(word, bit)}) at=0" for word, bit in cells]
+    lines += [f"meas tran start_{word}_{bit} find v({storage(word, bit)}) at={settled_by(inputs, end):.12g}" for word, bit in cells]
     lines += [f"meas tran end_{word}_{bit} find v({storage(word, bit)}) at={end:.12g}" for word, bit in cells]
     lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"wrdata {WAVES} {' '.join(columns(inputs, words, bits, extra))}", "rusage all"]
@@ -180,7 +186,7 @@ def storage_errors(values, table, vdd, bits, when):
 def check_storage(values, table, vdd, bits, when):
     wrong = storage_errors(values, table, vdd, bits, when)
     if wrong:
-        place = "at the operating point" if when == "start" else "at the end"
+        place = "before the first input moves" if when == "start" else "at the end"
         raise CharacteriseError(f"{len(wrong)} storage nodes off the table {place}: {', '.join(wrong[:4])}")
 
 
@@ -211,6 +217,24 @@ def power(table, vdd, inputs):
     for pin in inputs:
         for k, (volts, current) in enumerate(zip(table[f"v({pin})"], table[f"i(v{pin})"])):
             found[k] -= volts * current
+    return found
+
+
+def driven(table, vdd, waves):
+    """Power from the supply, with each input pin charged from VDD as a CMOS driver on the block's supply would charge it."""
+    # An ideal source takes back on a falling edge what it gave on the rising one, and a driver does not. The charge
+    # that flows into a pin from the start of its rising ramp to the start of its falling one is drawn from VDD, and
+    # none while it falls and stays low. Taking the net charge of each high phase, not only what flows in, keeps the
+    # method's ringing of the source current out of the figure.
+    found = [-vdd * current for current in table["i(vvdd)"]]
+    for pin, wave in waves.items():
+        starts = sorted(time - ramp(slew) / 2 for time, slew in wave.edges)
+        level, passed = wave.start, 0
+        for k, (time, current) in enumerate(zip(table["time"], table[f"i(v{pin})"])):
+            while passed < len(starts) and starts[passed] <= time:
+                level, passed = 1 - level, passed + 1
+            if level:
+                found[k] -= vdd * current
     return found
 
 

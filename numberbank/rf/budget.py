@@ -6,11 +6,12 @@ from dataclasses import dataclass
 from numberbank.rf import array, cost
 
 # committed rates in CPU-s per simulated ns, and the fixed cost of reading the netlist in CPU-s a run
-BLOCK_RATE = {"tt": 11.21, "ss": 8.45, "ff": 11.21}
-SIGNOFF_RATE = {"tt": 29.2, "ss": 24.69, "ff": 29.2}
-FIXED_S = 34.3
-# rf16x8_kit has no measured rate, so its runs are reserved at this multiple of rf16x8's rates and fixed cost
-KIT_RESERVATION = 1.5
+BLOCK_RATE = {"tt": 13.05, "ss": 9.38, "ff": 12.44}
+SIGNOFF_RATE = {"tt": 32.07, "ss": 32.02, "ff": 24.13}
+FIXED_S = 38.4
+# rf16x8_kit has no measured rate, so its runs are reserved at this multiple of rf16x8's rates and fixed cost, about
+# its ratio of devices (26 against 14 a bit)
+KIT_RESERVATION = 1.8
 SCALE = {array.NAME: 1.0, f"{array.NAME}_kit": KIT_RESERVATION}
 
 RUN_LIMIT_S = 12 * 60
@@ -22,11 +23,13 @@ COPY_S = 5 * 60
 
 CORNERS = ("tt", "ss", "ff")
 ARRAY_CORNERS = ("tt", "ss")
-COST_CORNERS = ("ss",)
 PULSE_STEPS = 4
 PULSE_CONFIRMED = ("ss", "ff")
 FAULT_CORNER = "ss"
 LIBERTY_CYCLES, LIBERTY_READS = 2, 4
+# at each of two CLK slews, two writes with DIN, WADDR and WE moving at the hold (one for each edge) and one with
+# the DIN edge 30 % short of it
+HOLD_WRITES = 6
 
 
 @dataclass(frozen=True)
@@ -92,11 +95,9 @@ def landing():
     runs = []
 
     # make cost
-    sequence = cost.SEQUENCE
-    slot = max(sequence.read_slot(k, cost.LEAD).end for k in range(len(sequence.reads)))
-    for corner in COST_CORNERS:
-        runs += [Run("cost.sequence", corner, sequence.end, 0, "cost"),
-                 Run("cost.slot", corner, 0, slot, "cost", ("cost.sequence",))]
+    # R-to-bitline hand calculation in the test suite
+    runs.append(Run("rtobitline.slot", "ss", max(cost.SEQUENCE.read_slot(k, cost.LEAD).end for k in range(len(cost.SEQUENCE.reads))), 0,
+                    "pytest"))
 
     # kit array
     kit = f"{array.NAME}_kit"
@@ -108,13 +109,13 @@ def landing():
 
     # reservations for the benches not built yet
     for corner in CORNERS:
-        cycles = array.LEAD + 2 * array.PERIOD[corner]
-        steps = serial(["pulse.chain"] + [f"pulse.step{k}" for k in range(1, PULSE_STEPS + 1)], corner, cycles, array.NAME)
+        # the chain writes and the bisection steps in one run, DLY's delay changed by alterparam between them
+        steps = serial(["pulse.bisect"], corner, array.LEAD + 2 * (1 + PULSE_STEPS) * array.PERIOD[corner], array.NAME)
         runs += steps
         if corner in PULSE_CONFIRMED:
-            runs += serial(["pulse.confirm"], corner, cycles, array.NAME, "signoff", (steps[-1].name,))
+            runs += serial(["pulse.confirm"], corner, array.LEAD + 2 * array.PERIOD[corner], array.NAME, "signoff", ("pulse.bisect",))
     for corner in CORNERS:
-        cycles = array.LEAD + 2 * array.PERIOD[corner]
+        cycles = array.LEAD + HOLD_WRITES * array.PERIOD[corner]
         runs += serial(["hold.writes"], corner, cycles, array.NAME)
         runs += serial(["hold.confirm"], corner, cycles, array.NAME, "signoff", ("hold.writes",))
     for corner in CORNERS:
@@ -153,10 +154,32 @@ def stages(runs):
     return found
 
 
-def stage_s(runs):
-    # The budget assumes that a stage takes the longer of its longest path of runs, each on one core, and its CPU spread
-    # over all cores, and that no stage starts before the one ahead of it has ended.
-    return max(longest_path(runs), sum(run.cpu_s for run in runs) / CORES)
+def stage_s(runs, cores=CORES):
+    """The wall time of a stage whose runs are started on free cores as their predecessors end, the run with the
+    longest path still ahead of it first; no stage starts before the one ahead of it has ended."""
+    longest_path(runs)
+    known = {run.key: run for run in runs}
+    ahead = {}
+
+    def path(key):
+        if key not in ahead:
+            followers = [other.key for other in runs if key[0] in other.after and other.corner == key[1]]
+            ahead[key] = known[key].cpu_s + max((path(other) for other in followers), default=0.0)
+        return ahead[key]
+
+    ends, running, now = {}, [], 0.0
+    waiting = set(known)
+    while waiting or running:
+        ready = sorted((key for key in waiting if all((name, key[1]) in ends and ends[name, key[1]] <= now for name in known[key].after)),
+                       key=lambda key: (-path(key), key))
+        while ready and len(running) < cores:
+            key = ready.pop(0)
+            waiting.discard(key)
+            running.append((now + known[key].cpu_s, key))
+        running.sort()
+        now, key = running.pop(0)
+        ends[key] = now
+    return max(ends.values(), default=0.0)
 
 
 def chain_s(runs):
@@ -201,7 +224,7 @@ def table(runs):
         lines.append(f"{run.stage:<11} {run.name:<26} {run.corner:<6} {run.block_ns:9.1f} {run.signoff_ns:10.1f} {run.cpu_s:8.1f}")
     largest = max(runs, key=lambda run: run.cpu_s)
     lines += ["",
-              f"largest run  {largest.cpu_s / 60:6.1f} CPU-minutes ({largest.name} at {largest.corner}), limit {RUN_LIMIT_S / 60:g}",
+              f"largest run  {largest.cpu_s / 60:6.1f} CPU-minutes ({largest.name} of {largest.block} at {largest.corner}), limit {RUN_LIMIT_S / 60:g}",
               f"chain        {chain_s(runs) / 60:6.1f} minutes on {CORES} cores, limit {CHAIN_LIMIT_S / 60:g}",
               f"total        {total_s(runs) / 60:6.1f} CPU-minutes, limit {TOTAL_LIMIT_S / 60:g}"]
     return "\n".join(lines)

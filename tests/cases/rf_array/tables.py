@@ -32,6 +32,8 @@ WRITE_CASES = {
     "close_in_time.txt": {"v(x1.pb1)": (1, [0.6, 1.124333])},
     "late_close.txt": {"v(x1.pb1)": (1, [0.6, 1.126333])},
     "unsettled.txt": {"v(x1.d5)": (1, [1.895])},
+    # SA of word 1 stays selected into the next write
+    "stale_select.txt": {"v(x1.wsa1)": (1, [])},
     "no_pulse.txt": {"v(x1.p2)": (0, []), "v(x1.pb2)": (1, [])},
     # word 3 opens with word 1, and word 0 in the idle cycle
     "other_word.txt": {"v(x1.p3)": (0, [0.6, 0.95])},
@@ -47,16 +49,18 @@ READ_CASES = {
     # RDATA[5] of the first read crosses 1.48 and 1.52 ns after its RADDR edge, against the sample at 1.5 ns
     "late_in_slot.txt": {"v(rdata5)": (0, [1.78, 2.7])},
     "late_read.txt": {"v(rdata5)": (0, [1.82, 2.7])},
+    # RDATA[5] crosses 50 % 1.48 ns after its RADDR edge with a 200 ps ramp, so it is still short of 90 % at the sample
+    "slow_edge.txt": {"v(rdata5)": (0, [1.78, 2.7], 0.2)},
 }
 
 
-def wave(start, edges, time):
+def wave(start, edges, time, ramp=RAMP):
     level = start
     for edge in edges:
-        if time >= edge + RAMP / 2:
+        if time >= edge + ramp / 2:
             level = 1 - level
-        elif time > edge - RAMP / 2:
-            fraction = (time - edge + RAMP / 2) / RAMP
+        elif time > edge - ramp / 2:
+            fraction = (time - edge + ramp / 2) / ramp
             return VDD * (fraction if level == 0 else 1 - fraction)
     return VDD * level
 
@@ -74,8 +78,9 @@ def table(segment, base, changes, edges):
     signals = base | changes
     # every line is straight between these points, so the tests interpolate exactly
     points = {0.0, segment.end + 0.01} | {round(edge + offset, 6) for edge in edges for offset in (0.0, 0.05, 0.25, 0.3)}
-    for _, crossings in signals.values():
-        points |= {round(time + offset, 6) for time in crossings for offset in (-RAMP / 2, RAMP / 2)}
+    for start, crossings, *ramp in signals.values():
+        half = (ramp[0] if ramp else RAMP) / 2
+        points |= {round(time + offset, 6) for time in crossings for offset in (-half, half)}
     lines = [" ".join(["time"] + columns)]
     for time in sorted(points):
         row = []
@@ -85,7 +90,8 @@ def table(segment, base, changes, edges):
             elif column.startswith("i("):
                 value = 0.0
             elif column in signals:
-                value = wave(*signals[column], time)
+                start, crossings, *ramp = signals[column]
+                value = wave(start, crossings, time, *ramp)
             else:
                 value = VDD if column.startswith(("v(x1.pb", "v(x1.rb")) else 0.0
             row.append(f"{value:.6e}")

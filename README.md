@@ -7,9 +7,9 @@ numberbank is a standard-cell library for IHP SG13G2 (sg13_lv devices, 1.2 V) an
 | command | what it does |
 |---|---|
 | `make` | sets up the Python environment, builds every view (GDS, LEF, extracted netlists, the register file's netlists and routed layout, Liberty at tt, ss and ff, Verilog) and runs `signoff run` on each configuration |
-| `make test` | builds the views, runs `make cost`, the tests (`pytest`) and then the same sign-off runs |
+| `make test` | builds the views, runs the tests (`pytest`) and then the same sign-off runs |
 
-`make block` builds only the cells' GDS, the register file's netlists and its routed layout, and `make cost` runs writes and reads on the extracted block at ss (`make cost COST_CORNERS="tt ss"` adds tt) and reports each read's delay and stage split and each window's energy (doc/rf16x8.rst, Reads and energy on the extracted block); the tests read its report. The `array` bench runs under `signoff run signoff/rf16x8.toml`; `.venv/bin/python -m numberbank.rf.array --corner tt --seed N` runs it outside CI with another seed and a random order of addresses and data (doc/benches.rst, Array). Both work on a fresh machine of the project's kind. `.ci/run` calls `make test`, prints the wall and CPU time of every stage and then prints `signoff/pending`.
+`make block` builds only the cells' GDS, the register file's netlists and its routed layout, and `make cost` runs writes and reads on the extracted block at tt and ss and reports each read's delay and stage split and each window's energy (doc/rf16x8.rst, Reads and energy on the extracted block). The `array` bench runs under `signoff run signoff/rf16x8.toml`; `.venv/bin/python -m numberbank.rf.array --corner tt --seed N` runs it outside CI with another seed and a random order of addresses and data (doc/benches.rst, Array). Both work on a fresh machine of the project's kind. `.ci/run` calls `make test`, prints the wall and CPU time of every stage and then prints `signoff/pending`.
 
 ## Tools
 
