@@ -164,7 +164,7 @@ def test_latch_input_energies_do_not_hang_on_the_inner_state_they_start_from(tmp
             else:
                 timeline, pins = Timeline({"D": stored, "P": 1, "PB": 0}), ["P", "PB"]
             edges = [timeline.step(pins, 0.01e-9) for _ in range(4)]
-            initial = f".ic v(xdut.x)={(1 - stored) * VDD} v(xdut.q)={stored * VDD} v(xdut.{inner})={level * VDD}"
+            initial = f".ic v(xdut.x)={(1 - stored) * VDD} v(q)={stored * VDD} v(xdut.{inner})={level * VDD}"
             energies[pin, stored, level] = latch_energies(worker, f"{pin}{stored}{level}", timeline, edges, initial)
 
     for pin in ("D", "P"):
