@@ -183,7 +183,7 @@ Simulation budget
 
 The block transients are budgeted by count. Each limit is computed from the counts of a landing (simulated ns under each option set, and runs) at committed rates, never from a measured time, because the same commit took 44 CPU-minutes in CI on one machine and 73.5 on another. Per landing, no single ngspice run may take more than 12 CPU-minutes, the longest chain of runs that must follow one another must end within 40 minutes on the 8-core machine, and all block transients on both arrays together must stay within 120 CPU-minutes. A sequence longer than one run allows is split into segments that run side by side.
 
-The committed rates are the highest measured on a machine of the project's kind. A run costs its simulated time under each option set at that set's rate, plus the fixed cost of reading the netlist. The tt and ss rates and the fixed cost come from the ``array`` bench in the last ``signoff run signoff/rf16x8.toml`` of 2026-12-20 (Register file rf16x8, Array bench), the ff rates from ``python -m numberbank.rf.array --corner ff`` of the same day with four runs sharing the machine. The same segments took up to 9.63 CPU-s per ns at tt in an earlier signoff run that day, so the rate of one deck varies by a third with what shares the machine. The plan's earlier 8.6 to 9.9 and 27 to 31 CPU-s per ns were measured on the first block with a deck that saved every node, and they do not apply to this deck.
+The committed rates are the highest measured on a machine of the project's kind. A run costs its simulated time under each option set at that set's rate, plus the fixed cost of reading the netlist. The tt and ss rates and the fixed cost come from the ``array`` bench in the last ``signoff run signoff/rf16x8.toml`` of 2026-12-20 (Register file rf16x8, Array bench) and in a clean-clone CI run of the same day, whichever was higher, the ff rates from ``python -m numberbank.rf.array --corner ff`` of the same day with four runs sharing the machine. The same pass took 9.63 CPU-s per ns at tt in an earlier signoff run that day, so the rate of one deck varies by a third with what shares the machine. The plan's earlier 8.6 to 9.9 and 27 to 31 CPU-s per ns were measured on the first block with a deck that saved every node, and they do not apply to this deck.
 
 .. list-table::
    :header-rows: 1
@@ -196,18 +196,18 @@ The committed rates are the highest measured on a machine of the project's kind.
      - unit
    * - block options
      - 13.05
-     - 9.38
+     - 9.62
      - 12.44
      - CPU-s per simulated ns
    * - signoff's options
-     - 32.07
+     - 32.75
      - 32.02
      - 24.13
      - CPU-s per simulated ns
    * - fixed cost
-     - 38.4
-     - 38.4
-     - 38.4
+     - 40
+     - 40
+     - 40
      - CPU-s a run
 
 The kit array is not built, so it has no measured rate. Its runs are counted at 1.8 times rf16x8's rates and fixed cost, a reservation close to its ratio of devices (26 against 14 a bit).
@@ -233,49 +233,49 @@ The table gives the simulated time of each run in write cycles T and read slots 
      - 3.2
      -
      - 1
-     - 1.1
+     - 1.2
    * - ``array`` on ``rf16x8_kit``
      - pass 2 with the idle cycles and read 2 (18 T + 16 reads), then one read slot
      - 53.2 + 1.9
      -
      -
      - 3
-     - 26.1
+     - 26.3
    * - ``array``
      - 4 segments (34 T + 32 reads), then the slowest read slot, and at ss the options comparison
      - 103.4 + 1.9
      - 124.6 + 4.2
      -
      - 13
-     - 53.5
+     - 54.4
    * - ``pulse``
      - the chain writes and 4 bisection steps in one run (10 T), then the last bracket (2 T) at ss and ff
      - 15.3
      - 20.3 + 4.3
      - 15.3 + 3.3
      - 5
-     - 16.5
+     - 16.7
    * - ``hold``
      - 6 writes, then the same 6
      - 9.3 + 9.3
      - 12.3 + 12.3
      - 9.3 + 9.3
      - 6
-     - 25.0
+     - 25.3
    * - Liberty measurement
      - 2 T + 4 reads
      - 9.7
      - 10.7
      - 9.7
      - 3
-     - 7.7
+     - 7.8
    * - fault run
      - 2 T, then 2 T
      -
      - 4.3 + 4.3
      -
      - 2
-     - 4.2
+     - 4.3
 
 The four segments of the ``array`` bench run side by side. After them, its slowest read slot runs again with signoff's options, and at ss the same slot with the block's options and the first write of pass 2 with both option sets run beside it. The kit array runs only the segments that the ratios are taken over, with the same lengths as rf16x8's at tt.
 
@@ -291,16 +291,16 @@ The CI stages run one after another: the test suite, signoff of ``rf16x8_kit`` a
      - count
      - limit
    * - largest run (``array`` pass 2 on ``rf16x8_kit`` at tt)
-     - 11.8 CPU-minutes
+     - 11.9 CPU-minutes
      - 12 CPU-minutes
    * - chain
-     - 34.7 minutes
+     - 35.0 minutes
      - 40 minutes on 8 cores
    * - total
-     - 134.2 CPU-minutes
+     - 136.1 CPU-minutes
      - 120 CPU-minutes, not met
 
-The total is over its limit and stands in ``signoff/pending``. The parts built so far, the ``array`` bench and the R-to-bitline test, count 54.6 CPU-minutes, and the reservations of the kit array, the ``pulse`` and ``hold`` benches, the Liberty measurement and the fault run 79.5.
+The total is over its limit and stands in ``signoff/pending``. The parts built so far, the ``array`` bench and the R-to-bitline test, count 55.6 CPU-minutes, and the reservations of the kit array, the ``pulse`` and ``hold`` benches, the Liberty measurement and the fault run 80.5.
 
 The signoff time-out of a bench (``minutes``) is twice the CPU time of its runs at its slowest corner, taken in whole minutes rounded up (``budget.minutes``).
 

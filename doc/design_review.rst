@@ -495,7 +495,7 @@ The first ``array`` bench and the budget that counts it changed the bench defini
    * - 2
      - The budget had 1.7 CPU-minutes to spare, and each of these took it over 120: ff counted at tt rates (ff took 1.31 times tt's Newton iterations in a stand-in), the kit array at 1.5 times rf16x8 (26 devices a bit against 14), rates below the plan's earlier 8.6 to 9.9 and 27 to 31 CPU-s per ns, and the cycles at the minimum CLK phases.
      - moderate
-     - The ff rates are measured (12.44 and 24.13 CPU-s per ns) and committed, and the kit array is counted at 1.8 times. The plan's earlier rates were of the first block with a deck that saved every node. The cycles at the minimum phases replace cycles of pass 1 and add no simulated time. ``make cost`` left the landing, the R-to-bitline test runs its one read slot instead, and the ``pulse`` bench's chain writes and bisection steps share one run. The landing then counted 118.2 CPU-minutes. A later signoff run measured rates up to a third higher on the same machine, which take the count to 134.2 CPU-minutes, so the total stands in ``signoff/pending`` as ``numberbank:budget:total``.
+     - The ff rates are measured (12.44 and 24.13 CPU-s per ns) and committed, and the kit array is counted at 1.8 times. The plan's earlier rates were of the first block with a deck that saved every node. The cycles at the minimum phases replace cycles of pass 1 and add no simulated time. ``make cost`` left the landing, the R-to-bitline test runs its one read slot instead, and the ``pulse`` bench's chain writes and bisection steps share one run. The landing then counted 118.2 CPU-minutes. Later runs measured rates up to a third higher on the same machine, which take the count to 136.1 CPU-minutes, so the total stands in ``signoff/pending`` as ``numberbank:budget:total``.
      - ``tests/test_budget.py``; the ff run of the ``array`` bench (Register file rf16x8, Array bench)
    * - 3
      - A stage taken as the longer of its longest path and its CPU over 8 cores is a lower bound. A list schedule of the rf16x8 stage took 13.4 to 13.7 minutes against 11.0, and benches run one after another by signoff would take the chain to 46 minutes.

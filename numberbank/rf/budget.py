@@ -6,9 +6,9 @@ from dataclasses import dataclass
 from numberbank.rf import array, cost
 
 # committed rates in CPU-s per simulated ns, and the fixed cost of reading the netlist in CPU-s a run
-BLOCK_RATE = {"tt": 13.05, "ss": 9.38, "ff": 12.44}
-SIGNOFF_RATE = {"tt": 32.07, "ss": 32.02, "ff": 24.13}
-FIXED_S = 38.4
+BLOCK_RATE = {"tt": 13.05, "ss": 9.62, "ff": 12.44}
+SIGNOFF_RATE = {"tt": 32.75, "ss": 32.02, "ff": 24.13}
+FIXED_S = 40.0
 # rf16x8_kit has no measured rate, so its runs are reserved at this multiple of rf16x8's rates and fixed cost, about
 # its ratio of devices (26 against 14 a bit)
 KIT_RESERVATION = 1.8
