@@ -1,7 +1,7 @@
 Benches
 =======
 
-The register file is signed off as a block of kind analog, so signoff does not simulate its Liberty. Its write port, its storage and its energy against the kit-cell array are held instead by three ngspice benches on the extracted netlists, which signoff starts as ``[[bench]]`` commands at every corner of their rows. Each bench simulates everything it reports, so no bench reads another bench's run. The one exception is the kit array's energy, which the ``array`` bench reads from the kit run's ``report.json``. The ``array`` bench on rf16x8 is built (``numberbank/rf/array.py``); the others are not yet. This page is the definition that the benches and the register file's Liberty measurement (``numberbank/rf/timing.py``) must follow.
+The register file is signed off as a block of kind analog, so signoff does not simulate its Liberty. Its write port, its storage and its energy against the kit-cell array are held instead by ngspice benches on the extracted netlists, which signoff starts as ``[[bench]]`` commands at every corner of their rows. Each bench simulates everything it reports, so no bench reads another bench's run. The one exception is the kit array's energy, which the ``array`` bench reads from the kit run's ``report.json``. The ``array`` bench on rf16x8 (``numberbank/rf/array.py``) and the clock edge benches (``numberbank/rf/clkedge.py``) are built; the others are not yet. This page is the definition that the benches and the register file's Liberty measurement (``numberbank/rf/timing.py``) must follow.
 
 .. list-table::
    :header-rows: 1
@@ -27,6 +27,10 @@ The register file is signed off as a block of kind analog, so signoff does not s
      - rf16x8
      - tt, ss, ff
      - ``margin_ps``, ``kept``
+   * - ``clkedge``, ``clkramp``
+     - rf16x8
+     - ss at -40 °C
+     - ``writes``, ``chain_ps``, ``width_ps``, ``pb_low_ps``, ``clk_slew_ps``
 
 Times are taken at 50 % of VDD unless another level is given. The far latch is the last bit of the word whose word gate PCLK reaches last.
 
@@ -178,36 +182,83 @@ The ``hold`` bench makes two writes into the word of the far latch, one at the s
 
 ``margin_ps`` is the Liberty hold less the time from the CLK edge to the pulse closed, plus the shortest delay from the pin, taken as the least value over DIN, WADDR and WE, both edges of each and both CLK slews.
 
+Clock edge
+----------
+
+The ``clkedge`` and ``clkramp`` benches write word 0 at ss transistors, 1.08 V and -40 °C with the slowest CLK edge that the views accept (0.5 ns, 20 to 80 %). There the long-channel delay chain is fastest against the latches and the word gates, so the pulse has the least margin of the supply and temperature ranges, and a slow CLK edge narrows it further. Word 0 has the most P and PB wiring of the array and therefore the slowest edges. Its latches start at 0x00 from ``.ic`` and take 0xFF on the first CLK edge and 0x00 on the second, 3 ns later, with CLK high for 1.5 ns. WE is 1, WADDR 0 and RADDR 5 throughout. Every input pin except CLK is driven by a kit ``sg13g2_buf_2`` from a 60 ps ramp, DIN changes 2.25 ns after the first edge, and each RDATA pin carries 5 fF. signoff runs both at its ss corner with the temperature set to -40 °C (``at`` in the rows).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 22 22
+
+   * - bench
+     - CLK at the pin
+     - devices
+     - transient options
+   * - ``clkedge``
+     - a kit ``sg13g2_buf_2`` from a 60 ps ramp, with 150 fF more on its output, which must give a rise of 0.45 to 0.5 ns
+     - nominal
+     - the block's and signoff's, side by side
+   * - ``clkramp``
+     - a 0.5 ns ramp
+     - each of 16 samples of the kit's mismatch models
+     - the block's
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - figure
+     - definition
+   * - ``writes``
+     - 1 when every bit of word 0 is within 10 % of VDD of 0xFF 10 ps before DIN starts to move and of 0x00 at the end of the run, and every other storage node still holds its data there, otherwise 0
+   * - ``chain_ps``
+     - CLK rising to CLKDB falling, in the second write
+   * - ``width_ps``
+     - the time that P of word 0 is above 50 % of VDD in the second write, 0 for a runt that does not reach it
+   * - ``pb_low_ps``
+     - the time that PB of word 0 is below 50 % of VDD in the second write, in which the input stage can raise X to write a 0
+   * - ``clk_slew_ps``
+     - the slower 20 to 80 % rise of CLK at the pin of the two writes
+
+The bench fails when a storage node is more than 10 % of VDD off its ``.ic`` level 10 ps before the first input moves, when the buffered CLK rises outside 0.45 to 0.5 ns or the ramp is more than 1 % off 0.5 ns at the pin, when DIN starts to move less than 100 ps after word 0's latches close in the first write, and when a data line is more than 10 % of VDD from 0 as PCLK rises through 10 % of VDD in the second write. ``clkedge`` reports the figures of its run with signoff's options and fails when the two option sets disagree on ``writes``, or when both write and differ by more than 2 ps on ``width_ps`` or ``pb_low_ps``. At -40 °C with mismatch, the first Newton step of the operating point can meet a singular matrix on a node between devices that are off, so the decks start the operating point with gmin stepping (``.option noopiter``).
+
+The rows ``cold_write_slow_clk`` (``clkedge.writes``) and ``cold_write_clk_ramp`` (``clkramp.writes``, 16 samples, each of which must hold) have a min of 1 and stand in ``signoff/rf16x8.toml``. ``python -m numberbank.rf.clkedge --clock ramp --process P --vdd V --temp T --slew S --high H`` runs the same write outside CI on ``build/extracted/rf16x8.spice`` at any crossing, CLK ramp and high phase, and ``--sample N`` takes a mismatch sample. Its runs go to ``build/rf_clkedge/``.
+
 Simulation budget
 -----------------
 
 The block transients are budgeted by count. Each limit is computed from the counts of a landing (simulated ns under each option set, and runs) at committed rates, never from a measured time, because the same commit took 44 CPU-minutes in CI on one machine and 73.5 on another. Per landing, no single ngspice run may take more than 12 CPU-minutes, the longest chain of runs that must follow one another must end within 40 minutes on the 8-core machine, and all block transients on both arrays together must stay within 120 CPU-minutes. A sequence longer than one run allows is split into segments that run side by side.
 
-The committed rates are the highest measured on a machine of the project's kind. A run costs its simulated time under each option set at that set's rate, plus the fixed cost of reading the netlist. The tt and ss rates and the fixed cost come from the ``array`` bench in the last ``signoff run signoff/rf16x8.toml`` of 2026-12-20 (Register file rf16x8, Array bench) and in a clean-clone CI run of the same day, whichever was higher, the ff rates from ``python -m numberbank.rf.array --corner ff`` of the same day with four runs sharing the machine. The same pass took 9.63 CPU-s per ns at tt in an earlier signoff run that day, so the rate of one deck varies by a third with what shares the machine. The plan's earlier 8.6 to 9.9 and 27 to 31 CPU-s per ns were measured on the first block with a deck that saved every node, and they do not apply to this deck.
+The committed rates are the highest measured on a machine of the project's kind. A run costs its simulated time under each option set at that set's rate, plus the fixed cost of reading the netlist. The tt and ss rates and the fixed cost come from the ``array`` bench in the last ``signoff run signoff/rf16x8.toml`` of 2026-12-20 (Register file rf16x8, Array bench) and in a clean-clone CI run of the same day, whichever was higher, the ff rates from ``python -m numberbank.rf.array --corner ff`` of the same day with four runs sharing the machine. The same pass took 9.63 CPU-s per ns at tt in an earlier signoff run that day, so the rate of one deck varies by a third with what shares the machine. The plan's earlier 8.6 to 9.9 and 27 to 31 CPU-s per ns were measured on the first block with a deck that saved every node, and they do not apply to this deck. The rates at ss, -40 °C and the fixed cost of the clock edge benches, which also read the kit's cells and start their operating point with gmin stepping, are the highest of their runs of 2026-12-21 (``signoff sim signoff/rf16x8.toml clkedge --corner ss`` and ``python -m numberbank.rf.clkedge --clock ramp``).
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 16 16 18
+   :widths: 30 13 13 13 13 18
 
    * - committed rate
      - tt
      - ss
      - ff
+     - ss, -40 °C
      - unit
    * - block options
      - 13.05
      - 9.62
      - 12.44
+     - 8.62
      - CPU-s per simulated ns
    * - signoff's options
      - 32.75
      - 32.02
      - 24.13
+     - 30.81
      - CPU-s per simulated ns
    * - fixed cost
      - 40
      - 40
      - 40
+     - 46.2
      - CPU-s a run
 
 The kit array is not built, so it has no measured rate. Its runs are counted at 1.8 times rf16x8's rates and fixed cost, a reservation close to its ratio of devices (26 against 14 a bit).
@@ -218,13 +269,14 @@ The table gives the simulated time of each run in write cycles T and read slots 
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 34 10 10 10 6 14
+   :widths: 15 29 10 10 10 10 6 10
 
    * - run
      - per corner
      - tt
      - ss
      - ff
+     - ss, -40 °C
      - runs
      - CPU-minutes
    * - R-to-bitline test
@@ -232,11 +284,13 @@ The table gives the simulated time of each run in write cycles T and read slots 
      -
      - 3.2
      -
+     -
      - 1
      - 1.2
    * - ``array`` on ``rf16x8_kit``
      - pass 2 with the idle cycles and read 2 (18 T + 16 reads), then one read slot
      - 53.2 + 1.9
+     -
      -
      -
      - 3
@@ -246,13 +300,31 @@ The table gives the simulated time of each run in write cycles T and read slots 
      - 103.4 + 1.9
      - 124.6 + 4.2
      -
+     -
      - 13
      - 54.4
+   * - ``clkedge``
+     - two writes, with each option set
+     -
+     -
+     -
+     - 5.8 + 5.8
+     - 2
+     - 5.4
+   * - ``clkramp``
+     - two writes on each of 16 mismatch samples
+     -
+     -
+     -
+     - 92.8
+     - 16
+     - 25.7
    * - ``pulse``
      - the chain writes and 4 bisection steps in one run (10 T), then the last bracket (2 T) at ss and ff
      - 15.3
      - 20.3 + 4.3
      - 15.3 + 3.3
+     -
      - 5
      - 16.7
    * - ``hold``
@@ -260,6 +332,7 @@ The table gives the simulated time of each run in write cycles T and read slots 
      - 9.3 + 9.3
      - 12.3 + 12.3
      - 9.3 + 9.3
+     -
      - 6
      - 25.3
    * - Liberty measurement
@@ -267,6 +340,7 @@ The table gives the simulated time of each run in write cycles T and read slots 
      - 9.7
      - 10.7
      - 9.7
+     -
      - 3
      - 7.8
    * - fault run
@@ -274,10 +348,11 @@ The table gives the simulated time of each run in write cycles T and read slots 
      -
      - 4.3 + 4.3
      -
+     -
      - 2
      - 4.3
 
-The four segments of the ``array`` bench run side by side. After them, its slowest read slot runs again with signoff's options, and at ss the same slot with the block's options and the first write of pass 2 with both option sets run beside it. The kit array runs only the segments that the ratios are taken over, with the same lengths as rf16x8's at tt.
+The clock edge benches' runs depend on no other run. The four segments of the ``array`` bench run side by side. After them, its slowest read slot runs again with signoff's options, and at ss the same slot with the block's options and the first write of pass 2 with both option sets run beside it. The kit array runs only the segments that the ratios are taken over, with the same lengths as rf16x8's at tt.
 
 The ``pulse``, ``hold`` and fault rows and the Liberty measurement are reservations for parts that are not written yet, counted as the sections above define them. Every deciding run is confirmed by a run with signoff's options that follows it: the last bracket of the bisection at ss and ff, the ``kept`` runs and the edges 30 % short of the hold at every corner, and the fault's chain writes. The Liberty measurement takes two write cycles for the CLK slews and four read slots for two RADDR slews in both directions. The fault run ``short_pulse_chain`` is counted at ss only and as the chain writes alone, because the ``pulse`` bench stops after failed chain writes. It must wait for the fault's copy and extraction, which is reserved as 5 minutes of the chain without ngspice CPU time.
 
@@ -294,13 +369,13 @@ The CI stages run one after another: the test suite, signoff of ``rf16x8_kit`` a
      - 11.9 CPU-minutes
      - 12 CPU-minutes
    * - chain
-     - 35.0 minutes
+     - 39.0 minutes
      - 40 minutes on 8 cores
    * - total
-     - 136.1 CPU-minutes
+     - 167.1 CPU-minutes
      - 120 CPU-minutes, not met
 
-The total is over its limit and stands in ``signoff/pending``. The parts built so far, the ``array`` bench and the R-to-bitline test, count 55.6 CPU-minutes, and the reservations of the kit array, the ``pulse`` and ``hold`` benches, the Liberty measurement and the fault run 80.5.
+The total is over its limit and stands in ``signoff/pending``. The parts built so far, the ``array`` bench, the clock edge benches and the R-to-bitline test, count 86.6 CPU-minutes (the clock edge benches 31.0), and the reservations of the kit array, the ``pulse`` and ``hold`` benches, the Liberty measurement and the fault run 80.5.
 
 The signoff time-out of a bench (``minutes``) is twice the CPU time of its runs at its slowest corner, taken in whole minutes rounded up (``budget.minutes``).
 

@@ -92,6 +92,13 @@ def test_a_time_out_is_twice_the_slowest_corner():
     assert budget.minutes("array", runs=runs) == 2 * math.ceil(250 / 60)
 
 
+def test_a_time_out_is_twice_the_slowest_sample_which_signoff_runs_alone():
+    samples = [Run(f"ramp.sample{k}", "ss", (cpu_s - budget.FIXED_S) / budget.BLOCK_RATE["ss"], 0, "stage", sample=k)
+               for k, cpu_s in ((1, 100), (2, 130), (3, 70))]
+    assert budget.minutes("ramp", runs=samples) == 2 * math.ceil(130 / 60)
+    assert budget.minutes("ramp", runs=samples[::-1]) == 2 * math.ceil(130 / 60)
+
+
 def rows(table):
     found = []
     for line in table.splitlines():
@@ -116,14 +123,15 @@ def plain(text):
 
 
 def test_the_documented_rates_are_the_modules():
-    found = {plain(row[0]): row[1:4] for row in tables()["committed rate"]}
-    assert found["block options"] == [f"{budget.BLOCK_RATE[corner]:g}" for corner in budget.CORNERS]
-    assert found["signoff's options"] == [f"{budget.SIGNOFF_RATE[corner]:g}" for corner in budget.CORNERS]
-    assert found["fixed cost"] == [f"{budget.FIXED_S:g}"] * 3
+    found = {plain(row[0]): row[1:5] for row in tables()["committed rate"]}
+    assert found["block options"] == [f"{budget.BLOCK_RATE[corner]:g}" for corner in budget.RATE_CORNERS]
+    assert found["signoff's options"] == [f"{budget.SIGNOFF_RATE[corner]:g}" for corner in budget.RATE_CORNERS]
+    assert found["fixed cost"] == [f"{budget.FIXED_S:g}"] * 3 + [f"{budget.CLKEDGE_FIXED_S:g}"]
 
 
 BENCHES = {"R-to-bitline test": ("rf16x8", "rtobitline"),
-           "array on rf16x8_kit": ("rf16x8_kit", "array"), "array": ("rf16x8", "array"), "pulse": ("rf16x8", "pulse"),
+           "array on rf16x8_kit": ("rf16x8_kit", "array"), "array": ("rf16x8", "array"), "clkedge": ("rf16x8", "clkedge"),
+           "clkramp": ("rf16x8", "clkramp"), "pulse": ("rf16x8", "pulse"),
            "hold": ("rf16x8", "hold"), "Liberty measurement": ("rf16x8", "liberty"), "fault run": ("rf16x8", "short_pulse_chain")}
 
 
@@ -141,9 +149,9 @@ def test_the_documented_budget_is_the_modules():
     assert sorted(documented) == sorted(BENCHES)
     for name, (block, bench) in BENCHES.items():
         chosen = [run for run in runs if run.block == block and run.bench == bench]
-        wanted = [counted(chosen, corner) for corner in budget.CORNERS] + [str(len(chosen)), f"{budget.total_s(chosen) / 60:.1f}"]
+        wanted = [counted(chosen, corner) for corner in budget.RATE_CORNERS] + [str(len(chosen)), f"{budget.total_s(chosen) / 60:.1f}"]
         assert documented[name][2:] == wanted, name
-    assert len(runs) == sum(int(row[5]) for row in documented.values())
+    assert len(runs) == sum(int(row[6]) for row in documented.values())
 
     checks = {plain(row[0]).split(" (")[0]: row[1] for row in tables()["check"]}
     assert checks == {"largest run": f"{max(run.cpu_s for run in runs) / 60:.1f} CPU-minutes",
@@ -154,7 +162,7 @@ def test_the_documented_budget_is_the_modules():
 def test_the_array_benchs_time_out_is_the_budgets():
     config = tomllib.loads((ROOT / "signoff/rf16x8.toml").read_text())
     found = {bench["name"]: bench.get("minutes") for bench in config["bench"]}
-    assert found == {"array": budget.minutes("array")}
+    assert found == {name: budget.minutes(name) for name in ("array", "clkedge", "clkramp")}
 
 
 def test_the_test_target_does_not_run_make_cost_which_the_budget_leaves_out():

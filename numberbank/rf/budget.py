@@ -3,12 +3,15 @@ import math
 import sys
 from dataclasses import dataclass
 
-from numberbank.rf import array, cost
+from numberbank.rf import array, clkedge, cost
 
-# committed rates in CPU-s per simulated ns, and the fixed cost of reading the netlist in CPU-s a run
-BLOCK_RATE = {"tt": 13.05, "ss": 9.62, "ff": 12.44}
-SIGNOFF_RATE = {"tt": 32.75, "ss": 32.02, "ff": 24.13}
+# committed rates in CPU-s per simulated ns, and the fixed cost of reading the netlist in CPU-s a run;
+# ss_cold is ss transistors at 1.08 V and -40 C, where the CLK edge benches run
+BLOCK_RATE = {"tt": 13.05, "ss": 9.62, "ff": 12.44, "ss_cold": 8.62}
+SIGNOFF_RATE = {"tt": 32.75, "ss": 32.02, "ff": 24.13, "ss_cold": 30.81}
 FIXED_S = 40.0
+# the CLK edge benches read the kit's cells as well and start their operating point with gmin stepping
+CLKEDGE_FIXED_S = 46.2
 # rf16x8_kit has no measured rate, so its runs are reserved at this multiple of rf16x8's rates and fixed cost, about
 # its ratio of devices (26 against 14 a bit)
 KIT_RESERVATION = 1.8
@@ -22,7 +25,10 @@ CORES = 8
 COPY_S = 5 * 60
 
 CORNERS = ("tt", "ss", "ff")
+RATE_CORNERS = CORNERS + ("ss_cold",)
 ARRAY_CORNERS = ("tt", "ss")
+CLKEDGE_CORNER = "ss_cold"
+CLKEDGE_SAMPLES = 16
 PULSE_STEPS = 4
 PULSE_CONFIRMED = ("ss", "ff")
 FAULT_CORNER = "ss"
@@ -42,6 +48,9 @@ class Run:
     # names of runs of the same stage and corner that must end before this one starts
     after: tuple = ()
     block: str = array.NAME
+    fixed_s: float = FIXED_S
+    # a mismatch sample, which signoff runs as a command of its own
+    sample: int = 0
 
     def __post_init__(self):
         if self.corner not in BLOCK_RATE:
@@ -62,7 +71,7 @@ class Run:
 
     @property
     def cpu_s(self):
-        return SCALE[self.block] * (self.block_ns * BLOCK_RATE[self.corner] + self.signoff_ns * SIGNOFF_RATE[self.corner] + FIXED_S)
+        return SCALE[self.block] * (self.block_ns * BLOCK_RATE[self.corner] + self.signoff_ns * SIGNOFF_RATE[self.corner] + self.fixed_s)
 
 
 def serial(names, corner, ns, stage, options="block", first=()):
@@ -106,6 +115,12 @@ def landing():
     # rf16x8 array
     for corner in ARRAY_CORNERS:
         runs += array_runs(corner, array.NAME)
+
+    # CLK edge benches: the buffered edge with both option sets side by side, the ramp on each mismatch sample
+    runs += [Run("clkedge.block", CLKEDGE_CORNER, clkedge.END, 0, array.NAME, fixed_s=CLKEDGE_FIXED_S),
+             Run("clkedge.signoff", CLKEDGE_CORNER, 0, clkedge.END, array.NAME, fixed_s=CLKEDGE_FIXED_S)]
+    runs += [Run(f"clkramp.sample{k}", CLKEDGE_CORNER, clkedge.END, 0, array.NAME, fixed_s=CLKEDGE_FIXED_S, sample=k)
+             for k in range(1, CLKEDGE_SAMPLES + 1)]
 
     # reservations for the benches not built yet
     for corner in CORNERS:
@@ -208,11 +223,11 @@ def over_total(runs):
 
 
 def minutes(bench, block=array.NAME, runs=None):
-    """The signoff time-out of a bench, twice its CPU-minutes at its slowest corner."""
+    """The signoff time-out of a bench, twice its CPU-minutes at its slowest corner and sample."""
     per_corner = {}
     for run in landing() if runs is None else runs:
         if run.bench == bench and run.block == block:
-            per_corner[run.corner] = per_corner.get(run.corner, 0.0) + run.cpu_s
+            per_corner[run.corner, run.sample] = per_corner.get((run.corner, run.sample), 0.0) + run.cpu_s
     if not per_corner:
         raise ValueError(f"no run of bench {bench} on {block}")
     return 2 * math.ceil(round(max(per_corner.values()), 6) / 60)

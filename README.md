@@ -9,7 +9,7 @@ numberbank is a standard-cell library for IHP SG13G2 (sg13_lv devices, 1.2 V) an
 | `make` | sets up the Python environment, builds every view (GDS, LEF, extracted netlists, the register file's netlists and routed layout, Liberty at tt, ss and ff, Verilog) and runs `signoff run` on each configuration |
 | `make test` | builds the views, runs the tests (`pytest`) and then the same sign-off runs |
 
-`make block` builds only the cells' GDS, the register file's netlists and its routed layout, and `make cost` runs writes and reads on the extracted block at tt and ss and reports each read's delay and stage split and each window's energy (doc/rf16x8.rst, Reads and energy on the extracted block). The `array` bench runs under `signoff run signoff/rf16x8.toml`; `.venv/bin/python -m numberbank.rf.array --corner tt --seed N` runs it outside CI with another seed and a random order of addresses and data (doc/benches.rst, Array). Both work on a fresh machine of the project's kind. `.ci/run` calls `make test`, prints the wall and CPU time of every stage and then prints `signoff/pending`.
+`make block` builds only the cells' GDS, the register file's netlists and its routed layout, and `make cost` runs writes and reads on the extracted block at tt and ss and reports each read's delay and stage split and each window's energy (doc/rf16x8.rst, Reads and energy on the extracted block). The `array` bench runs under `signoff run signoff/rf16x8.toml`; `.venv/bin/python -m numberbank.rf.array --corner tt --seed N` runs it outside CI with another seed and a random order of addresses and data (doc/benches.rst, Array). The clock edge benches `clkedge` and `clkramp` run under the same signoff run, and `.venv/bin/python -m numberbank.rf.clkedge --clock ramp --process ss --vdd 1.08 --temp -40` runs their write outside CI at any crossing of process, supply and temperature (doc/benches.rst, Clock edge). Both work on a fresh machine of the project's kind. `.ci/run` calls `make test`, prints the wall and CPU time of every stage and then prints `signoff/pending`.
 
 ## Tools
 
@@ -46,7 +46,7 @@ The `*.limits.toml` files are locked copies of the specification and are never e
 | `numberbank/characterise/` | Liberty from ngspice on the netlists that `signoff extract` writes |
 | `numberbank/estimates/` | schematic testbenches that sized the word gate, the pulse generator's chain and the read path |
 | `numberbank/verilog.py` | Verilog cell models with delays from the tt Liberty |
-| `numberbank/rf/` | the register file's netlist generator, the `array` bench, its simulation budget, the energy hand calculation and the simulation cost run |
+| `numberbank/rf/` | the register file's netlist generator, the `array` bench, the clock edge benches, its simulation budget, the energy hand calculation and the simulation cost run |
 | `rf/` | the register file's generated Verilog, SPICE and array placement, and its LEF abstract from the flow |
 | `flow/` | OpenROAD script, detailed-route report check, GDS merge and picture for the register file |
 | `cells/` | hand-written schematics |
