@@ -1,11 +1,11 @@
 * nb_pulsegen_1
 .subckt nb_pulsegen_1 CLK EN DLY CLKDB PCLK VDD VSS
-XMN1 c1 CLK VSS VSS sg13_lv_nmos w=0.30u l=0.35u ng=1 m=1
-XMP1 c1 CLK VDD VDD sg13_lv_pmos w=0.50u l=0.35u ng=1 m=1
-XMN2 c2 c1 VSS VSS sg13_lv_nmos w=0.30u l=0.35u ng=1 m=1
-XMP2 c2 c1 VDD VDD sg13_lv_pmos w=0.50u l=0.35u ng=1 m=1
-XMN3 CLKDB c2 VSS VSS sg13_lv_nmos w=0.30u l=0.35u ng=1 m=1
-XMP3 CLKDB c2 VDD VDD sg13_lv_pmos w=0.50u l=0.35u ng=1 m=1
+XMN1 c1 CLK VSS VSS sg13_lv_nmos w=0.30u l=0.45u ng=1 m=1
+XMP1 c1 CLK VDD VDD sg13_lv_pmos w=0.50u l=0.45u ng=1 m=1
+XMN2 c2 c1 VSS VSS sg13_lv_nmos w=0.30u l=0.45u ng=1 m=1
+XMP2 c2 c1 VDD VDD sg13_lv_pmos w=0.50u l=0.45u ng=1 m=1
+XMN3 CLKDB c2 VSS VSS sg13_lv_nmos w=0.30u l=0.45u ng=1 m=1
+XMP3 CLKDB c2 VDD VDD sg13_lv_pmos w=0.50u l=0.45u ng=1 m=1
 XMPA n1 CLK VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=2 m=1
 XMPB n1 EN VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=2 m=1
 XMPC n1 DLY VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=2 m=1

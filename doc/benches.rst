@@ -30,7 +30,7 @@ The register file is signed off as a block of kind analog, so signoff does not s
    * - ``clkedge``, ``clkramp``
      - rf16x8
      - ss at -40 °C
-     - ``writes``, ``chain_ps``, ``width_ps``, ``pb_low_ps``, ``clk_slew_ps``
+     - ``writes``, ``chain_ps``, ``width_ps``, ``pb_low_ps``, ``clk_slew_ps``, ``close_ps``
 
 Times are taken at 50 % of VDD unless another level is given. The far latch is the last bit of the word whose word gate PCLK reaches last.
 
@@ -60,9 +60,11 @@ A write happens on the rising edge of CLK while WE is 1. The pulse generator mak
    * - hold of DIN, WADDR and WE
      - the time from the CLK edge until the pulse has closed, less the shortest delay from the pin to the first line it drives moving 10 % of VDD (the latches' D inputs for DIN, SA and SB at the word gates for WADDR, EN for WE)
    * - CLK minimum high time
-     - the delay from CLK rising to CLKDB falling
+     - the delay from CLK rising to CLKDB falling at the CLK edge applied, and no less than the time that edge takes from rail to rail (5/3 of its 20 to 80 % slew), so that CLK reaches VDD
    * - CLK minimum low time
      - the delay from CLK falling to CLKDB rising
+
+At ss, 1.08 V and -40 °C, where the pulse has the least margin, word 0 takes 0x00 after 0xFF in the sequence of the clock edge benches with a high phase of 0.88 times the CLK to CLKDB delay at an 80 ps CLK edge (399 of 455 ps) and of 0.97 times at a 0.2 ns edge (485 of 503 ps). With a 0.5 ns edge the shortest high phase in which CLK reaches VDD, 0.84 ns, is 1.39 times the delay (605 ps), and it writes (``python -m numberbank.rf.clkedge --clock ramp --slew S --high H``, runs of 2026-12-21).
 
 Setup and hold are measured at the smallest and the largest CLK slew of the Liberty table. The hold covers the whole pulse, which is far longer than a master-slave flip-flop's hold (Lecture 9, section 3.1). Setup is taken on the select and enable lines, not on the written word, because a select change that arrives while the pulse is open writes the old word as well as the new one. A setup found as the latest change that still writes the new word can therefore let the old word be overwritten. The DIN setup gives away the negative setup of a pulsed latch (Lecture 9, section 3.1), and in return all constraints are measured directly, without a search.
 
@@ -220,6 +222,8 @@ The ``clkedge`` and ``clkramp`` benches write word 0 at ss transistors, 1.08 V a
      - the time that PB of word 0 is below 50 % of VDD in the second write, in which the input stage can raise X to write a 0
    * - ``clk_slew_ps``
      - the slower 20 to 80 % rise of CLK at the pin of the two writes
+   * - ``close_ps``
+     - the time from the first CLK edge at its source until word 0's latches close (the later of P below 10 % and PB above 90 % of VDD)
 
 The bench fails when a storage node is more than 10 % of VDD off its ``.ic`` level 10 ps before the first input moves, when the buffered CLK rises outside 0.45 to 0.5 ns or the ramp is more than 1 % off 0.5 ns at the pin, when DIN starts to move less than 100 ps after word 0's latches close in the first write, and when a data line is more than 10 % of VDD from 0 as PCLK rises through 10 % of VDD in the second write. ``clkedge`` reports the figures of its run with signoff's options and fails when the two option sets disagree on ``writes``, or when both write and differ by more than 2 ps on ``width_ps`` or ``pb_low_ps``. At -40 °C with mismatch, the first Newton step of the operating point can meet a singular matrix on a node between devices that are off, so the decks start the operating point with gmin stepping (``.option noopiter``).
 
@@ -230,7 +234,7 @@ Simulation budget
 
 The block transients are budgeted by count. Each limit is computed from the counts of a landing (simulated ns under each option set, and runs) at committed rates, never from a measured time, because the same commit took 44 CPU-minutes in CI on one machine and 73.5 on another. Per landing, no single ngspice run may take more than 12 CPU-minutes, the longest chain of runs that must follow one another must end within 40 minutes on the 8-core machine, and all block transients on both arrays together must stay within 120 CPU-minutes. A sequence longer than one run allows is split into segments that run side by side.
 
-The committed rates are the highest measured on a machine of the project's kind. A run costs its simulated time under each option set at that set's rate, plus the fixed cost of reading the netlist. The tt and ss rates and the fixed cost come from the ``array`` bench in the last ``signoff run signoff/rf16x8.toml`` of 2026-12-20 (Register file rf16x8, Array bench) and in a clean-clone CI run of the same day, whichever was higher, the ff rates from ``python -m numberbank.rf.array --corner ff`` of the same day with four runs sharing the machine. The same pass took 9.63 CPU-s per ns at tt in an earlier signoff run that day, so the rate of one deck varies by a third with what shares the machine. The plan's earlier 8.6 to 9.9 and 27 to 31 CPU-s per ns were measured on the first block with a deck that saved every node, and they do not apply to this deck. The rates at ss, -40 °C and the fixed cost of the clock edge benches, which also read the kit's cells and start their operating point with gmin stepping, are the highest of their runs of 2026-12-21 (``signoff sim signoff/rf16x8.toml clkedge --corner ss`` and ``python -m numberbank.rf.clkedge --clock ramp``).
+The committed rates are the highest measured on a machine of the project's kind. A run costs its simulated time under each option set at that set's rate, plus the fixed cost of reading the netlist. The tt and ss rates and the fixed cost come from the ``array`` bench in the last ``signoff run signoff/rf16x8.toml`` of 2026-12-20 (Register file rf16x8, Array bench) and in a clean-clone CI run of the same day, whichever was higher, the ff rates from ``python -m numberbank.rf.array --corner ff`` of the same day with four runs sharing the machine. The same pass took 9.63 CPU-s per ns at tt in an earlier signoff run that day, so the rate of one deck varies by a third with what shares the machine. The plan's earlier 8.6 to 9.9 and 27 to 31 CPU-s per ns were measured on the first block with a deck that saved every node, and they do not apply to this deck. The rates at ss, -40 °C and the fixed cost of the clock edge benches, which also read the kit's cells and start their operating point with gmin stepping, are the highest of their runs of 2026-12-21 (``signoff sim signoff/rf16x8.toml clkedge --corner ss``, ``python -m numberbank.rf.clkedge --clock ramp`` and ``signoff run signoff/rf16x8.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -258,7 +262,7 @@ The committed rates are the highest measured on a machine of the project's kind.
      - 40
      - 40
      - 40
-     - 46.2
+     - 50.7
      - CPU-s a run
 
 The kit array is not built, so it has no measured rate. Its runs are counted at 1.8 times rf16x8's rates and fixed cost, a reservation close to its ratio of devices (26 against 14 a bit).
@@ -310,7 +314,7 @@ The table gives the simulated time of each run in write cycles T and read slots 
      -
      - 5.8 + 5.8
      - 2
-     - 5.4
+     - 5.5
    * - ``clkramp``
      - two writes on each of 16 mismatch samples
      -
@@ -318,7 +322,7 @@ The table gives the simulated time of each run in write cycles T and read slots 
      -
      - 92.8
      - 16
-     - 25.7
+     - 26.9
    * - ``pulse``
      - the chain writes and 4 bisection steps in one run (10 T), then the last bracket (2 T) at ss and ff
      - 15.3
@@ -369,13 +373,13 @@ The CI stages run one after another: the test suite, signoff of ``rf16x8_kit`` a
      - 11.9 CPU-minutes
      - 12 CPU-minutes
    * - chain
-     - 39.0 minutes
+     - 39.3 minutes
      - 40 minutes on 8 cores
    * - total
-     - 167.1 CPU-minutes
+     - 168.4 CPU-minutes
      - 120 CPU-minutes, not met
 
-The total is over its limit and stands in ``signoff/pending``. The parts built so far, the ``array`` bench, the clock edge benches and the R-to-bitline test, count 86.6 CPU-minutes (the clock edge benches 31.0), and the reservations of the kit array, the ``pulse`` and ``hold`` benches, the Liberty measurement and the fault run 80.5.
+The total is over its limit and stands in ``signoff/pending``. The parts built so far, the ``array`` bench, the clock edge benches and the R-to-bitline test, count 87.9 CPU-minutes (the clock edge benches 32.4), and the reservations of the kit array, the ``pulse`` and ``hold`` benches, the Liberty measurement and the fault run 80.5.
 
 The signoff time-out of a bench (``minutes``) is twice the CPU time of its runs at its slowest corner, taken in whole minutes rounded up (``budget.minutes``).
 

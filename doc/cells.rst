@@ -26,9 +26,9 @@ The twelve cells of the plan are drawn on the row template (Row template) and si
      - Z = !A while R = 1 and RB = 0, high impedance otherwise
      - A, R, RB (inputs), Z (three-state output)
    * - ``nb_pulsegen_1``
-     - 20
-     - 9.60
-     - 32.26
+     - 21
+     - 10.08
+     - 33.87
      - CLKDB = !CLK through a three-inverter delay chain, PCLK = CLK & EN & DLY
      - CLK, EN, DLY (inputs), CLKDB, PCLK (outputs)
    * - ``nb_wordgate_4``
@@ -124,7 +124,7 @@ Read driver
 Pulse generator and word gate
 -----------------------------
 
-``nb_pulsegen_1`` holds the delay chain, three inverters of 0.30/0.50 um (NMOS/PMOS) with 0.35 um channels, from CLK to CLKDB; a 3-input NAND of CLK, EN and DLY with two NMOS stacks of 0.74 um and 1.12 um PMOS devices; and a PCLK driver of four fingers (2.96/3.88 um). The chain is drawn as three inverters in a row from CLKDB at the left edge, then the NAND and the driver. CLKDB is joined to DLY beside the cell in the register file, so PCLK is a pulse of the chain's delay on each rising CLK while EN is 1. The chain was sized by the pulse estimate (Schematic estimates) for a margin of about 1.45 at ff, the corner that limits it.
+``nb_pulsegen_1`` holds the delay chain, three inverters of 0.30/0.50 um (NMOS/PMOS) with 0.45 um channels, from CLK to CLKDB; a 3-input NAND of CLK, EN and DLY with two NMOS stacks of 0.74 um and 1.12 um PMOS devices; and a PCLK driver of four fingers (2.96/3.88 um). The chain is drawn as three inverters in a row from CLKDB at the left edge, then the NAND and the driver. CLKDB is joined to DLY beside the cell in the register file, so PCLK is a pulse of the chain's delay on each rising CLK while EN is 1. The chain is sized by the pulse estimate (Schematic estimates) for a margin of about 1.55 at ss, 1.08 V and -40 °C, the crossing of the supply and temperature ranges where the margin is least, and of 1.25 there with a 0.5 ns CLK edge.
 
 ``nb_wordgate_4`` is a 3-input NAND (0.74 um NMOS, 0.55 um PMOS, PCLK next to the output) followed by an inverter (1.20/1.10 um), which drives both the PB driver (four fingers, 1.80/2.60 um) and a second inverter (1.62/1.94 um) into the P driver (three fingers, 2.43/2.91 um). The NAND stays small, because PCLK drives 16 word gates. P passes one inverter more than PB and switches 27 to 43 ps later (Schematic estimates).
 
@@ -166,7 +166,7 @@ Every signal pin is Metal1 and contains a via1 access point on a site centre and
    * - ``nb_readdrv_1``
      - A (0.24, 1.68); R (1.68, 0.84), (1.68, 1.26); RB (1.68, 2.10), (1.68, 2.52); Z (1.20, every signal track)
    * - ``nb_pulsegen_1``
-     - CLKDB (0.24, 1.68); CLK (2.64, 1.68); EN (4.56, 1.26); DLY (5.04, 1.68); PCLK (7.92, 1.68)
+     - CLKDB (0.24, 1.68); CLK (2.64, 1.68); EN (5.04, 1.26); DLY (5.52, 1.68); PCLK (8.40, 1.68)
    * - ``nb_wordgate_4``
      - PCLK (0.72, 1.68); SA (1.20, 1.68); SB (1.68, 1.68); PB (3.60, 1.68), (4.08, 1.68); P (6.96, 1.68)
    * - ``nb_nand2_2``
@@ -250,7 +250,7 @@ The figures below are read from the committed ``lib/nb_cells_ss.lib`` (1.08 V, 1
      - 6.45 um2, 198 pW
      - ``sg13g2_ebufn_2`` 18.14 um2, 932 pW
    * - pulse generator CLK rising to CLKDB falling at 4 fF (the pulse width)
-     - 424 ps (tt 268 ps, ff 185 ps)
+     - 580 ps (tt 362 ps, ff 249 ps)
      -
    * - ``nb_nand2_2`` A to Y, rise and fall; A capacitance; area
      - 74, 85 ps; 5.94 fF; 9.68 um2

@@ -564,3 +564,19 @@ The first ``array`` bench and the budget that counts it changed the bench defini
      - ``python -m numberbank.rf.budget``
 
 The reviewer also found sound: the budget arithmetic as then written, the input timing margins of the fixed change time at tt and ss, the disturbance coverage of the reverse pass with the end checks, the energy windows (word 0's write left out, no input change in the idle windows), the drift of leakage over pass 2, the kit windows' input history, and the wire skew along a word row (about 1 ps).
+
+Findings outside the reviews
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 28 22
+
+   * - failing case
+     - severity
+     - fix or reason
+     - test or run
+   * - Word 0 kept 0xFF where 0x00 was written at ss, 1.08 V, -40 °C with a 0.45 to 0.5 ns CLK edge.
+     - serious
+     - Delay chain channels from 0.35 to 0.45 um.
+     - rows ``cold_write_slow_clk`` and ``cold_write_clk_ramp``

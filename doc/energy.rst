@@ -40,7 +40,7 @@ A coupling capacitor counted fully on both nets is correct on average for nets t
      - 0.0250
      - 0.322
 
-The device figures are fitted by ``python -m numberbank.rf.devices`` to single-device ngspice runs of the kit's models at tt (``cornerMOSlv.lib``, section ``mos_tt``, under ``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models``), with ``pre_layout=0`` as in the extracted netlist. One terminal is ramped from one rail to the other in 1 ns while the other three are held at the device's own rail (VSS for NMOS, VDD for PMOS), and the charge that its source delivers, divided by 1.2 V, is fitted over widths from 0.22 to 2 um. The gate is fitted over lengths of 0.13 and 0.35 um, which are the lengths in the block, and the diffusion over areas from 0.03 to 0.35 um2 and perimeters from 0.5 to 3 um, which span the extracted ones. The command fails if any run lies more than 0.04 fF or more than 6 % from its fit. The figures in the table were fitted on 2026-12-20 with ngspice 45, and the largest misfits were 0.036 fF and 5.9 %, both of the PMOS gate. Being charge over a full swing, the figures include the bias dependence of the gate and junction capacitance. The diffusion width term holds the gate overlap, so the overlap counts on the gate's net and on the drain's, as a coupling capacitor does. The negative gate width term of the PMOS stands for an effective channel length shorter than drawn. As a check, the gate figures and the diffusion width term give 2.7 fF for the kit's ``sg13g2_inv_1`` (0.74 um NMOS, 1.12 um PMOS), whose Liberty input capacitance at tt is 2.87 fF.
+The device figures are fitted by ``python -m numberbank.rf.devices`` to single-device ngspice runs of the kit's models at tt (``cornerMOSlv.lib``, section ``mos_tt``, under ``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models``), with ``pre_layout=0`` as in the extracted netlist. One terminal is ramped from one rail to the other in 1 ns while the other three are held at the device's own rail (VSS for NMOS, VDD for PMOS), and the charge that its source delivers, divided by 1.2 V, is fitted over widths from 0.22 to 2 um. The gate is fitted over lengths of 0.13 and 0.35 um, and the delay chain's 0.45 um is taken from the same fit. The diffusion is fitted over areas from 0.03 to 0.35 um2 and perimeters from 0.5 to 3 um, which span the extracted ones. The command fails if any run lies more than 0.04 fF or more than 6 % from its fit. The figures in the table were fitted on 2026-12-20 with ngspice 45, and the largest misfits were 0.036 fF and 5.9 %, both of the PMOS gate. Being charge over a full swing, the figures include the bias dependence of the gate and junction capacitance. The diffusion width term holds the gate overlap, so the overlap counts on the gate's net and on the drain's, as a coupling capacitor does. The negative gate width term of the PMOS stands for an effective channel length shorter than drawn. As a check, the gate figures and the diffusion width term give 2.7 fF for the kit's ``sg13g2_inv_1`` (0.74 um NMOS, 1.12 um PMOS), whose Liberty input capacitance at tt is 2.87 fF.
 
 The nodes of a write rise as follows. In pass 2 every latch of the written word flips, so one of its two storage nodes rises.
 
@@ -91,29 +91,29 @@ The figures below are printed by ``python -m numberbank.rf.energy``. Capacitance
      - rising nodes per write
      - energy (fJ)
    * - CLK and pulse generator
-     - 15.02
+     - 15.87
      - 6.00
-     - 129.8
+     - 137.1
    * - word line
-     - 17.82
+     - 18.00
      - 5.00
-     - 128.3
+     - 129.6
    * - latches
-     - 3.90
+     - 3.89
      - 8.00
      - 44.9
    * - data lines
-     - 21.03
+     - 21.28
      - 5.73
-     - 173.7
+     - 175.7
    * - write predecode
-     - 19.04
+     - 19.23
      - 2.93
-     - 80.4
+     - 81.2
    * - sum
      -
      - 27.67
-     - 557.1
+     - 568.5
 
 .. list-table::
    :header-rows: 1
@@ -124,31 +124,31 @@ The figures below are printed by ``python -m numberbank.rf.energy``. Capacitance
      - rising nodes per read
      - energy (fJ)
    * - read address
-     - 20.10
+     - 21.61
      - 1.81
-     - 52.3
+     - 56.2
    * - read predecode
-     - 29.23
+     - 30.56
      - 2.45
-     - 103.2
+     - 107.9
    * - RB and R
-     - 34.46
+     - 34.04
      - 2.00
-     - 99.3
+     - 98.0
    * - bitlines
-     - 47.76
+     - 47.50
      - 1.94
-     - 133.1
+     - 132.4
    * - output stage
-     - 15.87
+     - 16.48
      - 1.90
-     - 43.5
+     - 45.2
    * - sum
      -
      - 10.10
-     - 431.3
+     - 439.7
 
-Extracted wiring makes up 49 % of the switched capacitance of a write and 48 % of a read. Gates make up 40 % and 28 %.
+Extracted wiring makes up 50 % of the switched capacitance of a write and 49 % of a read. Gates make up 40 % and 27 %.
 
 The calculation leaves out short-circuit current, leakage and glitches, such as the RB of a word that shares a predecode line with the old or the new word while the address pairs change. It also leaves out the nodes between series devices (the latches' ``pd``, ``nd``, ``pf`` and ``nf``, the read drivers' ``pz`` and ``nz``, and the inner nodes of the word gates, the pulse generator, the NAND2 and the NOR2), which swing only part of the way and not in every access. The pins are charged as a CMOS driver would charge them, which is how the bench counts them.
 
@@ -157,7 +157,7 @@ The calculation leaves out short-circuit current, leakage and glitches, such as 
 Results
 -------
 
-The figures come from the ``array`` bench in the last ``signoff run signoff/rf16x8.toml`` of 2026-12-20, whose short reports are committed as ``reports/array_tt.json`` and ``reports/array_ss.json``. Energies are per access, less leakage, and include the energy that the input pins take from a CMOS driver on the block's supply. Leakage is the supply power at the operating point of the segments, which varies by less than 6 % between them.
+The figures come from the ``array`` bench in the last ``signoff run signoff/rf16x8.toml`` of 2026-12-21, whose short reports are committed as ``reports/array_tt.json`` and ``reports/array_ss.json``. Energies are per access, less leakage, and include the energy that the input pins take from a CMOS driver on the block's supply. Leakage is the supply power at the operating point of the segments, which varies by less than 6 % between them.
 
 .. list-table::
    :header-rows: 1
@@ -168,28 +168,28 @@ The figures come from the ``array`` bench in the last ``signoff run signoff/rf16
      - ss
      - windows
    * - ``write_fj``
-     - 639.2 fJ
-     - 511.6 fJ
+     - 653.8 fJ
+     - 522.9 fJ
      - 15 write cycles of pass 2
    * - ``read_fj``
-     - 491.6 fJ
-     - 390.7 fJ
+     - 502.1 fJ
+     - 399.2 fJ
      - 31 read slots that move RADDR
    * - ``idle_fj``
-     - 42.8 fJ
-     - 40.4 fJ
+     - 48.5 fJ
+     - 45.7 fJ
      - 2 idle cycles
    * - leakage
      - 0.036 uW
      - 0.18 uW
      - operating point
    * - bench over hand calculation, write
-     - 1.147
+     - 1.150
      -
-     - hand 557.1 fJ
+     - hand 568.5 fJ
    * - bench over hand calculation, read
-     - 1.140
+     - 1.142
      -
-     - hand 431.3 fJ
+     - hand 439.7 fJ
 
-The ss figures are 0.80 of the tt ones for writes and reads, close to the square of the supply ratio (0.81). With WE low PCLK stays low, so an idle cycle charges only the CLK pin and the pulse generator's delay chain. The bench lies 14 to 15 % above the hand calculation, which leaves out short-circuit current and the nodes between series devices. The kit array's figures and the ratios of the specification's ``write_energy_vs_kit`` and ``read_energy_vs_kit`` are not measured yet, because the kit array is not built.
+The ss figures are 0.80 (writes) and 0.79 (reads) of the tt ones, close to the square of the supply ratio (0.81). With WE low PCLK stays low, so an idle cycle charges only the CLK pin and the pulse generator's delay chain. The bench lies 14 to 15 % above the hand calculation, which leaves out short-circuit current and the nodes between series devices. The kit array's figures and the ratios of the specification's ``write_energy_vs_kit`` and ``read_energy_vs_kit`` are not measured yet, because the kit array is not built.

@@ -71,7 +71,7 @@ Pulse generator
 
 ``python -m numberbank.estimates.pulse --corner ss`` drives CLK of ``nb_pulsegen_1`` (EN high) with a 100 ps edge. PCLK runs along 60 um of Metal2 to 16 word gates, and the far one, alone selected, drives P and PB along 40 um of Metal1 to eight bit latches. The far latch starts at 0 and is written 1 and then 0, first with CLKDB joined to DLY (``writes`` is 1 when Q ends within 10 % of VDD of each value), then with DLY driven by an ideal !CLK, delayed and given the chain's own CLKDB edge. Eight bisection steps between 0 and 1.5 times ``chain_ps``, from a bracket that the script simulates and checks, give ``least_ps`` as the upper end of the last interval, and ``margin`` is ``chain_ps`` over ``least_ps`` (design-review finding 11). The script reads the min of the specification's ``pulse_margin`` row (1.25) and of its ``pulse_writes`` row, and fails unless ``margin`` and ``writes`` are each at least their row's min. The register file's ``pulse`` bench (Benches) takes fewer steps over a narrower bracket, because it runs on the whole extracted block.
 
-.. list-table:: runs of 2026-12-20, dense wires unless stated
+.. list-table:: runs of 2026-12-21, dense wires unless stated
    :header-rows: 1
    :widths: 28 12 12 12 18 18
 
@@ -82,43 +82,128 @@ Pulse generator
      - PCLK at the far word gate, 10 % to 90 %
      - P high at the far latch
    * - tt
-     - 264.2
-     - 173.4
-     - 1.52
-     - 101.6 ps
-     - 238.4 ps
+     - 354.5
+     - 170.3
+     - 2.08
+     - 102.0 ps
+     - 340.7 ps
    * - ss
-     - 406.8
-     - 255.1
-     - 1.60
-     - 154.3 ps
-     - 394.8 ps
+     - 554.9
+     - 250.4
+     - 2.22
+     - 155.0 ps
+     - 563.6 ps
    * - ff
-     - 185.7
-     - 128.4
-     - 1.45
-     - 70.1 ps
-     - 152.8 ps
-   * - ss, extracted pulse generator
-     - 429.4
-     - 269.2
-     - 1.60
-     - 156.4 ps
-     - 402.9 ps
-   * - ff, extracted pulse generator
-     - 191.6
-     - 133.6
-     - 1.43
+     - 248.5
+     - 126.7
+     - 1.96
      - 70.4 ps
-     - 152.0 ps
+     - 223.4 ps
+   * - ss, extracted pulse generator
+     - 571.9
+     - 264.7
+     - 2.16
+     - 156.9 ps
+     - 565.0 ps
+   * - ff, extracted pulse generator
+     - 251.2
+     - 131.0
+     - 1.92
+     - 70.5 ps
+     - 218.8 ps
    * - ss, isolated wires
-     - 406.4
-     - 231.0
-     - 1.76
-     - 115.8 ps
-     - 404.5 ps
+     - 554.9
+     - 230.8
+     - 2.40
+     - 116.3 ps
+     - 572.0 ps
 
-Every run writes both values. The chain is three inverters of 0.30/0.50 um (NMOS/PMOS) with 0.35 um channels. The chain slows 2.19 times from ff to ss and the least delay only 1.99 times, so ff sets the margin, and the chain was sized for about 1.45 there. Channels of 0.5 um would give about twice the least delay at every corner, which the register file would pay in hold time and write energy.
+Every run writes both values. The chain is three inverters of 0.30/0.50 um (NMOS/PMOS) with 0.45 um channels. ``--vdd`` and ``--temp`` run the estimate at other crossings of the supply (1.08 to 1.32 V) and temperature (-40 to 125 °C) ranges with the corner's transistors, and ``--clk-slew`` with another CLK edge. The margin is least at ss, 1.08 V and -40 °C, where the long-channel chain is fastest against the latch and the word gate, and next at the other crossings of 1.08 V and -40 °C.
+
+.. list-table:: runs of 2026-12-21 at the crossings of the ranges, 100 ps CLK edges, dense wires
+   :header-rows: 1
+   :widths: 16 16 16 18 18 16
+
+   * - transistors
+     - VDD (V)
+     - temperature (°C)
+     - ``chain_ps``
+     - ``least_ps``
+     - ``margin``
+   * - tt
+     - 1.08
+     - -40
+     - 361.7
+     - 224.6
+     - 1.61
+   * - tt
+     - 1.08
+     - 125
+     - 485.6
+     - 207.7
+     - 2.34
+   * - tt
+     - 1.32
+     - -40
+     - 276.9
+     - 142.8
+     - 1.94
+   * - tt
+     - 1.32
+     - 125
+     - 385.4
+     - 146.8
+     - 2.63
+   * - ss
+     - 1.08
+     - -40
+     - 419.1
+     - 270.1
+     - 1.55
+   * - ss
+     - 1.08
+     - 125
+     - 554.9
+     - 250.4
+     - 2.22
+   * - ss
+     - 1.32
+     - -40
+     - 311.4
+     - 160.6
+     - 1.94
+   * - ss
+     - 1.32
+     - 125
+     - 427.9
+     - 168.0
+     - 2.55
+   * - ff
+     - 1.08
+     - -40
+     - 315.4
+     - 186.7
+     - 1.69
+   * - ff
+     - 1.08
+     - 125
+     - 430.5
+     - 179.1
+     - 2.40
+   * - ff
+     - 1.32
+     - -40
+     - 248.5
+     - 126.7
+     - 1.96
+   * - ff
+     - 1.32
+     - 125
+     - 351.1
+     - 131.7
+     - 2.67
+
+A slow CLK edge narrows the pulse. At ss, 1.08 V and -40 °C, P is high at the far latch for 384 ps with a 100 ps CLK edge and for 352 ps with a 0.5 ns edge (20 to 80 %), and the margin falls to 1.25 (``chain_ps`` 554.5 and ``least_ps`` 441.9, both from CLK at 50 %), against 1.46 at tt and 1.45 at ff, both at 1.32 V and -40 °C with the same edge. The estimate simulates the schematics with modelled wires, so the register file's clock edge benches hold the write at this crossing on the extracted block (Benches, Clock edge).
 
 Read path
 ---------

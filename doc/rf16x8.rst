@@ -188,7 +188,7 @@ The supply pins run horizontally so that any vertical strap of a parent grid, su
 Results
 -------
 
-From ``make block``, ``signoff run signoff/rf16x8.toml`` and the ``routed`` item of ``signoff run signoff/nb_cells.toml``, in runs of 2026-12-20 on the layout of the commit that resized the read path. The first routed block (CI run of 2026-12-20 on commit 52b8828) had the same die, 589 instances, 2369 devices and 1837 fF of wiring.
+From ``make views``, ``signoff run signoff/rf16x8.toml`` and the ``routed`` item of ``signoff run signoff/nb_cells.toml``, in runs of 2026-12-21 on this layout. The first routed block (CI run of 2026-12-20 on commit 52b8828) had the same die, 589 instances, 2369 devices and 1837 fF of wiring.
 
 .. list-table::
    :header-rows: 1
@@ -201,15 +201,15 @@ From ``make block``, ``signoff run signoff/rf16x8.toml`` and the ``routed`` item
    * - area (goal 4,500 um2)
      - 4331.2 um2
    * - instances, with taps and fill
-     - 658
+     - 657
    * - devices matched by LVS
      - 2353
    * - extracted wiring capacitance
-     - 1765 fF
+     - 1783 fF
    * - detailed routing violations
      - 0
    * - route and GDS merge
-     - 33 s wall, 108 CPU-s, on 8 threads
+     - 39 s wall, 107 CPU-s, on 8 threads
 
 Reads and energy on the extracted block
 ---------------------------------------
@@ -274,7 +274,7 @@ Block transients run with ``method=trap trtol=7`` and otherwise the characterise
 Results
 ~~~~~~~
 
-``make cost`` in a run of 2026-12-20 on the block with the resized read path, with the split and the time without a driver taken by bitline direction. Delays are in ps. In every read the slowest bit's bitline rises, so its split runs through RB.
+``make cost`` in a run of 2026-12-21 on this layout, with the split and the time without a driver taken by bitline direction. Delays are in ps. In every read the slowest bit's bitline rises, so its split runs through RB.
 
 .. list-table::
    :header-rows: 1
@@ -290,70 +290,70 @@ Results
      - no driver
    * - ss
      - 15 to 0
-     - 1296
+     - 1279
      - 1
-     - 482
-     - 635
-     - 178
-     - 212 to 411
+     - 481
+     - 636
+     - 162
+     - 196 to 407
    * -
      - 0 to 15
-     - 1197
+     - 1268
      - 5
-     - 391
-     - 622
-     - 184
-     - 67 to 265
+     - 427
+     - 638
+     - 203
+     - 102 to 311
    * -
      - 15 to 5
-     - 1260
+     - 1212
      - 1
-     - 438
-     - 644
-     - 178
-     - 126 to 321
+     - 434
+     - 615
+     - 163
+     - 107 to 308
    * -
      - 5 to 10
-     - 1235
-     - 2
-     - 457
-     - 600
-     - 178
-     - 160 to 355
+     - 1249
+     - 5
+     - 459
+     - 584
+     - 207
+     - 164 to 353
    * - tt
      - 15 to 0
-     - 806
+     - 798
      - 1
-     - 310
-     - 394
-     - 103
-     - 130 to 251
+     - 309
+     - 395
+     - 94
+     - 121 to 248
    * -
      - 0 to 15
-     - 748
+     - 790
      - 5
-     - 256
-     - 387
-     - 106
-     - 43 to 164
+     - 277
+     - 397
+     - 116
+     - 65 to 192
    * -
      - 15 to 5
-     - 786
+     - 757
      - 1
-     - 283
-     - 401
-     - 102
-     - 76 to 195
+     - 281
+     - 383
+     - 94
+     - 65 to 187
    * -
      - 5 to 10
-     - 771
-     - 2
-     - 295
-     - 373
-     - 103
-     - 99 to 217
+     - 777
+     - 5
+     - 296
+     - 362
+     - 119
+     - 100 to 215
 
-The slowest read, 15 to 0, run again alone from ``.ic`` with signoff's options gave its delay of the table within 0.5 ps at both corners, against the specification's 1500 ps. Every read at ss settles within 1400 ps, which leaves 100 ps for the address changes of the ``array`` bench that ``make cost`` does not make. The bitlines float between 43 and 411 ps, and in no read do two words drive one bitline together. The comparison test of 2026-12-20 on the same layout gave 1295.6 ps with the block's options against 1295.8 ps with signoff's, 626.8 fJ against 626.1 fJ for that read window and 263.6 fJ against 263.3 fJ for the first write alone.
+The slowest read, 15 to 0, run again alone from ``.ic`` with signoff's options gave the delay of the table to the ps at both corners, against the specification's 1500 ps. Every read at ss settles within 1300 ps. The bitlines float between 65 and 407 ps, and in no read do two words drive one bitline together.
 
 The first routed block, with the read path of the plan's first release, gave the figures below in ``make cost`` of 2026-12-20 on the block routed from commit f589565. Its slowest read, 5 to 10, took 2030 ps at ss and 1244 ps at tt when run again alone with signoff's options. Its other stages and its time without a driver were taken by an earlier measure, which split every bit through R, and are not given here.
 
@@ -421,14 +421,14 @@ The output stage gained most, 300 to 390 ps at ss. RB to the bitline is now the 
      - read 2
      - read 3
      - leakage
-   * - ss, resized
-     - 662.1
-     - 295.8
-     - 625.9
-     - 656.6
-     - 612.9
-     - 652.0
-     - 0.486 uW
+   * - ss
+     - 676.4
+     - 299.3
+     - 639.8
+     - 672.4
+     - 612.3
+     - 635.3
+     - 0.514 uW
    * - ss, first block
      - 701.4
      - 286.2
@@ -437,14 +437,14 @@ The output stage gained most, 300 to 390 ps at ss. RB to the bitline is now the 
      - 617.1
      - 650.0
      - 0.451 uW
-   * - tt, resized
-     - 826.1
-     - 368.8
-     - 775.6
-     - 814.4
-     - 761.3
-     - 811.5
-     - 0.324 uW
+   * - tt
+     - 845.6
+     - 372.1
+     - 792.1
+     - 833.9
+     - 760.8
+     - 790.0
+     - 0.312 uW
    * - tt, first block
      - 877.0
      - 356.9
@@ -454,14 +454,14 @@ The output stage gained most, 300 to 390 ps at ss. RB to the bitline is now the 
      - 805.6
      - 0.312 uW
 
-The stronger stages left the read energy within 4.8 % below and 1.0 % above the first block's, read by read: the read from 15 to 0 takes 4.6 to 4.8 % less and the others between 0.7 % less and 1.0 % more. The output stage lost two of its three inverters and the bitlines float for a shorter time, while the address complements, line drivers and R inverters are four times wider. The leakage rose by 3.8 to 7.8 %. Write 0, which holds the change of WADDR and DIN to the next write's values, fell by 5.6 to 5.8 % and write 1, which holds the fall of WE, rose by 3.3 to 3.4 %. The write port's circuit is unchanged, while its pins and periphery cells were placed anew. Write 0 and write 1 are not two samples of one write. The ``array`` bench will give the energy per access over its cycles.
+Against the first block, the read energy lies between 2.7 % below and 3.4 % above, read by read, at both corners. The output stage lost two of its three inverters and the bitlines float for a shorter time, while the address complements, line drivers and R inverters are four times wider. The leakage is unchanged at tt and 14 % higher at ss. Write 0, which holds the change of WADDR and DIN to the next write's values, is 3.6 % lower and write 1, which holds the fall of WE, 4.3 to 4.6 % higher. The write port's periphery cells were placed anew, and the pulse generator's delay chain has longer channels. Write 0 and write 1 are not two samples of one write. The ``array`` bench gives the energy per access over its cycles.
 
-The R-to-bitline stage at ss was compared once with a hand calculation (``test_the_r_to_bitline_stage_at_ss_agrees_with_the_hand_calculation``). The test runs the slowest read of the sequence, 15 to 0, alone from ``.ic`` and takes its falling bitline that crosses last, bl5 at 434 ps after R. Its capacitance is 44.3 fF: 25.1 fF of extracted wiring (every capacitor on the net, to the rails and to other nets), 10.3 fF of drain junctions of the 16 read drivers from their extracted areas and perimeters at the kit's zero-bias values, and 8.9 fF of the output inverter's gate at 10 fF/um2. The read driver of ``build/extracted/nb_readdrv_1.spice`` sinks 75.7 uA with Z at VDD and 68.9 uA with Z at VDD/2 (A and R at VDD, ss), 72.3 uA on average. C times VDD/2 over that current gives 331 ps, and the simulated stage is 1.31 times longer, because R is only at 50 % when the stage starts. The test accepts a ratio from 0.75 to 1.75, so the simulated figure halved (0.66) or doubled (2.62) fails it. In the first block the same calculation gave 438 ps for bl1 (47.1 fF, 58.1 uA) against 610 ps simulated.
+The R-to-bitline stage at ss was compared once with a hand calculation (``test_the_r_to_bitline_stage_at_ss_agrees_with_the_hand_calculation``). The test runs the slowest read of the sequence, 15 to 0, alone from ``.ic`` and takes its falling bitline that crosses last, bl5 at 449 ps after R. Its capacitance is 45.9 fF: 26.7 fF of extracted wiring (every capacitor on the net, to the rails and to other nets), 10.3 fF of drain junctions of the 16 read drivers from their extracted areas and perimeters at the kit's zero-bias values, and 8.9 fF of the output inverter's gate at 10 fF/um2. The read driver of ``build/extracted/nb_readdrv_1.spice`` sinks 75.7 uA with Z at VDD and 68.9 uA with Z at VDD/2 (A and R at VDD, ss), 72.3 uA on average. C times VDD/2 over that current gives 343 ps, and the simulated stage is 1.31 times longer, because R is only at 50 % when the stage starts. The test accepts a ratio from 0.75 to 1.75, so the simulated figure halved (0.65) or doubled (2.62) fails it. In the first block the same calculation gave 438 ps for bl1 (47.1 fF, 58.1 uA) against 610 ps simulated.
 
 Array bench
 -----------
 
-The ``array`` bench (Benches, Array) ran in the last ``signoff run signoff/rf16x8.toml`` of 2026-12-20 on this layout, at tt and ss side by side, and met ``write_errors`` and ``read_delay`` at both corners. ``python -m numberbank.rf.array --corner ff`` ran the sequence at ff outside signoff on the same day, with read 2 from 15 down to 0. The energies are given under Energy per access, Results.
+The ``array`` bench (Benches, Array) ran in the last ``signoff run signoff/rf16x8.toml`` of 2026-12-21 on this layout, at tt and ss side by side, and met ``write_errors`` and ``read_delay`` at both corners. ``python -m numberbank.rf.array --corner ff`` ran the sequence at ff outside signoff on the same day. The energies are given under Energy per access, Results.
 
 .. list-table::
    :header-rows: 1
@@ -476,29 +476,29 @@ The ``array`` bench (Benches, Array) ran in the last ``signoff run signoff/rf16x
      - 0
      - 0
    * - ``read_ps``, slowest read again with signoff's options
-     - 848.8 ps
-     - 1364.5 ps
-     - 518.1 ps
+     - 892.8 ps
+     - 1433.5 ps
+     - 576.7 ps
    * - the same read in its segment, block options
-     - 848.6 ps
-     - 1362.4 ps
-     -
+     - 892.4 ps
+     - 1431.7 ps
+     - 576.5 ps
    * - slowest read
      - read 2, word 12 from 11, RDATA[5]
      - read 2, word 12 from 11, RDATA[5]
-     - read 1, word 0 from 15
+     - read 2, word 12 from 11, RDATA[5]
    * - latest close of a written word after its CLK edge
-     - 701 ps
-     - 1115 ps
-     -
+     - 823 ps
+     - 1322 ps
+     - 549 ps
    * - least time from that close to the first input movement
-     - 232 ps
-     - 318 ps
-     -
+     - 110 ps
+     - 112 ps
+     - 385 ps
 
-At ss the slowest read slot took 1364.46 ps with the block's options and 1364.51 ps with signoff's, both from ``.ic``, and the window energies of that slot (402.4 and 402.3 fJ) and of the first write of pass 2 (269.7 and 269.5 fJ) agree within 0.06 %. The segment gives the read 2.1 ps faster than the slot, which starts from an operating point instead of the read before it. Read 2 from 15 down to 0 was tried once, and its slowest read at ss took 1285 ps, because it leaves out word 12 after word 11 with the complemented data.
+At ss the slowest read slot took 1433.48 ps with the block's options and 1433.52 ps with signoff's, both from ``.ic``, and the window energies of that slot (434.9 and 434.8 fJ) and of the first write of pass 2 (277.8 and 277.7 fJ) agree within 0.04 %. The segment gives the read 1.8 ps faster than the slot, which starts from an operating point instead of the read before it.
 
-.. list-table:: CPU time of the ``array`` bench's runs, eight ngspice runs sharing the 8 cores at tt and ss and four at ff
+.. list-table:: CPU time of the ``array`` bench's runs, at tt and ss in the signoff run beside the clock edge benches, and four runs side by side at ff
    :header-rows: 1
    :widths: 24 8 14 18 18 18
 
@@ -511,120 +511,225 @@ At ss the slowest read slot took 1364.46 ps with the block's options and 1364.51
    * - pass 1
      - tt
      - 24.3 ns
-     - 349.8 s
-     - 13.05 s
-     - 32.7 s
+     - 276.1 s
+     - 9.74 s
+     - 39.3 s
    * - read 1
      - tt
      - 25.9 ns
-     - 298.7 s
-     - 10.05 s
-     - 38.4 s
+     - 210.2 s
+     - 6.74 s
+     - 35.6 s
    * - pass 2
      - tt
      - 27.3 ns
-     - 370.1 s
-     - 12.35 s
-     - 32.9 s
+     - 285.8 s
+     - 8.95 s
+     - 41.3 s
    * - read 2
      - tt
      - 25.9 ns
-     - 254.7 s
-     - 8.66 s
-     - 30.3 s
+     - 198.3 s
+     - 6.44 s
+     - 31.5 s
    * - read slot, signoff's options
      - tt
      - 1.9 ns
-     - 90.4 s
-     - 32.07 s
-     - 29.5 s
+     - 77.3 s
+     - 27.54 s
+     - 25.0 s
    * - pass 1
      - ss
      - 32.3 ns
-     - 339.5 s
-     - 9.38 s
-     - 36.4 s
+     - 265.2 s
+     - 7.01 s
+     - 38.8 s
    * - read 1
      - ss
      - 25.9 ns
-     - 242.4 s
-     - 8.13 s
-     - 32.0 s
+     - 190.3 s
+     - 6.12 s
+     - 31.9 s
    * - pass 2
      - ss
      - 36.3 ns
-     - 357.1 s
-     - 8.99 s
-     - 30.6 s
+     - 288.6 s
+     - 6.90 s
+     - 38.0 s
    * - read 2
      - ss
      - 25.9 ns
-     - 242.1 s
-     - 8.06 s
-     - 33.4 s
+     - 180.1 s
+     - 5.83 s
+     - 29.1 s
    * - read slot, signoff's options
      - ss
      - 1.9 ns
-     - 90.0 s
-     - 32.02 s
-     - 29.2 s
+     - 70.3 s
+     - 23.89 s
+     - 24.9 s
    * - read slot, block options
      - ss
      - 1.9 ns
-     - 45.8 s
-     - 8.98 s
-     - 28.8 s
+     - 36.9 s
+     - 5.92 s
+     - 25.6 s
    * - first write, block options
      - ss
      - 2.3 ns
-     - 48.5 s
-     - 7.34 s
-     - 31.6 s
+     - 39.5 s
+     - 6.09 s
+     - 25.5 s
    * - first write, signoff's options
      - ss
      - 2.3 ns
-     - 101.2 s
-     - 29.80 s
-     - 32.6 s
+     - 86.4 s
+     - 25.16 s
+     - 28.5 s
    * - pass 1
      - ff
      - 24.3 ns
-     - 335.0 s
-     - 12.44 s
-     - 32.6 s
+     - 295.2 s
+     - 11.46 s
+     - 16.7 s
    * - read 1
      - ff
      - 25.9 ns
-     - 252.2 s
-     - 8.73 s
-     - 26.2 s
+     - 213.9 s
+     - 7.71 s
+     - 14.2 s
    * - pass 2
      - ff
      - 27.3 ns
-     - 341.7 s
-     - 11.49 s
-     - 28.1 s
+     - 315.1 s
+     - 10.80 s
+     - 20.3 s
    * - read 2
      - ff
      - 25.9 ns
-     - 255.4 s
-     - 8.76 s
-     - 28.6 s
+     - 204.0 s
+     - 7.22 s
+     - 17.0 s
    * - read slot, signoff's options
      - ff
      - 1.9 ns
-     - 71.0 s
-     - 24.13 s
-     - 25.2 s
+     - 75.0 s
+     - 27.14 s
+     - 23.4 s
 
-Write segments cost more per ns than read segments, and ff more than tt. An earlier signoff run of the same day took 9.63 CPU-s per ns in pass 1 at tt and 6.97 at ss, so the rate of one deck moves by a third with what shares the machine. The simulation budget commits the highest rates (Benches, Simulation budget).
+Write segments cost more per ns than read segments, and tt and ff more than ss. The rate of one deck moves by up to a third with what shares the machine, so the simulation budget commits the highest rates measured (Benches, Simulation budget).
+
+Clock edge benches
+------------------
+
+The clock edge benches (Benches, Clock edge) write 0xFF and then 0x00 into word 0 at ss, 1.08 V and -40 °C with the slowest CLK edge that the views accept. They ran in the last ``signoff run signoff/rf16x8.toml`` of 2026-12-21 on this layout and met ``cold_write_slow_clk`` and ``cold_write_clk_ramp``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - figure
+     - ``clkedge``, signoff's options
+     - ``clkramp``, 16 mismatch samples
+   * - ``writes``
+     - 1
+     - 1 on every sample
+   * - ``chain_ps``
+     - 612.6
+     - 590.3 to 614.7
+   * - ``width_ps``
+     - 377.1
+     - 366.7 to 412.4
+   * - ``pb_low_ps``
+     - 386.0
+     - 377.2 to 422.7
+   * - ``clk_slew_ps``
+     - 483.9
+     - 500.0
+   * - ``close_ps``
+     - 1719.2
+     - 1268.2 to 1304.8
+
+The block's options gave ``clkedge`` a ``width_ps`` of 378.0, 0.9 ps from signoff's.
+
+``python -m numberbank.rf.clkedge --clock ramp`` wrote word 0 at every crossing of the supply and temperature ranges with tt, ss and ff transistors, with an 80 ps and a 0.5 ns CLK edge and CLK high for 1.5 ns (runs of 2026-12-21 on this layout). The table gives the time that P of word 0 is above 50 % of VDD in the write of 0x00. The pulse is narrowest at ff, 1.32 V and -40 °C, where the pulse estimate's least delay is also the shortest, and the estimate puts the least margin at ss, 1.08 V and -40 °C (Schematic estimates).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 20 22 22
+
+   * - transistors
+     - VDD (V)
+     - temperature (°C)
+     - P high, 80 ps CLK edge (ps)
+     - P high, 0.5 ns CLK edge (ps)
+   * - tt
+     - 1.08
+     - -40
+     - 348.0
+     - 313.4
+   * - tt
+     - 1.08
+     - 125
+     - 517.7
+     - 513.8
+   * - tt
+     - 1.32
+     - -40
+     - 271.4
+     - 250.0
+   * - tt
+     - 1.32
+     - 125
+     - 408.8
+     - 416.4
+   * - ss
+     - 1.08
+     - -40
+     - 415.5
+     - 386.3
+   * - ss
+     - 1.08
+     - 125
+     - 608.1
+     - 601.8
+   * - ss
+     - 1.32
+     - -40
+     - 317.7
+     - 303.0
+   * - ss
+     - 1.32
+     - 125
+     - 469.3
+     - 482.1
+   * - ff
+     - 1.08
+     - -40
+     - 295.7
+     - 258.0
+   * - ff
+     - 1.08
+     - 125
+     - 446.7
+     - 439.1
+   * - ff
+     - 1.32
+     - -40
+     - 236.6
+     - 208.5
+   * - ff
+     - 1.32
+     - 125
+     - 362.4
+     - 359.0
 
 Simulation cost
 ---------------
 
 The CPU time of each run is the process's (user and system, from ``getrusage``). ngspice's own account (``rusage all``) gives wall-clock times only, so the run's CPU time is split in the proportion of its transient analysis time to its total elapsed time. The rest (reading the netlist, expanding it and the operating point) is the run's fixed cost. ``test_ngspices_analysis_time_is_wall_clock_time`` shows the wall-clock nature: a run that shares its core with a busy loop reports about twice its CPU time as transient time.
 
-.. list-table:: ``make cost`` and its ``--tight`` runs of 2026-12-20 on the resized block, measured by bitline direction
+.. list-table:: ``make cost`` and its ``--tight`` runs of 2026-12-21 on this layout
    :header-rows: 1
    :widths: 34 8 12 16 12 12
 
@@ -637,41 +742,41 @@ The CPU time of each run is the process's (user and system, from ``getrusage``).
    * - sequence, block options
      - ss
      - 20 ns
-     - 8.45 s
-     - 32.2 s
-     - 201.1 s
+     - 6.82 s
+     - 32.4 s
+     - 168.8 s
    * -
      - tt
      - 20 ns
-     - 8.62 s
-     - 34.3 s
-     - 206.7 s
+     - 7.10 s
+     - 30.8 s
+     - 172.8 s
    * - sequence, signoff's options
      - ss
      - 20 ns
-     - 23.04 s
-     - 31.9 s
-     - 492.7 s
+     - 16.52 s
+     - 39.6 s
+     - 370.0 s
    * -
      - tt
      - 20 ns
-     - 26.23 s
-     - 33.4 s
-     - 557.9 s
+     - 17.30 s
+     - 45.2 s
+     - 391.3 s
    * - slowest read slot, signoff's options
      - ss
      - 3.2 ns
      -
      -
-     - 105.0 s
+     - 88.1 s
    * -
      - tt
      - 3.2 ns
      -
      -
-     - 104.5 s
+     - 96.8 s
 
-These runs shared the 8-core machine with other simulations and a route (a load average of about 4), and the ``--tight`` runs with the test suite. The same layout in ``make cost`` of an earlier session took 2.93 and 3.15 CPU-s per ns at ss and tt with the block's options (15.1 and 16.1 s fixed) on the otherwise idle machine, and 3.28 and 3.68 in its CI run, so the rate of one deck varies by up to 2.9 times with what shares the machine. The highest of these rates are the committed ones of the simulation budget (Benches, Simulation budget). Side by side, signoff's options took 2.7 times (ss) and 3.0 times (tt) the block's CPU time per ns, and the delays and window energies of the two option sets agree within 0.4 ps and 0.2 %.
+These runs shared the 8-core machine with ``signoff run signoff/rf16x8.toml`` and other simulations. On the layout of 2026-12-20, ``make cost`` took 2.93 and 3.15 CPU-s per ns at ss and tt with the block's options (15.1 and 16.1 s fixed) on the otherwise idle machine, so the rate of one deck varies by up to 2.9 times with what shares the machine. The highest rates measured are the committed ones of the simulation budget (Benches, Simulation budget). Side by side, signoff's options took 2.4 times the block's CPU time per ns at both corners, and the delays and window energies of the two option sets agree within 1 ps and 0.22 %.
 
 For the first block, two sets of runs were made on 2026-12-20, with the transient taken as ngspice's wall-clock account. The first ran ``python -m numberbank.rf.cost --corner <corner>`` and the same with ``--tight`` (the sequence with signoff's options) at tt and ss, four runs side by side on the otherwise idle 8-core machine, where wall-clock and CPU time agree closely.
 

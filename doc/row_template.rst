@@ -17,7 +17,7 @@ Site and rails
    * - site
      - ``nb_site``, 0.48 um by 3.36 um, class CORE, SYMMETRY Y
    * - cell width
-     - a whole number of sites, from 1 (``nb_fill_1``) to 20 (``nb_pulsegen_1``), as listed in Cells
+     - a whole number of sites, from 1 (``nb_fill_1``) to 21 (``nb_pulsegen_1``), as listed in Cells
    * - drawing grid
      - 0.005 um
    * - VSS rail

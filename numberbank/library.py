@@ -23,7 +23,7 @@ CELLS = {
         Cell("nb_bitlatch_1", 7, inputs=("D", "P", "PB"), outputs=("Q",)),
         Cell("nb_readdrv_1", 4, inputs=("A", "R", "RB"), outputs=("Z",), functions={"Z": "!A"},
              three_state={"Z": "!R | RB"}, heavy=("Z",)),
-        Cell("nb_pulsegen_1", 20, inputs=("CLK", "EN", "DLY"), outputs=("CLKDB", "PCLK"),
+        Cell("nb_pulsegen_1", 21, inputs=("CLK", "EN", "DLY"), outputs=("CLKDB", "PCLK"),
              functions={"CLKDB": "!CLK", "PCLK": "CLK & EN & DLY"}, light=("CLKDB",), heavy=("PCLK",)),
         Cell("nb_wordgate_4", 17, inputs=("PCLK", "SA", "SB"), outputs=("P", "PB"),
              functions={"P": "PCLK & SA & SB", "PB": "!(PCLK & SA & SB)"}, heavy=("P", "PB")),

@@ -92,13 +92,6 @@ def test_a_time_out_is_twice_the_slowest_corner():
     assert budget.minutes("array", runs=runs) == 2 * math.ceil(250 / 60)
 
 
-def test_a_time_out_is_twice_the_slowest_sample_which_signoff_runs_alone():
-    samples = [Run(f"ramp.sample{k}", "ss", (cpu_s - budget.FIXED_S) / budget.BLOCK_RATE["ss"], 0, "stage", sample=k)
-               for k, cpu_s in ((1, 100), (2, 130), (3, 70))]
-    assert budget.minutes("ramp", runs=samples) == 2 * math.ceil(130 / 60)
-    assert budget.minutes("ramp", runs=samples[::-1]) == 2 * math.ceil(130 / 60)
-
-
 def rows(table):
     found = []
     for line in table.splitlines():

@@ -154,3 +154,13 @@ def test_chain_run_at_tt(tmp_path):
     assert 30 < found["pclk_slew_ps"] < 150
     assert 0.5 * found["chain_ps"] < found["width_ps"] < 1.5 * found["chain_ps"]
 
+
+
+def test_a_crossing_deck_takes_its_supply_temperature_and_clk_edge():
+    corner = ngspice.Corner("ss", "ss", 1.32, -40.0)
+    text = pulse.deck(corner, pulse.netlists(ROOT), clk_slew=0.5e-9)
+    assert ".temp -40" in text and ".param vdd=1.32" in text and "vvdd vdd 0 1.32" in text
+    clock = next(line for line in text.splitlines() if line.startswith("vclk "))
+    points = [float(value) for value in clock.split("pwl(")[1].rstrip(")").split()]
+    rise = points[4] - points[2]
+    assert rise == pytest.approx(0.5e-9 / 0.6)

@@ -12,7 +12,7 @@ module nb_pulsegen_1 (CLK, EN, DLY, CLKDB, PCLK);
 
   specify
     // cell_rise and cell_fall of CLK to CLKDB at index_1 0.08 ns, index_2 0.002 pF
-    (CLK => CLKDB) = (0.288, 0.247);
+    (CLK => CLKDB) = (0.393, 0.335);
     // cell_rise and cell_fall of CLK to PCLK at index_1 0.08 ns, index_2 0.002 pF
     (CLK => PCLK) = (0.105, 0.104);
     // cell_rise and cell_fall of EN to PCLK at index_1 0.08 ns, index_2 0.002 pF

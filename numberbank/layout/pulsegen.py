@@ -1,8 +1,10 @@
+import math
+
 from numberbank import tech
 from numberbank.layout.draw import ACTIV, M1, POLY, CellDrawing
 from numberbank.tech import RULES, snap
 
-CHAIN_LENGTH = 0.35
+CHAIN_LENGTH = 0.45
 CHAIN_N = 0.30
 CHAIN_P = 0.50
 NAND_N = 0.74
@@ -32,13 +34,18 @@ def site(x):
     return snap(tech.M2_OFFSET + tech.M2_PITCH * round((x - tech.M2_OFFSET) / tech.M2_PITCH))
 
 
+def site_left(x):
+    """The site centre at or left of x."""
+    return snap(tech.M2_OFFSET + tech.M2_PITCH * math.floor((x - tech.M2_OFFSET) / tech.M2_PITCH + 1e-9))
+
+
 def least_length(height):
     """The length of a Metal1 piece of this height that has the least area."""
     return snap(RULES.m1_area / height + tech.GRID)
 
 
 def nb_pulsegen_1():
-    cell = CellDrawing("nb_pulsegen_1", 20)
+    cell = CellDrawing("nb_pulsegen_1", 21)
     cell.rails()
     cell.wells()
     cell.boundary()
@@ -134,8 +141,9 @@ def nb_pulsegen_1():
         cell.rect(M1, low[0], low[1], low[2], NAND_OUT)
 
     # CLK: the first inverter's gate, joined in poly under the outputs to the NAND's clock gates
+    # the access site keeps the pin clear of the first inverter's output on its right
     landing = gate_contact(first, CLOCK, horizontal=False)
-    access = site(first)
+    access = site_left(first)
     x1 = max(landing[2], access + narrow)
     x0 = min(landing[0], access - narrow, x1 - least_length(2 * wide))
     cell.signal_pin("CLK", (x0, CLOCK - wide, x1, CLOCK + wide))

@@ -11,7 +11,7 @@ BLOCK_RATE = {"tt": 13.05, "ss": 9.62, "ff": 12.44, "ss_cold": 8.62}
 SIGNOFF_RATE = {"tt": 32.75, "ss": 32.02, "ff": 24.13, "ss_cold": 30.81}
 FIXED_S = 40.0
 # the CLK edge benches read the kit's cells as well and start their operating point with gmin stepping
-CLKEDGE_FIXED_S = 46.2
+CLKEDGE_FIXED_S = 50.7
 # rf16x8_kit has no measured rate, so its runs are reserved at this multiple of rf16x8's rates and fixed cost, about
 # its ratio of devices (26 against 14 a bit)
 KIT_RESERVATION = 1.8
@@ -49,8 +49,6 @@ class Run:
     after: tuple = ()
     block: str = array.NAME
     fixed_s: float = FIXED_S
-    # a mismatch sample, which signoff runs as a command of its own
-    sample: int = 0
 
     def __post_init__(self):
         if self.corner not in BLOCK_RATE:
@@ -119,7 +117,7 @@ def landing():
     # CLK edge benches: the buffered edge with both option sets side by side, the ramp on each mismatch sample
     runs += [Run("clkedge.block", CLKEDGE_CORNER, clkedge.END, 0, array.NAME, fixed_s=CLKEDGE_FIXED_S),
              Run("clkedge.signoff", CLKEDGE_CORNER, 0, clkedge.END, array.NAME, fixed_s=CLKEDGE_FIXED_S)]
-    runs += [Run(f"clkramp.sample{k}", CLKEDGE_CORNER, clkedge.END, 0, array.NAME, fixed_s=CLKEDGE_FIXED_S, sample=k)
+    runs += [Run(f"clkramp.sample{k}", CLKEDGE_CORNER, clkedge.END, 0, array.NAME, fixed_s=CLKEDGE_FIXED_S)
              for k in range(1, CLKEDGE_SAMPLES + 1)]
 
     # reservations for the benches not built yet
@@ -223,11 +221,11 @@ def over_total(runs):
 
 
 def minutes(bench, block=array.NAME, runs=None):
-    """The signoff time-out of a bench, twice its CPU-minutes at its slowest corner and sample."""
+    """The signoff time-out of a bench, twice its CPU-minutes at its slowest corner."""
     per_corner = {}
     for run in landing() if runs is None else runs:
         if run.bench == bench and run.block == block:
-            per_corner[run.corner, run.sample] = per_corner.get((run.corner, run.sample), 0.0) + run.cpu_s
+            per_corner[run.corner] = per_corner.get(run.corner, 0.0) + run.cpu_s
     if not per_corner:
         raise ValueError(f"no run of bench {bench} on {block}")
     return 2 * math.ceil(round(max(per_corner.values()), 6) / 60)

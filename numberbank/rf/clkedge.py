@@ -37,6 +37,7 @@ MISMATCH = {"MOSlv", "MOShv"}
 # the buffered CLK runs again with signoff's options, which give its figures; the two may differ by this much
 CONFIRMED = ("buffer",)
 AGREE_PS = 2.0
+FIGURES = ("chain_ps", "width_ps", "pb_low_ps", "clk_slew_ps", "close_ps")
 
 
 @dataclass(frozen=True)
@@ -48,11 +49,6 @@ class Case:
     # the ramp's 20-80 % rise and the high phase of CLK, at their sources, in ns
     slew: float = CLOCKS["ramp"] * 1e9
     high: float = HIGH
-
-
-def inner(word, bit):
-    """The storage node X of a latch, the complement of Q."""
-    return f"x1.xw{word}_b{bit}_latch_x"
 
 
 def table():
@@ -102,8 +98,9 @@ def deck(case, netlist, models=None, tight=False):
     nodes = [block.node(port) for port in order]
     waves = source_waves(case.high)
     outputs = [f"rdata{bit}" for bit in range(BITS)]
-    if set(nodes) != set(waves) | set(outputs) | {"vdd", "vss"}:
-        raise CharacteriseError(f"{NAME} has ports that the bench does not drive or read: {sorted(set(nodes) ^ (set(waves) | set(outputs) | {'vdd', 'vss'}))}")
+    wanted = set(waves) | set(outputs) | {"vdd", "vss"}
+    if set(nodes) != wanted:
+        raise CharacteriseError(f"{NAME} has ports that the bench does not drive or read: {sorted(set(nodes) ^ wanted)}")
     kit = kit_folder().parent.parent / KIT_CELLS
     if not kit.is_file():
         raise CharacteriseError(f"no kit cell netlist {kit}")
@@ -206,7 +203,8 @@ def evaluate(values, waves, case):
     clkdb = block.last_crossing(times, waves["v(x1.clkdb)"], vdd / 2, *windows[1], False)
     if clk is None or clkdb is None or clkdb <= clk:
         raise CharacteriseError("CLKDB does not fall after CLK rises in the second write")
-    return {"writes": int(not wrong), "chain_ps": (clkdb - clk) * 1e12, "width_ps": high_time(times, waves[f"v(x1.p{WORD})"], vdd, *windows[1]) * 1e12,
+    return {"writes": int(not wrong), "chain_ps": (clkdb - clk) * 1e12,
+            "width_ps": high_time(times, waves[f"v(x1.p{WORD})"], vdd, *windows[1]) * 1e12,
             "pb_low_ps": high_time(times, waves[f"v(x1.pb{WORD})"], vdd, *windows[1], rising=False) * 1e12,
             "clk_slew_ps": max(slews) * 1e12, "close_ps": (close - EDGES[0] * 1e-9) * 1e12, "wrong": wrong}
 
@@ -250,8 +248,7 @@ def bench(case, folder, netlist, models=None):
 
 
 def printed(found):
-    return "\n".join([f"writes = {found['writes']}", f"chain_ps = {found['chain_ps']:.1f}", f"width_ps = {found['width_ps']:.1f}", f"pb_low_ps = {found['pb_low_ps']:.1f}",
-                      f"clk_slew_ps = {found['clk_slew_ps']:.1f}"])
+    return "\n".join([f"writes = {found['writes']}"] + [f"{name} = {found[name]:.1f}" for name in FIGURES])
 
 
 def signoff_case(clock):
@@ -298,7 +295,6 @@ def main(argv=None):
         print(f"numberbank.rf.clkedge: {error}", file=sys.stderr)
         return 1
     print(printed(found))
-    print(f"close_ps = {found['close_ps']:.1f}", file=sys.stderr)
     for name, run in found.get("runs", {"block": found}).items():
         print(f"{name}: width_ps {run['width_ps']:.1f}, cpu_s {run['cpu_s']:.1f}, transient_s {run['transient_s']:.1f}", file=sys.stderr)
     for line in found["wrong"]:
