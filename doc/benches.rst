@@ -234,7 +234,7 @@ Simulation budget
 
 The block transients are budgeted by count. Each limit is computed from the counts of a landing (simulated ns under each option set, and runs) at committed rates, never from a measured time, because the same commit took 44 CPU-minutes in CI on one machine and 73.5 on another. Per landing, no single ngspice run may take more than 12 CPU-minutes, the longest chain of runs that must follow one another must end within 40 minutes on the 8-core machine, and all block transients on both arrays together must stay within 120 CPU-minutes. A sequence longer than one run allows is split into segments that run side by side.
 
-The committed rates are the highest measured on a machine of the project's kind. A run costs its simulated time under each option set at that set's rate, plus the fixed cost of reading the netlist. The tt and ss rates and the fixed cost come from the ``array`` bench in the last ``signoff run signoff/rf16x8.toml`` of 2026-12-20 (Register file rf16x8, Array bench) and in a clean-clone CI run of the same day, whichever was higher, the ff rates from ``python -m numberbank.rf.array --corner ff`` of the same day with four runs sharing the machine. The same pass took 9.63 CPU-s per ns at tt in an earlier signoff run that day, so the rate of one deck varies by a third with what shares the machine. The plan's earlier 8.6 to 9.9 and 27 to 31 CPU-s per ns were measured on the first block with a deck that saved every node, and they do not apply to this deck. The rates at ss, -40 °C and the fixed cost of the clock edge benches, which also read the kit's cells and start their operating point with gmin stepping, are the highest of their runs of 2026-12-21 (``signoff sim signoff/rf16x8.toml clkedge --corner ss``, ``python -m numberbank.rf.clkedge --clock ramp`` and ``signoff run signoff/rf16x8.toml``).
+The committed rates are the highest measured on a machine of the project's kind. A run costs its simulated time under each option set at that set's rate, plus the fixed cost of reading the netlist. The tt and ss rates and the fixed cost are the highest that the ``array`` bench gave in the ``signoff run signoff/rf16x8.toml`` runs and the clean-clone CI runs of 2026-12-20 and 2026-12-21 (Register file rf16x8, Array bench). Signoff's options at tt and ss and the fixed cost are those of the CI run of 2026-12-21, in which the clock edge benches shared the machine with the ``array`` bench. The ff rates come from ``python -m numberbank.rf.array --corner ff`` of 2026-12-20 (block options) and 2026-12-21 (signoff's options), with four runs sharing the machine. The same pass took 9.63 CPU-s per ns at tt in one signoff run of 2026-12-20 and 13.05 in another, so the rate of one deck varies by a third with what shares the machine. The plan's earlier 8.6 to 9.9 and 27 to 31 CPU-s per ns were measured on the first block with a deck that saved every node, and they do not apply to this deck. The rates at ss, -40 °C and the fixed cost of the clock edge benches, which also read the kit's cells and start their operating point with gmin stepping, are the highest of their runs of 2026-12-21 (``signoff sim signoff/rf16x8.toml clkedge --corner ss``, ``python -m numberbank.rf.clkedge --clock ramp``, ``signoff run signoff/rf16x8.toml`` and the CI run).
 
 .. list-table::
    :header-rows: 1
@@ -253,16 +253,16 @@ The committed rates are the highest measured on a machine of the project's kind.
      - 8.62
      - CPU-s per simulated ns
    * - signoff's options
-     - 32.75
-     - 32.02
-     - 24.13
+     - 36.96
+     - 34.41
+     - 27.14
      - 30.81
      - CPU-s per simulated ns
    * - fixed cost
-     - 40
-     - 40
-     - 40
-     - 50.7
+     - 52.8
+     - 52.8
+     - 52.8
+     - 60.6
      - CPU-s a run
 
 The kit array is not built, so it has no measured rate. Its runs are counted at 1.8 times rf16x8's rates and fixed cost, a reservation close to its ratio of devices (26 against 14 a bit).
@@ -290,7 +290,7 @@ The table gives the simulated time of each run in write cycles T and read slots 
      -
      -
      - 1
-     - 1.2
+     - 1.4
    * - ``array`` on ``rf16x8_kit``
      - pass 2 with the idle cycles and read 2 (18 T + 16 reads), then one read slot
      - 53.2 + 1.9
@@ -298,7 +298,7 @@ The table gives the simulated time of each run in write cycles T and read slots 
      -
      -
      - 3
-     - 26.3
+     - 27.7
    * - ``array``
      - 4 segments (34 T + 32 reads), then the slowest read slot, and at ss the options comparison
      - 103.4 + 1.9
@@ -306,7 +306,7 @@ The table gives the simulated time of each run in write cycles T and read slots 
      -
      -
      - 13
-     - 54.4
+     - 57.5
    * - ``clkedge``
      - two writes, with each option set
      -
@@ -314,7 +314,7 @@ The table gives the simulated time of each run in write cycles T and read slots 
      -
      - 5.8 + 5.8
      - 2
-     - 5.5
+     - 5.8
    * - ``clkramp``
      - two writes on each of 16 mismatch samples
      -
@@ -322,7 +322,7 @@ The table gives the simulated time of each run in write cycles T and read slots 
      -
      - 92.8
      - 16
-     - 26.9
+     - 29.5
    * - ``pulse``
      - the chain writes and 4 bisection steps in one run (10 T), then the last bracket (2 T) at ss and ff
      - 15.3
@@ -330,7 +330,7 @@ The table gives the simulated time of each run in write cycles T and read slots 
      - 15.3 + 3.3
      -
      - 5
-     - 16.7
+     - 18.1
    * - ``hold``
      - 6 writes, then the same 6
      - 9.3 + 9.3
@@ -338,7 +338,7 @@ The table gives the simulated time of each run in write cycles T and read slots 
      - 9.3 + 9.3
      -
      - 6
-     - 25.3
+     - 28.2
    * - Liberty measurement
      - 2 T + 4 reads
      - 9.7
@@ -346,7 +346,7 @@ The table gives the simulated time of each run in write cycles T and read slots 
      - 9.7
      -
      - 3
-     - 7.8
+     - 8.5
    * - fault run
      - 2 T, then 2 T
      -
@@ -354,7 +354,7 @@ The table gives the simulated time of each run in write cycles T and read slots 
      -
      -
      - 2
-     - 4.3
+     - 4.9
 
 The clock edge benches' runs depend on no other run. The four segments of the ``array`` bench run side by side. After them, its slowest read slot runs again with signoff's options, and at ss the same slot with the block's options and the first write of pass 2 with both option sets run beside it. The kit array runs only the segments that the ratios are taken over, with the same lengths as rf16x8's at tt.
 
@@ -370,16 +370,16 @@ The CI stages run one after another: the test suite, signoff of ``rf16x8_kit`` a
      - count
      - limit
    * - largest run (``array`` pass 2 on ``rf16x8_kit`` at tt)
-     - 11.9 CPU-minutes
-     - 12 CPU-minutes
+     - 12.3 CPU-minutes
+     - 12 CPU-minutes, not met
    * - chain
-     - 39.3 minutes
-     - 40 minutes on 8 cores
+     - 42.0 minutes
+     - 40 minutes on 8 cores, not met
    * - total
-     - 168.4 CPU-minutes
+     - 181.6 CPU-minutes
      - 120 CPU-minutes, not met
 
-The total is over its limit and stands in ``signoff/pending``. The parts built so far, the ``array`` bench, the clock edge benches and the R-to-bitline test, count 87.9 CPU-minutes (the clock edge benches 32.4), and the reservations of the kit array, the ``pulse`` and ``hold`` benches, the Liberty measurement and the fault run 80.5.
+No check is met, and each stands in ``signoff/pending``. The largest run is the kit array's reservation at 1.8 times rf16x8's rates. Without the clock edge benches the chain would be 37.5 minutes. The parts built so far, the ``array`` bench, the clock edge benches and the R-to-bitline test, count 94.2 CPU-minutes (the clock edge benches 35.3), and the reservations of the kit array, the ``pulse`` and ``hold`` benches, the Liberty measurement and the fault run 87.4.
 
 The signoff time-out of a bench (``minutes``) is twice the CPU time of its runs at its slowest corner, taken in whole minutes rounded up (``budget.minutes``).
 

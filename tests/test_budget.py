@@ -26,9 +26,15 @@ def figures(runs):
             f"chain {budget.chain_s(runs) / 60:.2f} minutes, total {budget.total_s(runs) / 60:.2f} CPU-minutes")
 
 
-def test_the_landing_is_within_the_run_and_chain_limits():
+@pytest.mark.xfail(strict=True, reason="listed miss numberbank:budget:run in signoff/pending")
+def test_the_landing_is_within_the_run_limit():
     runs = budget.landing()
     assert not budget.long_runs(runs), figures(runs)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss numberbank:budget:chain in signoff/pending")
+def test_the_landing_is_within_the_chain_limit():
+    runs = budget.landing()
     assert not budget.long_chain(runs), figures(runs)
 
 
@@ -75,10 +81,10 @@ def test_a_stage_takes_its_schedule_on_the_cores_when_that_is_longer():
 
 def test_a_stage_starts_the_longest_path_first():
     # with one core, the long chain goes first and the side run last, in either order of the list
-    runs = [run("side", 100), run("first", 50), run("second", 300, after=("first",))]
+    runs = [run("side", 200), run("first", 100), run("second", 300, after=("first",))]
     for order in (runs, runs[::-1]):
-        assert budget.stage_s(order, cores=1) == pytest.approx(450)
-    assert budget.stage_s(runs, cores=2) == pytest.approx(350)
+        assert budget.stage_s(order, cores=1) == pytest.approx(600)
+    assert budget.stage_s(runs, cores=2) == pytest.approx(400)
 
 
 @pytest.mark.parametrize("corner, block_ns", [("tt", -1.0), ("tt", None), ("fs", 1.0)])

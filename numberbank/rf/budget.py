@@ -8,10 +8,10 @@ from numberbank.rf import array, clkedge, cost
 # committed rates in CPU-s per simulated ns, and the fixed cost of reading the netlist in CPU-s a run;
 # ss_cold is ss transistors at 1.08 V and -40 C, where the CLK edge benches run
 BLOCK_RATE = {"tt": 13.05, "ss": 9.62, "ff": 12.44, "ss_cold": 8.62}
-SIGNOFF_RATE = {"tt": 32.75, "ss": 32.02, "ff": 24.13, "ss_cold": 30.81}
-FIXED_S = 40.0
+SIGNOFF_RATE = {"tt": 36.96, "ss": 34.41, "ff": 27.14, "ss_cold": 30.81}
+FIXED_S = 52.8
 # the CLK edge benches read the kit's cells as well and start their operating point with gmin stepping
-CLKEDGE_FIXED_S = 50.7
+CLKEDGE_FIXED_S = 60.6
 # rf16x8_kit has no measured rate, so its runs are reserved at this multiple of rf16x8's rates and fixed cost, about
 # its ratio of devices (26 against 14 a bit)
 KIT_RESERVATION = 1.8
