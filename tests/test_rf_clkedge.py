@@ -202,6 +202,15 @@ def test_the_ramp_deck_drives_clk_alone_straight_and_takes_a_mismatch_sample(tmp
     assert "cornerRES.lib res_typ\n" in text and ".option seed=7" in text and ".temp -40" in text
 
 
+@pytest.mark.parametrize("clock", ["buffer", "ramp"])
+def test_the_storage_is_checked_before_the_first_clk_ramp_starts(tmp_path, monkeypatch, clock):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    text, _ = clkedge.deck(Case(clock, COLD), netlist(tmp_path))
+    start = float(next(line for line in text.splitlines() if line.startswith("meas tran start_0_0")).split("at=")[1])
+    slew = clkedge.CLOCKS["ramp"] if clock == "ramp" else clkedge.SOURCE_SLEW
+    assert start == pytest.approx(EDGES[0] * 1e-9 - slew * RAMP / 2 - 10e-12)
+
+
 def test_a_block_with_a_port_the_bench_does_not_drive_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
     with pytest.raises(CharacteriseError, match="ports"):

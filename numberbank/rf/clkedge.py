@@ -112,10 +112,11 @@ def deck(case, netlist, models=None, tight=False):
              f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", f"x1 {' '.join(nodes)} {NAME}"]
 
     # every input through a kit buffer, CLK alone as the case says
+    if case.clock == "ramp":
+        waves["clk"] = Wave(waves["clk"].start, [(time, case.slew * 1e-9) for time, _ in waves["clk"].edges])
     for pin, wave in waves.items():
         if pin == "clk" and case.clock == "ramp":
-            ramped = Wave(wave.start, [(time, case.slew * 1e-9) for time, _ in wave.edges])
-            lines.append(f"vclk clk 0 pwl({pwl(ramped.points(vdd))})")
+            lines.append(f"vclk clk 0 pwl({pwl(wave.points(vdd))})")
             continue
         lines += [f"v{pin} {pin}_source 0 pwl({pwl(wave.points(vdd))})", f"xdrive_{pin} {pin} {pin}_source vdd vss {DRIVER}"]
     if case.clock == "buffer":
