@@ -45,7 +45,7 @@ Every signal pin is on Metal2 at the bottom edge, beside the periphery, centred 
 Circuit
 -------
 
-The netlists are written by ``python -m numberbank.rf`` (``--words`` 4, 8 or 16, ``--bits`` any, ``--sites`` of a word row, 128 by default) into ``rf/rf16x8.v``, ``rf/rf16x8.spice`` and ``rf/rf16x8_array.tcl``, which are committed and compared with a fresh run by signoff's ``rebuilt`` item. The SPICE netlist includes the cells' schematics from ``cells/``.
+The netlists are written by ``python -m numberbank.rf`` (``--words`` 4, 8 or 16, ``--bits`` any, ``--sites`` of a word row, 128 by default) into ``rf/rf16x8.v``, ``rf/rf16x8.spice`` and ``rf/rf16x8_array.tcl``, which are committed and compared with a fresh run by signoff's ``rebuilt`` item. The SPICE netlist includes the cells' schematics from ``cells/``. ``rf/rf16x8.v`` writes only in a simulation that honours the cells' specify delays (Icarus with ``-gspecify``), because PCLK is CLK ANDed with its own delayed inverse; without them no word is written.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ The netlists are written by ``python -m numberbank.rf`` (``--words`` 4, 8 or 16,
      - 4
      - spare island for metal-only changes; NAND inputs on HI, NOR and inverter inputs on LO
 
-The low address bits (``[1:0]``) select the SA lines and the high bits the SB lines. A write predecoder line is a NOR of the true bit where its index has a 0 and the complement where it has a 1. A read predecoder line is a NAND of the true bit where its index has a 1 and the complement where it has a 0, driven onto the line by ``nb_inv_4``. Each RADDR pin drives its ``nb_inv_4`` complement and two NAND inputs (about 13 fF of gates), and each WADDR pin its ``nb_inv_1`` complement and two NOR inputs. The address pins have no buffer, because a buffer would add a stage to the read path.
+The low address bits (``[1:0]``) select the SA lines and the high bits the SB lines. A write predecoder line is a NOR of the true bit where its index has a 0 and the complement where it has a 1. A read predecoder line is a NAND of the true bit where its index has a 1 and the complement where it has a 0, driven onto the line by ``nb_inv_4``. Each RADDR pin drives its ``nb_inv_4`` complement and two NAND inputs (22 to 23 fF of gates at tt in the cells' Liberty, before wiring), and each WADDR pin its ``nb_inv_1`` complement and two NOR inputs. The address pins have no buffer, because a buffer would add a stage to the read path.
 
 Read path
 ~~~~~~~~~
